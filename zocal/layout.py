@@ -1,0 +1,133 @@
+import re
+
+import klayout.db as db
+
+from zocal import pdk
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
+        ("Metal4", "Metal5"): "Via4"}
+VIA_SIZE = 0.19
+# pad that holds a via with the endcap enclosure on all four sides and meets Mn.d
+PAD = 0.39
+NARROW_PAD = 0.29
+
+
+def um(value):
+    return int(round(value / pdk.DBU))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+
+
+class Drawing:
+    """Shapes on named kit layers in one klayout cell."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.layout = cell.layout()
+
+    def index(self, name, purpose="drawing"):
+        number, datatype = pdk.layer(name, purpose)
+        return self.layout.layer(number, datatype)
+
+    def rect(self, name, x1, y1, x2, y2, purpose="drawing"):
+        self.cell.shapes(self.index(name, purpose)).insert(box(x1, y1, x2, y2))
+
+    def hwire(self, name, x1, x2, y, width):
+        self.rect(name, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, name, x, y1, y2, width):
+        self.rect(name, x - width / 2, y1, x + width / 2, y2)
+
+    def via(self, lower, upper, x, y, lower_pad=(PAD, PAD), upper_pad=(PAD, PAD)):
+        cut = VIAS[(lower, upper)]
+        half = VIA_SIZE / 2
+        self.rect(cut, x - half, y - half, x + half, y + half)
+        if lower_pad:
+            self.rect(lower, x - lower_pad[0] / 2, y - lower_pad[1] / 2, x + lower_pad[0] / 2, y + lower_pad[1] / 2)
+        if upper_pad:
+            self.rect(upper, x - upper_pad[0] / 2, y - upper_pad[1] / 2, x + upper_pad[0] / 2, y + upper_pad[1] / 2)
+
+    def stack(self, lower, upper, x, y, pad=(PAD, PAD)):
+        """Vias from one metal up to another, with a pad on every layer between."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for level in range(first, last):
+            self.via(METALS[level], METALS[level + 1], x, y, pad, pad)
+
+    def pin(self, name, metal, x1, y1, x2, y2, at=None):
+        self.rect(metal, x1, y1, x2, y2)
+        self.rect(metal, x1, y1, x2, y2, "pin")
+        x, y = at if at else ((x1 + x2) / 2, (y1 + y2) / 2)
+        self.cell.shapes(self.index(metal, "text")).insert(db.Text(name, db.Trans(um(x), um(y))))
+
+    def label(self, name, metal, x, y):
+        self.cell.shapes(self.index(metal, "text")).insert(db.Text(name, db.Trans(um(x), um(y))))
+
+    def place(self, child, x, y, rotation=0):
+        trans = db.Trans(rotation // 90, False, um(x), um(y))
+        return self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+def readable(value):
+    text = f"{value:g}".replace(".", "p").replace("-", "m")
+    return text
+
+
+def kit_device(layout, device, params, name):
+    """A static copy of a kit PCell variant under a readable, unique name."""
+    existing = layout.cell(name)
+    if existing is not None:
+        return existing
+    if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+        raise ValueError(f"cell name {name!r} must be plain letters, digits and underscores")
+    pdk.kit_library()
+    variant = layout.create_cell(device, "SG13_dev", {key: str(value) if not isinstance(value, int) else value
+                                                      for key, value in params.items()})
+    if variant is None:
+        raise pdk.KitError(f"the kit has no PCell {device}")
+    index = layout.convert_cell_to_static(variant.cell_index())
+    static = layout.cell(index)
+    static.name = name
+    if variant.cell_index() != index:
+        layout.delete_cell(variant.cell_index())
+    return static
+
+
+def npn(layout, nx):
+    return kit_device(layout, "npn13G2", {"Nx": int(nx)}, f"npn13G2_nx{int(nx)}")
+
+
+def rppd(layout, w, l):
+    return kit_device(layout, "rppd", {"w": f"{w:g}u", "l": f"{l:g}u"}, f"rppd_w{readable(w)}_l{readable(l)}")
+
+
+def ptap(layout, w, l):
+    return kit_device(layout, "ptap1", {"w": f"{w:g}u", "l": f"{l:g}u"}, f"ptap1_w{readable(w)}_l{readable(l)}")
+
+
+def pin_boxes(cell, layer):
+    """Pin boxes of a child cell on a kit pin layer, in um, in the child's frame."""
+    layout = cell.layout()
+    index = layout.layer(*pdk.layer(layer, "pin"))
+    return [shape.dbbox() for shape in cell.shapes(index).each()]
+
+
+def make_static(layout):
+    """Turn every library proxy left in a layout into a static cell of the same readable name."""
+    for proxy in [cell for cell in layout.each_cell() if cell.is_proxy()]:
+        name = proxy.name.split("$")[0]
+        twins = [cell for cell in layout.each_cell() if cell.name == name and not cell.is_proxy()]
+        # a variant already made static under this name is the same device, so share it
+        index = twins[0].cell_index() if twins else layout.convert_cell_to_static(proxy.cell_index())
+        for parent in {item.parent_cell_index() for item in proxy.each_parent_inst()}:
+            for instance in list(layout.cell(parent).each_inst()):
+                if instance.cell_index == proxy.cell_index():
+                    instance.cell_index = index
+        layout.delete_cell(proxy.cell_index())
+        layout.cell(index).name = name
+    names = [cell.name for cell in layout.each_cell()]
+    clashes = {name for name in names if names.count(name) > 1 or "$" in name}
+    if clashes:
+        raise ValueError(f"cell names are not unique and plain: {sorted(clashes)}")

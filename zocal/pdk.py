@@ -1,0 +1,83 @@
+import os
+import re
+import sys
+from functools import lru_cache
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+DBU = 0.001
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root(pdk_root=None, kit=KIT):
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    path = Path(root) / kit
+    needed = [
+        path / "libs.tech/klayout/python/sg13g2_pycell_lib/__init__.py",
+        path / "libs.tech/klayout/python/pycell4klayout-api/source/python/cni",
+        path / "libs.tech/klayout/tech/sg13g2.lyp",
+    ]
+    missing = [str(item) for item in needed if not item.exists()]
+    if missing:
+        raise KitError(f"no usable kit at {path}: missing {missing[0]}")
+    return path
+
+
+def layer_file(pdk_root=None, kit=KIT):
+    return kit_root(pdk_root, kit) / "libs.tech/klayout/tech/sg13g2.lyp"
+
+
+@lru_cache(maxsize=None)
+def layers(pdk_root=None, kit=KIT):
+    """Layer name to (layer, datatype), from the kit's layer properties."""
+    text = layer_file(pdk_root, kit).read_text()
+    found = {}
+    for block in re.findall(r"<properties>(.*?)</properties>", text, re.S):
+        name = re.search(r"<name>\s*([\w.]+)\s*</name>", block)
+        source = re.search(r"<source>\s*(\d+)/(\d+)", block)
+        if name and source:
+            found[name.group(1)] = (int(source.group(1)), int(source.group(2)))
+    if "Metal1.drawing" not in found:
+        raise KitError(f"{layer_file(pdk_root, kit)} holds no Metal1.drawing layer")
+    return found
+
+
+def layer(name, purpose="drawing"):
+    key = f"{name}.{purpose}"
+    table = layers()
+    if key not in table:
+        raise KitError(f"the kit defines no layer {key}")
+    return table[key]
+
+
+_loaded = False
+
+
+def load_pcells(pdk_root=None, kit=KIT):
+    """Register the kit's SG13_dev PCell library in the standalone klayout module."""
+    global _loaded
+    path = kit_root(pdk_root, kit) / "libs.tech/klayout/python"
+    if _loaded:
+        return
+    for item in (str(path / "pycell4klayout-api/source/python"), str(path)):
+        if item not in sys.path:
+            sys.path.insert(0, item)
+    import klayout.db  # noqa: F401
+    import sg13g2_pycell_lib  # noqa: F401
+
+    _loaded = True
+
+
+def kit_library():
+    import klayout.db as db
+
+    load_pcells()
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise KitError("the kit's SG13_dev library did not register")
+    return library

@@ -1,0 +1,183 @@
+from pathlib import Path
+
+import gdsfactory as gf
+import klayout.db as db
+
+from zocal import layout as draw
+from zocal import pcells, template
+
+TRACK_SPACE = 0.21
+LANE = 0.2
+
+
+class Slice:
+    """A slice on the template: rails, tap strip, track wires and edge pins, with the routines that
+    connect devices to them. The height always comes from the template."""
+
+    def __init__(self, name, width, template_path=template.SLICE_FILE):
+        self.t = template.load(template_path)
+        if name not in self.t.edges:
+            raise template.TemplateError(f"{self.t.path}: no edges entry for {name}")
+        self.name = name
+        self.width = self.t.width_for(width)
+        self.height = self.t.height
+        self.component = gf.Component(name)
+        self.cell = self.component.kdb_cell
+        self.layout = self.cell.layout()
+        self.paint = draw.Drawing(self.cell)
+        self.edges = self.t.edges[name]
+        self.wrapped = {}
+        self.rails()
+        self.tap_strip()
+        self.pass_tracks()
+        self.bias_tracks()
+
+    # primitives
+
+    def add(self, primitive, params, cell_name, x, y, rotation=0):
+        if cell_name not in self.wrapped:
+            cell = pcells.variant(self.layout, primitive, params, cell_name)
+            self.wrapped[cell_name] = gf.Component(kcl=self.component.kcl, kdb_cell=cell)
+        reference = self.component.add_ref(self.wrapped[cell_name])
+        if rotation:
+            reference.drotate(rotation)
+        reference.dmove((x, y))
+        return reference
+
+    # rails
+
+    def rail_span(self, rail):
+        strap = self.t.strap_width
+        metal1 = self.t.metal1_width
+        if rail == "VEE":
+            return (0.0, metal1), (0.0, strap)
+        return (self.height - metal1, self.height), (self.height - strap, self.height)
+
+    def rails(self):
+        pitch = self.t.rail_via_pitch
+        columns = [pitch / 2 + pitch * index for index in range(int(round(self.width / pitch)))]
+        for rail in ("VEE", "VCC"):
+            (m1_bottom, m1_top), (strap_bottom, strap_top) = self.rail_span(rail)
+            self.paint.rect("Metal1", 0, m1_bottom, self.width, m1_top)
+            for metal in self.t.strap_layers:
+                self.paint.rect(metal, 0, strap_bottom, self.width, strap_top)
+            for lower, upper, (bottom, top) in self.rail_cuts((m1_bottom, m1_top), (strap_bottom, strap_top)):
+                rows = self.t.rail_via_rows
+                step = (top - bottom) / rows
+                for row in range(rows):
+                    y = round(bottom + step * (row + 0.5), 3)
+                    for x in columns:
+                        self.paint.via(lower, upper, x, y, None, None)
+            y = (strap_bottom + strap_top) / 2
+            self.paint.pin(rail, "Metal2", 0, strap_bottom, self.width, strap_top, at=(self.width / 2, y))
+
+    def rail_cuts(self, metal1, strap):
+        metals = ["Metal1", *self.t.strap_layers]
+        for lower, upper in zip(metals, metals[1:]):
+            yield lower, upper, (metal1 if lower == "Metal1" else strap)
+
+    def tap_strip(self):
+        inset = self.t.tap_inset
+        length = round(self.width - 2 * inset, 3)
+        y = self.t.tap_centre - self.t.tap_width / 2
+        self.add("TapStrip", {"length": length, "width": self.t.tap_width, "vertical": False},
+                 f"zc_tapstrip_{draw.readable(length)}", inset, y)
+
+    def tap_column(self, x, bottom, top):
+        """A vertical ptap1 strip from just above the VEE rail; its Metal1 joins the rail."""
+        length = round(top - bottom, 3)
+        width = self.t.tap_column_width
+        self.add("TapStrip", {"length": length, "width": width, "vertical": True},
+                 f"zc_tapcolumn_{draw.readable(length)}", x, bottom)
+        metal1_top = self.t.metal1_width
+        self.paint.rect("Metal1", x + 0.08, metal1_top - 0.1, x + width - 0.08, bottom + 0.3)
+        return x + width / 2
+
+    # tracks
+
+    def track_span(self, index):
+        y = self.t.track_y(index)
+        return y - self.t.track_width / 2, y + self.t.track_width / 2
+
+    def wire(self, y, x1, x2):
+        self.paint.hwire("Metal2", x1, x2, y, self.t.track_width)
+
+    def pass_tracks(self):
+        for group in ("data", "clock", "T1", "T2", "T3"):
+            left, right = self.edges["left"][group], self.edges["right"][group]
+            if left == "pass" and right == "pass":
+                for y in (self.t.track(group), self.t.track(group + "_N")):
+                    self.wire(y, 0, self.width)
+
+    def bias_tracks(self):
+        for name in ("VEE_LOW", "VEE_HIGH"):
+            self.wire(self.t.track(name), 0, self.width)
+        y = self.t.track("VBIAS")
+        self.wire(y, 0, self.width)
+        for x in (0.0, self.width - self.t.track_width):
+            self.paint.pin("VBIAS", "Metal2", x, y - self.t.track_width / 2, x + self.t.track_width,
+                           y + self.t.track_width / 2)
+
+    def tie_guards(self, x):
+        """Join both VEE guard tracks to a tap column's Metal1."""
+        for name in ("VEE_LOW", "VEE_HIGH"):
+            self.paint.via("Metal1", "Metal2", x, self.t.track(name), (0.39, 0.39), None)
+
+    def edge_pin(self, pin, group, side, inner):
+        """Bring a differential pair to the slice edge on its tracks, from inner x (P, N); returns the track ys."""
+        ys = (self.t.track(group), self.t.track(group + "_N"))
+        width = self.t.track_width
+        for name, y, inner_x in zip((pin, pin + "_N"), ys, inner):
+            if side == "left":
+                self.wire(y, 0, inner_x)
+                self.paint.pin(name, "Metal2", 0, y - width / 2, width, y + width / 2)
+            else:
+                self.wire(y, inner_x, self.width)
+                self.paint.pin(name, "Metal2", self.width - width, y - width / 2, self.width, y + width / 2)
+        return ys
+
+    def through_pair(self, pin, group):
+        """A pair that enters and leaves under the same pin name, tapped inside."""
+        ys = (self.t.track(group), self.t.track(group + "_N"))
+        width = self.t.track_width
+        for name, y in zip((pin, pin + "_N"), ys):
+            self.wire(y, 0, self.width)
+            for x in (0.0, self.width - width):
+                self.paint.pin(name, "Metal2", x, y - width / 2, x + width, y + width / 2)
+        return ys
+
+    # routing on Metal3 lanes
+
+    def lane(self, x, y1, y2):
+        """A Metal3 lane between two Via2 landings."""
+        self.paint.vwire("Metal3", x, min(y1, y2) - 0.145, max(y1, y2) + 0.145, LANE)
+        for y in (y1, y2):
+            self.paint.via("Metal2", "Metal3", x, y, None, None)
+
+    def drop(self, x, track_y, device_y):
+        """A tap from a Metal2 track down (or up) a Metal3 lane to a Metal2 pad."""
+        self.lane(x, track_y, device_y)
+
+    def connect_to_rail(self, x, y, rail, metal="Metal1", width=0.4):
+        """Run a vertical wire from a point to a rail on the named metal."""
+        (m1_bottom, m1_top), (strap_bottom, strap_top) = self.rail_span(rail)
+        bottom, top = (m1_bottom, m1_top) if metal == "Metal1" else (strap_bottom, strap_top)
+        end = top - 0.1 if rail == "VEE" else bottom + 0.1
+        self.paint.vwire(metal, x, min(y, end), max(y, end), width)
+
+    # output
+
+    def finish(self):
+        draw.make_static(self.layout)
+        self.paint.rect("prBoundary", 0, 0, self.width, self.height, "boundary")
+        return self.component
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.write_context_info = False
+        options.add_cell(self.cell.cell_index())
+        self.layout.write(str(path), options)
+        return path
