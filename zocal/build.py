@@ -8,13 +8,16 @@ from zocal import pdk, template
 CELLS = ["zc_latch_x1"]
 
 
-def gds(names, folder):
-    written = []
+def gds(names, folder, template_path=template.SLICE_FILE, cases=template.CASES):
+    """Build every cell first and write only when all of them built."""
+    template.load(template_path)
+    built = []
     for name in names:
+        if name not in CELLS:
+            raise template.TemplateError(f"no generator for a cell named {name}")
         module = importlib.import_module(f"zocal.cells.{name}")
-        cell = module.build()
-        written.append(cell.write(Path(folder) / f"{name}.gds"))
-    return written
+        built.append((name, module.build(template.case(name, cases), template_path)))
+    return [cell.write(Path(folder) / f"{name}.gds") for name, cell in built]
 
 
 def main(argv=None):
@@ -22,9 +25,11 @@ def main(argv=None):
     parser.add_argument("what", choices=["gds"])
     parser.add_argument("cells", nargs="*", default=CELLS)
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--template", default=str(template.SLICE_FILE))
+    parser.add_argument("--cases", default=str(template.CASES))
     args = parser.parse_args(argv)
     try:
-        for path in gds(args.cells, args.out):
+        for path in gds(args.cells, args.out, Path(args.template), Path(args.cases)):
             print(f"wrote {path}")
     except (pdk.KitError, template.TemplateError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

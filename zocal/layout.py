@@ -60,7 +60,8 @@ class Drawing:
         self.rect(metal, x1, y1, x2, y2)
         self.rect(metal, x1, y1, x2, y2, "pin")
         x, y = at if at else ((x1 + x2) / 2, (y1 + y2) / 2)
-        self.cell.shapes(self.index(metal, "text")).insert(db.Text(name, db.Trans(um(x), um(y))))
+        # the text goes on the pin purpose, which Magic reads as a port
+        self.cell.shapes(self.index(metal, "pin")).insert(db.Text(name, db.Trans(um(x), um(y))))
 
     def label(self, name, metal, x, y):
         self.cell.shapes(self.index(metal, "text")).insert(db.Text(name, db.Trans(um(x), um(y))))

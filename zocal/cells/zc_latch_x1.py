@@ -11,9 +11,9 @@ LANE_FAR = 1.44
 PIN_VIA = 0.6
 
 
-def build(case=None):
+def build(case=None, template_path=template.SLICE_FILE):
     case = case or template.case(NAME)
-    t = template.load()
+    t = template.load(template_path)
     nx = case["cell"]["nx"]
     w, l = case["load"]["w"], case["load"]["l"]
     tail_nx = case["tail"]["nx"]
@@ -32,7 +32,7 @@ def build(case=None):
     taps.append(round(c3 + RING_HALF_X + gap, 3))
     lane_q = taps[2] + tap + 0.5
     lane_qn = lane_q + 0.48
-    cell = Slice(NAME, lane_qn + 0.1 + t.keepout)
+    cell = Slice(NAME, lane_qn + 0.1 + t.keepout, template_path)
     low, up = t.row_lower, t.row_upper
 
     # devices

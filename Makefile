@@ -1,0 +1,50 @@
+PYTHON_VERSION ?= 3.12.1
+BASE_PYTHON ?= $(HOME)/.pyenv/versions/$(PYTHON_VERSION)/bin/python
+ifeq ($(wildcard $(BASE_PYTHON)),)
+BASE_PYTHON := /root/.pyenv/versions/$(PYTHON_VERSION)/bin/python
+endif
+VENV := .venv
+PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CELLS := zc_latch_x1
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.PHONY: all setup gds lef views signoff signoff-cells signoff-arrays commit-views test clean
+
+all: signoff
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(BASE_PYTHON) -m pip install --quiet uv==0.13.15
+	$(BASE_PYTHON) -m uv venv --clear --python $(BASE_PYTHON) $(VENV)
+	$(BASE_PYTHON) -m uv pip install --python $(VENV)/bin/python -r requirements.txt
+	touch $@
+
+gds: setup
+	$(PY) -m zocal.build gds $(CELLS) --out build/gds
+
+lef: gds
+	mkdir -p build/lef
+	for cell in $(CELLS); do \
+	  ZOCAL_GDS=build/gds/$$cell.gds ZOCAL_CELL=$$cell ZOCAL_LEF=build/lef/$$cell.lef \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) scripts/write_lef.tcl > build/lef/$$cell.magic.log 2>&1 || exit 1; \
+	  test -s build/lef/$$cell.lef || { echo "no LEF written for $$cell"; exit 1; }; \
+	done
+
+views: gds lef
+
+# committed views are refreshed from the build only on request
+commit-views: views
+	cp build/lef/*.lef lef/
+
+signoff: views
+	signoff run signoff/zocal.toml
+	signoff run signoff/arrays.toml
+
+test: setup
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,261 @@
+Supply and signal levels
+========================
+
+The library runs from one supply. VCC is 3.3 V and VEE is 0 V, which is also
+the substrate. Every cell is judged at the three corners below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VCC (V)
+     - temperature (°C)
+     - cornerHBT
+     - cornerRES
+     - used for
+   * - tt
+     - 3.300
+     - 27
+     - hbt_typ
+     - res_typ
+     - typical figures, datasheet
+   * - ss
+     - 3.135
+     - 125
+     - hbt_wcs
+     - res_wcs
+     - slow figures, datasheet
+   * - ff
+     - 3.465
+     - -40
+     - hbt_bcs
+     - res_bcs
+     - breakdown, hold, bias start-up
+
+Level classes
+-------------
+
+The swing S is the single-ended difference between the high and the low level
+of one wire, so the differential peak-to-peak swing is 2S. Every signal pin
+belongs to one of two level classes, and the class is part of the cell's
+interface and is printed in its datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - high
+     - low
+     - driven by
+     - used for
+   * - L0 (collector)
+     - VCC
+     - VCC - S
+     - a load resistor pair
+     - data inputs and outputs, upper pair of a two-level cell
+   * - L1 (follower)
+     - VCC - V_BE
+     - VCC - V_BE - S
+     - an emitter follower
+     - clock inputs, lower pair of a two-level cell, block inputs and outputs
+
+Swing and tail current
+----------------------
+
+The nominal swing is 300 mV, set by a tail current of 1.0 mA into a 300 Ω rppd
+load at drive x1. Drive x2 doubles the current and the HBT multiplier and
+halves the load. The tail current is V_RE divided by the emitter resistor R_E,
+and R_E is drawn as two copies of the load unit in series (same width, length
+and orientation). R_L/R_E is then exactly 0.5 at every corner, and the swing is
+V_RE/2 times the pair's alpha. The bias reference holds V_RE rather than a
+current, so the tail current follows 1/R of rppd on purpose while the swing
+does not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - design value
+     - window at every corner and temperature
+   * - V_RE, spec row
+     - 0.60 V
+     - 0.56 to 0.66 V
+   * - V_RE, design window for zc_bias
+     - 0.60 V
+     - 0.56 to 0.64 V
+   * - swing S
+     - 300 mV
+     - 250 to 350 mV (280 to 330 mV expected)
+   * - tail current, x1
+     - 1.0 mA
+     - 0.85 to 1.20 mA
+
+The tail-current window is wide because R_E moves from 0.914 to 1.094 times its
+typical value over the corners. Loads and R_E are at least 1.1 µm wide per
+nominal mA, because the tail reaches 1.20 mA at ff and rppd is rated
+1.2 mA/µm. The narrower design window for V_RE comes from the clock crossing
+described below.
+
+Headroom per stacked level
+--------------------------
+
+Every cell with a tail source has two levels above it. The upper level is
+either a logic pair driven at L0 or, in a cell with no upper logic, a
+common-base pair whose bases are tied to VCC. An HBT driven at L1 never has its
+collector on a load, because it would then see 2 V_BE (up to 1.84 V). The tail
+of a x1 cell is an npn13G2 with Nx=2 and R_E in its emitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - node
+     - voltage
+     - V_CE across the level
+   * - load
+     - upper collectors
+     - VCC to VCC - S
+     -
+   * - upper pair (L0 inputs, or bases on VCC)
+     - upper emitters
+     - VCC - V_BE
+     - V_BE - S (on side) to V_BE (off side)
+   * - lower pair (L1 inputs)
+     - lower emitters
+     - VCC - V_BE(follower) - V_BE
+     - V_BE
+   * - tail source
+     - tail emitter
+     - V_RE
+     - VCC - V_BE(follower) - V_BE - V_RE
+
+The lower bound on V_RE comes from breakdown. The tail V_CE is largest at
+3.465 V and 125 °C with hbt_bcs and the clock follower at its lowest current
+(0.5 mA, V_BE 0.745 V), where the lower emitters sit at 1.94 V. Keeping the
+tail V_CE at or below 1.40 V there needs V_RE of at least 0.54 V, and the
+window starts at 0.56 V to keep 20 mV of margin. The upper bound comes from
+saturation of the tail at 3.135 V and -40 °C with hbt_wcs. Each case is taken
+with that corner's own models, every device at its own current and
+self-heating on.
+
+HBT limits
+----------
+
+Every HBT of every cell must stay inside the limits below at every corner and
+at -40, 27 and 125 °C at each corner supply. The limits hold over whole clock
+cycles, the clock crossing included, and during a supply ramp with the real
+zc_bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit
+     - source
+   * - V_CE
+     - at most 1.40 V
+     - BVCEO, SG13G2 Process Specification, section 3.1, minimum column
+   * - V_CB (reverse)
+     - at most 3.80 V
+     - BVCBO, SG13G2 Process Specification, section 3.1, minimum column
+   * - V_EB (reverse)
+     - at most 1.00 V
+     - BVEBO, SG13G2 Process Specification, section 3.1, minimum column
+   * - V_BC (forward)
+     - at most 0.40 V for a device whose emitter carries more than 10% of its
+       tail current
+     - valid range in the header of the kit's HBT model file (V_CE from 0.4 V)
+   * - I_C
+     - at most 3.5 mA per emitter (Nx=1), scaled by Nx
+     - ICMAX, SG13G2 Process Specification, section 3.1
+
+Emitter followers
+-----------------
+
+An emitter follower is pulled down by an rppd resistor, never by an HBT,
+because an HBT there would see about 2.4 V between collector and emitter. The
+follower's own V_CE is V_BE + S, at most 1.27 V at -40 °C. Followers carry 0.5
+to 1.0 mA nominal, and their pull-downs are sized for 1.25 times nominal
+because the current rises by 20% at ff. A follower that drives a lower pair is
+Nx=1 and carries at least 0.5 mA at every corner, because a lower follower
+V_BE raises the tail V_CE.
+
+Clock crossing and start-up
+---------------------------
+
+Two cases of the design review were simulated on zc_latch_x1 at schematic
+level, with no layout parasitics, by ``python studies/review_cases/run.py``.
+The latch is taken unchanged from its CDL netlist and is driven by two clock
+followers (Nx=1, rppd pull-down sized for 0.5 mA at the low clock level).
+Ideal sources drive VCC, D, the follower bases and VBIAS, Q is unloaded, and
+self-heating is on. VBIAS is found by a DC sweep for the wanted V_RE with CK
+high and then held. Only the tail multiplier is changed between runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - conditions
+     - V_RE (V)
+     - tail Nx
+     - result
+     - limit
+   * - clock crossing, 10 GHz
+     - 3.135 V, -40 °C, hbt_wcs, res_wcs
+     - 0.66
+     - 1
+     - V_BC 0.446 V
+     - 0.40 V
+   * - clock crossing, 10 GHz
+     - 3.135 V, -40 °C, hbt_wcs, res_wcs
+     - 0.66
+     - 2
+     - V_BC 0.411 V
+     - 0.40 V
+   * - clock crossing, 10 GHz
+     - 3.135 V, -40 °C, hbt_wcs, res_wcs
+     - 0.60
+     - 2
+     - V_BC 0.342 V
+     - 0.40 V
+   * - CK high
+     - 3.465 V, 125 °C, hbt_bcs, res_bcs
+     - 0.56
+     - 1, 2, 4
+     - V_CE 1.367 V
+     - 1.40 V
+   * - start-up, VBIAS ramps after VCC
+     - 3.465 V, 125 °C, hbt_bcs, res_bcs
+     - 0.60 at the end
+     - 1
+     - V_CE 2.502 V peak
+     - 1.40 V
+   * - start-up, VBIAS ramps after VCC
+     - 3.465 V, 125 °C, hbt_bcs, res_bcs
+     - 0.60 at the end
+     - 2
+     - V_CE 2.510 V peak
+     - 1.40 V
+   * - start-up, VBIAS ramps with VCC
+     - 3.465 V, 125 °C, hbt_bcs, res_bcs
+     - 0.60 at the end
+     - 1
+     - V_CE 1.360 V peak
+     - 1.40 V
+
+At the clock crossing the lower emitters drop by about S/2, and the tail V_BC
+rises by about 0.11 V above its value with CK high. With Nx=1 it reaches
+0.40 V at V_RE = 0.621 V, and with Nx=2 at 0.651 V. The tail is therefore drawn
+at Nx=2, and the design window for V_RE narrows to 0.56 to 0.64 V. The V_RE
+spec row keeps the bounds of 0.56 to 0.66 V, and the project's own row is
+tightened to 0.64 V. The breakdown side does not depend on the tail's Nx,
+because the tail V_CE there is set by the clock level and the clock pair's
+V_BE.
+
+During start-up, a tail whose bias lags the supply sees up to 2.5 V V_CE. With
+VBIAS held at 0 V, the tail V_CE passes 1.40 V when VCC reaches 2.45 V and
+stays above it until V_RE reaches 0.563 V. The tail then carries only
+nanoamperes, but the V_CE limit has no current condition. No tail multiplier
+helps. zc_bias must therefore bring V_RE up with the supply, so that V_RE
+reaches 0.56 V before VCC passes 2.45 V, or the tail collectors must be
+clamped.
