@@ -10,7 +10,7 @@ CELLS := zc_latch_x1
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup gds lef views signoff signoff-cells signoff-arrays commit-views test clean
+.PHONY: all setup gds lef arrays views signoff commit-views test pytest clean
 
 all: signoff
 
@@ -33,7 +33,10 @@ lef: gds
 	  test -s build/lef/$$cell.lef || { echo "no LEF written for $$cell"; exit 1; }; \
 	done
 
-views: gds lef
+arrays: gds
+	$(PY) -m zocal.arrays build/gds cdl build/gds build/cdl
+
+views: gds lef arrays
 
 # committed views are refreshed from the build only on request
 commit-views: views
@@ -43,8 +46,13 @@ signoff: views
 	signoff run signoff/zocal.toml
 	signoff run signoff/arrays.toml
 
-test: setup
+pytest: setup
 	$(PY) -m pytest -q tests
+
+# the tests, then every view rebuilt and judged whole, then what is still open
+test: pytest signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

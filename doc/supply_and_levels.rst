@@ -77,10 +77,10 @@ does not.
    * - quantity
      - design value
      - window at every corner and temperature
-   * - V_RE, spec row
+   * - V_RE, specification
      - 0.60 V
      - 0.56 to 0.66 V
-   * - V_RE, design window for zc_bias
+   * - V_RE, design window and the project's spec rows
      - 0.60 V
      - 0.56 to 0.64 V
    * - swing S
@@ -103,7 +103,7 @@ Every cell with a tail source has two levels above it. The upper level is
 either a logic pair driven at L0 or, in a cell with no upper logic, a
 common-base pair whose bases are tied to VCC. An HBT driven at L1 never has its
 collector on a load, because it would then see 2 V_BE (up to 1.84 V). The tail
-of a x1 cell is an npn13G2 with Nx=2 and R_E in its emitter.
+of an x1 cell is an npn13G2 with Nx=2 and R_E in its emitter.
 
 .. list-table::
    :header-rows: 1
@@ -246,9 +246,9 @@ high and then held. Only the tail multiplier is changed between runs.
 At the clock crossing the lower emitters drop by about S/2, and the tail V_BC
 rises by about 0.11 V above its value with CK high. With Nx=1 it reaches
 0.40 V at V_RE = 0.621 V, and with Nx=2 at 0.651 V. The tail is therefore drawn
-at Nx=2, and the design window for V_RE narrows to 0.56 to 0.64 V. The V_RE
-spec row keeps the bounds of 0.56 to 0.66 V, and the project's own row is
-tightened to 0.64 V. The breakdown side does not depend on the tail's Nx,
+at Nx=2, and the design window for V_RE narrows to 0.56 to 0.64 V. The
+specification keeps its bounds of 0.56 to 0.66 V, and the project tightens its
+own V_RE spec rows (latch_v_re for zc_latch_x1) to 0.64 V. The breakdown side does not depend on the tail's Nx,
 because the tail V_CE there is set by the clock level and the clock pair's
 V_BE.
 

@@ -96,8 +96,6 @@ def test_limit_rejected(name, changes, problem):
         check(name, **changes)
 
 
-@pytest.mark.xfail(strict=True, reason="LoadPair.check_params does not check that spacing lies on the 5 nm grid, "
-                                       "so the second unit can be placed off grid")
 def test_load_spacing_off_grid():
     with pytest.raises(pcells.ParameterError, match="5 nm grid"):
         check("LoadPair", spacing=5.8025)

@@ -99,6 +99,7 @@ class LoadPair(db.PCellDeclarationHelper):
         require(template.on_grid(w) and template.on_grid(l), "load w and l must lie on the 5 nm grid")
         least = rppd_length(w, l) + 0.4
         require(spacing >= least - 1e-9, f"load spacing {spacing} um is below {least:.3f} um")
+        require(template.on_grid(spacing), f"load spacing {spacing} um is off the 5 nm grid")
 
     def produce_impl(self):
         self.check_params(self.device, self.w, self.l, self.spacing)

@@ -1,0 +1,54 @@
+# Zocal
+
+Zocal is a library of current-mode logic (CML) slices for IHP SG13G2, drawn on the kit's npn13G2 HBTs and rppd resistors. Every slice has the same height, rails and Metal2 track grid, so slices abut into a row. The first cell is `zc_latch_x1`. The divide-by-2/4/8 prescaler and the other cells of the plan follow.
+
+## Set-up
+
+On a fresh machine these two commands do all the set-up:
+
+```sh
+make          # builds every view from source and runs the sign-off
+make test     # runs the tests, rebuilds every view, runs the sign-off whole and prints the open items
+```
+
+Both make the Python 3.12 virtual environment in `.venv` from `requirements.txt` on first use (with `uv`, from the machine's pyenv Python 3.12.1). `.ci/run` installs the Debian packages it calls and runs `make test`.
+
+The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice, netgen and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `signoff` is the sign-off. A run is signed off only when its last line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and nothing there is signed off.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `tech/slice.toml` | the slice template: height, track grid and map, rails, tap strip, HBT rows, edge table |
+| `tech/metal.toml` | the kit's metal sheet resistances and current limits used by the rail check |
+| `zocal/pdk.py` | finds the kit, loads its SG13_dev PCells, reads its layer map |
+| `zocal/pcells/` | the `Zocal` PCell library (`klayout.db.PCellDeclarationHelper`) |
+| `zocal/slice.py` | the slice routines: rails, tap strip and columns, tracks, edge pins, Metal3 lanes |
+| `zocal/cells/` | one generator per cell, assembled with gdsfactory |
+| `zocal/arrays.py` | abutment arrays and their schematics, composed from `tests/cases/junctions.toml` |
+| `zocal/checks/rails.py` | the rail check (`python -m zocal.checks.rails`) |
+| `cdl/` | schematics, written from the circuit |
+| `lef/` | LEF abstracts written by Magic, committed and compared with each rebuild |
+| `benches/` | ngspice testbenches that `signoff` runs on extracted netlists |
+| `signoff/` | the `signoff` configurations, the specification rows and the pending list |
+| `studies/review_cases/` | schematic-level runs of the design-review cases |
+| `doc/` | the slice template, supply and levels, and the design review |
+| `tests/` | pytest, the cell parameter tables (`tests/cases`) and the fault patches (`tests/faults`) |
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `gds` | writes `build/gds/CELL.gds` for every cell |
+| `lef` | writes `build/lef/CELL.lef` with Magic's `lef write` |
+| `arrays` | writes the abutment arrays and their composed schematics to `build/` |
+| `views` | all of the above |
+| `commit-views` | copies the rebuilt LEF files into `lef/` |
+| `signoff` | `signoff run` on `signoff/zocal.toml` and `signoff/arrays.toml`, whole |
+| `pytest` | the unit tests alone |
+
+GDS, extracted netlists and simulation output stay in `build/` and are never committed.
+
+## Packages
+
+`requirements.txt` pins klayout 0.30.12, gdsfactory 9.51.0 and what they pull in. gdsfactory 9.51 needs klayout 0.30.9 or newer, so the machine's KLayout 0.30.8 is not the one that the Python code imports. ihp-gdsfactory and klayout-pex are not installed yet, because nothing built so far reads them.
