@@ -6,11 +6,11 @@ endif
 VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := zc_latch_x1
+CELLS := zc_latch_x1 zc_slice_empty
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup gds lef arrays views signoff commit-views test pytest clean
+.PHONY: all setup gds lef arrays views rails nets signoff swing commit-views test pytest clean
 
 all: signoff
 
@@ -49,8 +49,22 @@ signoff: views
 pytest: setup
 	$(PY) -m pytest -q tests
 
+# the project's own rail check on every slice: 10 mA at a fed end, 35 vias per cut in each rail
+rails: gds
+	for cell in $(CELLS); do \
+	  $(PY) -m zocal.checks.rails --current-ma 10 --vias-required 35 --gds build/gds/$$cell.gds --cell $$cell || exit 1; \
+	done
+
+# the empty slice has no device for lvs, so its nets are traced here: no short, guards on VEE
+nets: gds
+	$(PY) -m zocal.checks.nets build/gds/zc_slice_empty.gds zc_slice_empty --guards
+
+# the project's swing check reads the figures of the sign-off run just made
+swing: signoff
+	$(PY) -m zocal.checks.swing $(CELLS)
+
 # the tests, then every view rebuilt and judged whole, then what is still open
-test: pytest signoff
+test: pytest rails nets signoff swing
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -35,7 +35,7 @@ First review
        common-base pair with bases on VCC, and the AND's B_N reaches Y_N
        through an upper device with its base on VCC.
      - HBT-limit bench on zc_buf_x1 and zc_and2_x1 at every corner and
-       temperature, pending (``statement:bench:hbt_limits``,
+       temperature, pending (``zocal:spec:latch_hbt_*``, ``statement:check:hbt_limits``,
        ``statement:cell:zc_buf_x1``, ``statement:cell:zc_and2_x1``)
    * - 2
      - The lower bound on V_RE used V_BE at 1 mA typical for every level. At
@@ -47,16 +47,17 @@ First review
        Nx=1 and carry at least 0.5 mA.
      - HBT-limit bench on zc_latch_x1 with VBIAS forced to the window's lower
        edge, and to 0.50 V where it must fail, pending
-       (``statement:bench:hbt_limits``)
+       (``zocal:spec:latch_hbt_*``, ``statement:check:hbt_limits``)
    * - 3
      - The V_RE, swing and tail-current windows contradicted each other,
        because R_L/R_E drifted from 0.487 to 0.513 over the resistor corners.
      - serious
      - R_E is two load units in series, so R_L/R_E is exactly 0.5. The windows
        were set again with their reasons.
-     - Swing, V_RE and tail-current spec rows, and the swing-against-I·R check
-       whose unit test computes R_L/R_E at the three resistor corners, pending
-       (``statement:check:swing_ir``)
+     - Swing, V_RE and tail-current spec rows of zc_latch_x1 (bench latch_dc
+       in ``signoff run signoff/zocal.toml``), and the swing-against-I·R check
+       ``python -m zocal.checks.swing``, whose unit tests compute R_L/R_E at
+       the three resistor corners (``tests/test_swing.py``)
    * - 4
      - The rail rating summed the layers' limits, but current divides by
        conductance. Metal1 took up to 29% of 10 mA, 1.44 mA/µm against
@@ -94,7 +95,7 @@ First review
        row.
      - Both fault entries and a unit test of the HBT-limit check with this
        case, pending (``statement:fault:swapped_and_inputs``,
-       ``statement:bench:hbt_limits``)
+       ``zocal:spec:latch_hbt_*``, ``statement:check:hbt_limits``)
    * - 8
      - The abutment arrays used mirrored orientations. MX touches one slice's
        VCC rail to its neighbour's VEE rail.
@@ -121,7 +122,7 @@ First review
        output level and swing.
      - Merged-taps fault on the div2-beside-div2 array and that array's bench,
        pending (``statement:fault:merged_divider_taps``,
-       ``statement:array:zc_div2_x1+zc_div2_x1``)
+       ``statement:arrays:all_pairs``)
    * - 11
      - A latch beside a latch was called master and slave, although both are
        transparent while CK is high.
@@ -158,7 +159,7 @@ Second review
      - serious, held (0.446 V in the study)
      - Tail Nx=2 and a design window for V_RE of 0.56 to 0.64 V.
      - HBT-limit spec rows over whole clock cycles (latch_hbt_vbc for
-       zc_latch_x1), pending (``statement:bench:hbt_limits``), and
+       zc_latch_x1), pending (``zocal:spec:latch_hbt_*``, ``statement:check:hbt_limits``), and
        ``python studies/review_cases/run.py``
    * - 14
      - A load on prescaler output Q2 or Q4 also loads the next stage's clock,
@@ -176,7 +177,7 @@ Second review
        slice. zc_buf_x1 and zc_lsf_x1 drive T1 and break the incoming T1, and
        zc_and2_x1 takes B on T1.
      - lvs of each array against its junction table as cells are added,
-       pending (one ``statement:array`` key per array)
+       pending (``statement:arrays:all_pairs``)
    * - 16
      - Tails exceed V_CE 1.40 V while the bias starts.
      - serious, held (2.50 V peak in the study when VBIAS lags VCC)

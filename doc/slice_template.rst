@@ -48,8 +48,12 @@ in µm and lie on the kit's 5 nm grid.
    * - VCC rail
      - top edge, Metal1 2.0, Metal2 to Metal5 3.0 each
      - At 10 mA per fed end, Metal1 carries at most 17% of the current
-       (0.84 mA/µm against 1 mA/µm) and each strap at most 0.77 mA/µm against
-       2 mA/µm (SG13G2 Process Specification, sections 2.13 and 2.15).
+       (0.84 mA/µm against 1 mA/µm) and each strap at most 29%
+       (0.96 mA/µm against 2 mA/µm), each layer taken at its lowest sheet
+       resistance with the others at their highest (SG13G2 Process
+       Specification, sections 2.13 and 2.15). The rail check
+       ``python -m zocal.checks.rails`` computes these shares and counts the
+       vias of each rail, at least 35 per cut layer.
    * - VEE rail
      - bottom edge, same stack as VCC
      - As for VCC. VEE is also the substrate.
@@ -343,11 +347,20 @@ VEE rail and, through Via1, both VEE guard tracks.
 Changes
 -------
 
-One change to the template geometry was made before any cell was committed.
-The tail HBT went from Nx=1 to Nx=2 after the clock-crossing case of the design
-review, which widens the drawn content of every cell with a tail by one emitter
-pitch (1.85 µm). For zc_latch_x1 this gives 32.64 µm instead of 30.72 µm after
-rounding to the width step. The numbers in ``tech/slice.toml`` did not change.
+No number of the template changed while zc_latch_x1 was drawn. The first
+``signoff run signoff/zocal.toml --only drc,lvs`` on the latch passed lvs and
+failed drc on pSD.b (8 places) and EXTB.c (4 places), where the emitter
+resistor and the loads came within 0.31 µm of the rings' pSD. Both were cured
+inside the cell, by moving the emitter resistor 0.31 µm further below the lower
+ring and the loads 0.02 µm further above the upper ring, so the template kept
+its numbers.
 
-``signoff run signoff/zocal.toml --only drc,lvs`` passed on zc_latch_x1 drawn
-to this template, with drc passing 1 of 1 item and lvs 2 of 2 items.
+The tail HBT went from Nx=1 to Nx=2 after the clock-crossing case of the
+design review. This is a change of the cell, not of the template. It widens
+the drawn content of every cell with a tail by one emitter pitch (1.85 µm),
+and zc_latch_x1 grew from 30.72 µm to 32.64 µm.
+
+After both changes ``signoff run signoff/zocal.toml`` passed drc (1 of 1
+item), lvs (2 of 2), pex, lef, original and rebuilt on zc_latch_x1, and
+``signoff run signoff/arrays.toml`` passed drc and lvs on the latch-beside-latch
+array.

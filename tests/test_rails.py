@@ -42,8 +42,9 @@ def test_template_stack(stack, metal):
     assert rows["Metal1"].share == pytest.approx(206 / 1226, rel=1e-6)
     assert rows["Metal1"].density == pytest.approx(0.840, abs=0.005)
     assert rows["Metal1"].limit == 1.0
+    # a strap at 73 with every other layer at its maximum takes 28.7% of the current
     for layer in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        assert rows[layer].density == pytest.approx(0.764, abs=0.005)
+        assert rows[layer].density == pytest.approx(0.956, abs=0.005)
         assert rows[layer].limit == 2.0
     assert report.ok
 
@@ -79,14 +80,17 @@ def test_extremes_in_both_orders(stack, metal):
 
     rows = worst(report)
     assert rows["Metal1"].case == "Metal1 min"
-    assert rows["Metal2"].case == "Metal1 max"
+    # Metal2 is worst at its own minimum with the rest, Metal1 too, at their maximum
+    assert rows["Metal2"].case == "Metal2 min"
+    assert rows["Metal2"].density == pytest.approx(10 * (3 / 73) / (2 / 135 + 3 / 73 + 3 * 3 / 103) / 3, rel=1e-6)
+    assert rows["Metal2"].density == pytest.approx(0.956, abs=0.001)
 
 
 def test_bottom_layer_sets_the_cases(metal):
     report = rails.check_rails({"Metal3": 3.0, "Metal2": 3.0}, 10.0, metal)
     rows = worst(report)
     assert rows["Metal2"].case == "Metal2 min"
-    assert rows["Metal3"].case == "Metal2 max"
+    assert rows["Metal3"].case == "Metal3 min"
     assert rows["Metal2"].density == pytest.approx(10 * 103 / 176 / 3, rel=1e-6)
 
 
@@ -186,3 +190,54 @@ def test_cli_exit_codes(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         rails.main(["--current-ma", "ten"])
     assert stop.value.code == 2
+
+
+# vias counted in a drawn slice
+
+def _slice_gds(tmp_path, bottom, top, cut="Via1"):
+    import klayout.db as db
+
+    from zocal import pdk
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("slice")
+    index = layout.layer(*pdk.layer(cut))
+    for count, y in ((bottom, 1.0), (top, 40.5)):
+        for n in range(count):
+            cell.shapes(index).insert(db.DBox(0.145 + 0.48 * n, y - 0.095, 0.335 + 0.48 * n, y + 0.095))
+    path = tmp_path / "slice.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_drawn_vias_take_the_poorer_rail(tmp_path):
+    stack = {"Metal1": 2.0, "Metal2": 3.0}
+    few_below = rails.count_rail_vias(_slice_gds(tmp_path, 34, 40), "slice", stack)
+    few_above = rails.count_rail_vias(_slice_gds(tmp_path, 40, 34), "slice", stack)
+    assert few_below == few_above == {"Via1": 34}
+
+
+def test_drawn_vias_just_short_fail(tmp_path, metal):
+    # 2 mA keeps both layers within their density, so only the via count decides
+    stack = {"Metal1": 2.0, "Metal2": 3.0}
+    short = rails.count_rail_vias(_slice_gds(tmp_path, 34, 34), "slice", stack)
+    assert not rails.check_rails(stack, 2.0, metal, short, 35).ok
+    enough = rails.count_rail_vias(_slice_gds(tmp_path, 35, 35), "slice", stack)
+    assert rails.check_rails(stack, 2.0, metal, enough, 35).ok
+
+
+def test_missing_cut_layer_counts_zero(tmp_path, metal):
+    stack = {"Metal1": 2.0, "Metal2": 3.0, "Metal3": 3.0}
+    drawn = rails.count_rail_vias(_slice_gds(tmp_path, 40, 40), "slice", stack)
+    assert drawn == {"Via1": 40, "Via2": 0}
+    report = rails.check_rails(stack, 2.0, metal, drawn, 35)
+    assert [row.ok for row in report.vias] == [True, False]
+
+
+def test_drawn_vias_bad_input(tmp_path):
+    stack = {"Metal1": 2.0, "Metal2": 3.0}
+    with pytest.raises(rails.RailInputError, match="file not found"):
+        rails.count_rail_vias(tmp_path / "none.gds", "slice", stack)
+    with pytest.raises(rails.RailInputError, match="no cell other"):
+        rails.count_rail_vias(_slice_gds(tmp_path, 1, 1), "other", stack)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from zocal import pdk, template
 
-CELLS = ["zc_latch_x1"]
+CELLS = ["zc_latch_x1", "zc_slice_empty"]
 
 
 def gds(names, folder, template_path=template.SLICE_FILE, cases=template.CASES):
@@ -16,7 +16,7 @@ def gds(names, folder, template_path=template.SLICE_FILE, cases=template.CASES):
         if name not in CELLS:
             raise template.TemplateError(f"no generator for a cell named {name}")
         module = importlib.import_module(f"zocal.cells.{name}")
-        built.append((name, module.build(template.case(name, cases), template_path)))
+        built.append((name, module.build(template.case(name, cases, module.REQUIRED), template_path)))
     return [cell.write(Path(folder) / f"{name}.gds") for name, cell in built]
 
 

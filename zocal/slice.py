@@ -93,6 +93,14 @@ class Slice:
         self.paint.rect("Metal1", x + 0.08, metal1_top - 0.1, x + width - 0.08, bottom + 0.3)
         return x + width / 2
 
+    def pair_tap(self, x, bottom, top, reach, rows):
+        """A tap column beside a pair, with its pSD bridged out to the rings' pSD edges in reach (x0, x1)
+        over rows (y0, y1), so that no pSD gap falls below pSD.b."""
+        centre = self.tap_column(x, bottom, top)
+        width = self.t.tap_column_width
+        self.paint.rect("pSD", min(x - 0.03, *reach), rows[0], max(x + width + 0.03, *reach), rows[1])
+        return centre
+
     # tracks
 
     def track_span(self, index):

@@ -177,14 +177,17 @@ def _validate(template, data):
                     raise TemplateError(f"{path}: edges.{cell}.{side} has no entry for {group}")
 
 
-def case(name, folder=CASES):
+TAIL_CELL = {"load.w": float, "load.l": float, "tail.v_re": float, "cell.nx": int, "tail.nx": int,
+             "tail.emitter_units": int}
+
+
+def case(name, folder=CASES, required=None):
+    """A cell's parameter table; required maps dotted keys to float or int (default: a cell with a tail)."""
     path = Path(folder) / f"{name}.toml"
     data = read_toml(path)
     _get(data, "cell.name", path, str)
     if data["cell"]["name"] != name:
         raise TemplateError(f"{path}: cell.name is {data['cell']['name']!r}, not {name!r}")
-    for key in ("load.w", "load.l", "tail.v_re"):
-        _get(data, key, path)
-    for key in ("cell.nx", "tail.nx", "tail.emitter_units"):
-        _get(data, key, path, int)
+    for key, kind in (TAIL_CELL if required is None else required).items():
+        _get(data, key, path, kind)
     return data

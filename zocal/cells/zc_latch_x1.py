@@ -4,6 +4,7 @@ from zocal.pcells import (BASE_Y, COLLECTOR_Y, EMITTER_PITCH, PSD_BOTTOM, PSD_HA
 from zocal.slice import Slice
 
 NAME = "zc_latch_x1"
+REQUIRED = template.TAIL_CELL
 
 # Metal3 lane offsets from a device centre, and the Via1 offset on a base or collector pin
 LANE_NEAR = 0.96
@@ -48,15 +49,11 @@ def build(case=None, template_path=template.SLICE_FILE):
     cell.add("LoadPair", {"device": "rppd", "w": w, "l": l, "spacing": pitch},
              f"zc_loadpair_w{_tag(w)}_l{_tag(l)}_s{_tag(pitch)}", c0, load_y)
 
-    # substrate taps beside every pair, pSD bridged to the rings
-    ring_top = up + 3.58
-    for index, x in enumerate(taps):
-        centre = cell.tap_column(x, 2.3, ring_top)
-        cell.tie_guards(centre)
-        ring = c0 - PSD_HALF_X if index == 0 else (c2 - PSD_HALF_X if index == 1 else c3 + PSD_HALF_X)
-        cell.paint.rect("pSD", min(x - 0.03, ring), low + PSD_BOTTOM, max(x + tap + 0.03, ring), up + PSD_TOP)
-        if index == 1:
-            cell.paint.rect("pSD", c1 + PSD_HALF_X, low + PSD_BOTTOM, x, up + PSD_TOP)
+    # substrate taps on both sides of every pair
+    rows = (low + PSD_BOTTOM, up + PSD_TOP)
+    reaches = [(c0 - PSD_HALF_X, c0 - PSD_HALF_X), (c1 + PSD_HALF_X, c2 - PSD_HALF_X), (c3 + PSD_HALF_X, c3 + PSD_HALF_X)]
+    for x, reach in zip(taps, reaches):
+        cell.tie_guards(cell.pair_tap(x, 2.3, up + 3.58, reach, rows))
 
     paint = cell.paint
 
@@ -102,14 +99,14 @@ def build(case=None, template_path=template.SLICE_FILE):
 
     # emitter resistor to VEE
     left, right, bottom = tail_ground_head(tail_nx, w, l, units)
-    paint.rect("Metal1", tail_x + left, t.metal1_width - 0.1, tail_x + right, low + bottom + 0.3)
+    cell.connect_to_rail(tail_x + (left + right) / 2, low + bottom + 0.3, "VEE", width=right - left)
 
     # loads: VCC on the left head, collector riser on the right head
     head_left = (-l / 2 - 0.43, -l / 2 - 0.13)
     head_right = (l / 2 + 0.13, l / 2 + 0.43)
     for x in (c0, c1):
         paint.rect("Metal1", x + head_right[0], up + 1.01, x + head_right[1], load_y)
-        paint.rect("Metal1", x + head_left[0], load_y, x + head_left[1], t.height - t.metal1_width + 0.1)
+        cell.connect_to_rail(x + sum(head_left) / 2, load_y, "VCC", width=head_left[1] - head_left[0])
 
     # hold pair collectors rise to the local tracks
     q_track, qn_track = t.track_y(20), t.track_y(21)

@@ -141,12 +141,15 @@ def parse_stack(text):
 # current sharing
 
 def sheet_cases(stack, metal):
-    bottom = min(stack, key=_level)
-    return {
-        "typical": {layer: metal.sheet[layer][1] for layer in stack},
-        f"{bottom} min": {layer: metal.sheet[layer][0 if layer == bottom else 2] for layer in stack},
-        f"{bottom} max": {layer: metal.sheet[layer][2 if layer == bottom else 0] for layer in stack},
-    }
+    """Typical sheets, then each layer at its minimum with the others at their maximum (that layer's worst),
+    then the bottom layer at its maximum with the others at their minimum."""
+    layers = sorted(stack, key=_level)
+    cases = {"typical": {layer: metal.sheet[layer][1] for layer in layers}}
+    for low in layers:
+        cases[f"{low} min"] = {layer: metal.sheet[layer][0 if layer == low else 2] for layer in layers}
+    bottom = layers[0]
+    cases[f"{bottom} max"] = {layer: metal.sheet[layer][2 if layer == bottom else 0] for layer in layers}
+    return cases
 
 
 def worst_rows(rows):
@@ -165,8 +168,38 @@ def via_rows(stack, current_ma, metal, drawn=None, required=0):
             raise RailInputError(f"{metal.source}: via.{cut} is missing")
         limit = metal.via[cut]
         need = max(math.ceil(round(current_ma / limit, 9)), required)
-        rows.append(ViaRow(cut, limit, need, drawn, None if drawn is None else drawn >= need))
+        count = drawn.get(cut, 0) if isinstance(drawn, dict) else drawn
+        rows.append(ViaRow(cut, limit, need, count, None if count is None else count >= need))
     return rows
+
+
+def count_rail_vias(gds, cell_name, stack, slice_path=SLICE):
+    """Vias drawn per cut layer inside each rail band of a slice; the smaller rail's count for each cut."""
+    import klayout.db as db
+
+    from zocal import pdk
+
+    path = Path(gds)
+    if not path.is_file():
+        raise RailInputError(f"{path}: file not found")
+    data = _read(slice_path)
+    height = _number(slice_path, "slice.height", _get(slice_path, data, "slice.height"))
+    band = _number(slice_path, "rails.strap_width", _get(slice_path, data, "rails.strap_width"))
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise RailInputError(f"{path}: no cell {cell_name}")
+    levels = sorted(_level(layer) for layer in stack)
+    counts = {}
+    for cut in (f"Via{n}" for n in range(levels[0], levels[-1])):
+        index = layout.find_layer(*pdk.layer(cut))
+        shapes = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+        centres = [box.center().to_dtype(layout.dbu) for box in (polygon.bbox() for polygon in shapes.each())]
+        bottom = sum(1 for point in centres if 0 <= point.y <= band)
+        top = sum(1 for point in centres if height - band <= point.y <= height)
+        counts[cut] = min(bottom, top)
+    return counts
 
 
 def check_rails(stack, current_ma, metal, drawn_vias=None, required_vias=0):
@@ -183,7 +216,8 @@ def check_rails(stack, current_ma, metal, drawn_vias=None, required_vias=0):
             raise RailInputError(f"{layer} width {width} um is not above {metal.current[layer][1]} um, "
                                  f"where current.{layer}.limit applies")
     for name, count in (("drawn_vias", drawn_vias), ("required_vias", required_vias)):
-        if count is not None and (isinstance(count, bool) or not isinstance(count, int) or count < 0):
+        values = count.values() if isinstance(count, dict) else [count]
+        if count is not None and any(isinstance(item, bool) or not isinstance(item, int) or item < 0 for item in values):
             raise RailInputError(f"rail check: {name} = {count!r} is not a count")
 
     rows = []
@@ -229,12 +263,19 @@ def main(argv=None):
     parser.add_argument("--stack", help="LAYER=WIDTH,... in um, used instead of the slice template")
     parser.add_argument("--vias-drawn", type=int, help="vias drawn per cut layer at the fed end")
     parser.add_argument("--vias-required", type=int, default=0, help="least via count per cut layer")
+    parser.add_argument("--gds", help="count the vias drawn in both rails of this slice's GDS")
+    parser.add_argument("--cell", help="top cell of --gds")
     args = parser.parse_args(argv)
 
     try:
         stack = parse_stack(args.stack) if args.stack else load_stack(args.slice)
         metal = load_metal(args.metal)
-        report = check_rails(stack, args.current_ma, metal, args.vias_drawn, args.vias_required)
+        drawn = args.vias_drawn
+        if args.gds:
+            if not args.cell:
+                raise RailInputError("--gds needs --cell")
+            drawn = count_rail_vias(args.gds, args.cell, stack, args.slice)
+        report = check_rails(stack, args.current_ma, metal, drawn, args.vias_required)
     except RailInputError as error:
         print(f"rails: {error}", file=sys.stderr)
         return 2
