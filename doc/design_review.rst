@@ -158,8 +158,11 @@ Second review
        (3.135 V, -40 °C, hbt_wcs, res_wcs).
      - serious, held (0.446 V in the study)
      - Tail Nx=2 and a design window for V_RE of 0.56 to 0.64 V.
-     - HBT-limit spec rows over whole clock cycles (latch_hbt_vbc for
-       zc_latch_x1), pending (``zocal:spec:latch_hbt_*``, ``statement:check:hbt_limits``), and
+     - Spec row latch_crossing_vbc of ``signoff run signoff/zocal.toml``
+       (bench latch_crossing on the extracted latch, both clock devices on,
+       V_RE swept to 0.64 V, three temperatures at each corner), which gave
+       0.378 V at ss and -40 °C. The HBT-limit rows over whole clock cycles
+       are pending (``zocal:spec:latch_hbt_*``), and the schematic study is
        ``python studies/review_cases/run.py``
    * - 14
      - A load on prescaler output Q2 or Q4 also loads the next stage's clock,

@@ -248,7 +248,11 @@ rises by about 0.11 V above its value with CK high. With Nx=1 it reaches
 0.40 V at V_RE = 0.621 V, and with Nx=2 at 0.651 V. The tail is therefore drawn
 at Nx=2, and the design window for V_RE narrows to 0.56 to 0.64 V. The
 specification keeps its bounds of 0.56 to 0.66 V, and the project tightens its
-own V_RE spec rows (latch_v_re for zc_latch_x1) to 0.64 V. The breakdown side does not depend on the tail's Nx,
+own V_RE spec rows (latch_v_re for zc_latch_x1) to 0.64 V. On the extracted
+latch with the Nx=2 tail, the row latch_crossing_vbc of
+``signoff run signoff/zocal.toml`` measures 0.378 V at the crossing with V_RE
+at 0.64 V (ss, -40 °C), against its limit of 0.40 V. The breakdown side does
+not depend on the tail's Nx,
 because the tail V_CE there is set by the clock level and the clock pair's
 V_BE.
 
