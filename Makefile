@@ -35,6 +35,7 @@ lef: gds
 
 arrays: gds
 	$(PY) -m zocal.arrays build/gds cdl build/gds build/cdl
+	$(PY) -m zocal.sweep build/gds build/cdl
 
 views: gds lef arrays
 

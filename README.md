@@ -26,7 +26,10 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `zocal/slice.py` | the slice routines: rails, tap strip and columns, tracks, edge pins, Metal3 lanes |
 | `zocal/cells/` | one generator per cell, assembled with gdsfactory |
 | `zocal/arrays.py` | abutment arrays and their schematics, composed from `tests/cases/junctions.toml` |
-| `zocal/checks/rails.py` | the rail check (`python -m zocal.checks.rails`) |
+| `zocal/sweep.py` | the sweep sheet `zc_sweep` with every grid point of `tests/cases/sweep.toml`, and its schematic |
+| `zocal/checks/rails.py` | the rail check: current share and density per layer, vias per rail |
+| `zocal/checks/swing.py` | measured swing against tail current times the hand-computed load, within 10% |
+| `zocal/checks/nets.py` | traces the metal of a slice with no devices for shorts and joins |
 | `cdl/` | schematics, written from the circuit |
 | `lef/` | LEF abstracts written by Magic, committed and compared with each rebuild |
 | `benches/` | ngspice testbenches that `signoff` runs on extracted netlists |
@@ -41,10 +44,13 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 |---|---|
 | `gds` | writes `build/gds/CELL.gds` for every cell |
 | `lef` | writes `build/lef/CELL.lef` with Magic's `lef write` |
-| `arrays` | writes the abutment arrays and their composed schematics to `build/` |
+| `arrays` | writes the abutment arrays, the sweep sheet and their schematics to `build/` |
 | `views` | all of the above |
 | `commit-views` | copies the rebuilt LEF files into `lef/` |
+| `rails` | the rail check on every slice |
+| `nets` | the net trace of the empty slice |
 | `signoff` | `signoff run` on `signoff/zocal.toml` and `signoff/arrays.toml`, whole |
+| `swing` | the swing check on the figures of that run |
 | `pytest` | the unit tests alone |
 
 GDS, extracted netlists and simulation output stay in `build/` and are never committed.
