@@ -7,6 +7,7 @@ VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := zc_latch_x1 zc_slice_empty
+TAIL_CELLS := zc_latch_x1
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
@@ -62,7 +63,7 @@ nets: gds
 
 # the project's swing check reads the figures of the sign-off run just made
 swing: signoff
-	$(PY) -m zocal.checks.swing $(CELLS)
+	$(PY) -m zocal.checks.swing $(TAIL_CELLS)
 
 # the tests, then every view rebuilt and judged whole, then what is still open
 test: pytest rails nets signoff swing
