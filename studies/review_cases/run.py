@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-DECKS = HERE / "decks"
 CDL = HERE.parents[1] / "cdl" / "zc_latch_x1.cdl"
 PDK_ROOT = "/opt/pdk"
 SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -40,10 +39,10 @@ class StudyError(RuntimeError):
 
 
 def latch(tail_nx):
-    text, count = re.subn(r"^(XQT\s.*\snpn13G2\s+Nx=)1\b", rf"\g<1>{tail_nx}",
+    text, count = re.subn(r"^(XQT\s.*\snpn13G2\s+Nx=)\d+\b", rf"\g<1>{tail_nx}",
                           CDL.read_text(), flags=re.M)
     if count != 1:
-        raise StudyError(f"tail XQT with Nx=1 not found exactly once in {CDL}")
+        raise StudyError(f"tail XQT with an Nx not found exactly once in {CDL}")
     return text
 
 
@@ -171,11 +170,10 @@ def startup_deck(corner, vre, tail_nx, length, bias_after_supply):
 
 
 def run_deck(name, text, keys):
-    DECKS.mkdir(exist_ok=True)
-    deck = DECKS / f"{name}.sp"
-    deck.write_text(text)
     folder = Path(os.environ.get("REVIEW_CASES_RUN", "/tmp/review_cases_run")) / name
     folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,

@@ -8,7 +8,7 @@ The tables were produced from the repository root with
 .venv/bin/python studies/review_cases/run.py
 ```
 
-which writes its decks to `studies/review_cases/decks`, runs each one with `ngspice -b` in its own folder under /tmp/review_cases_run, and stops with an error when a measurement is missing or not a number, or when V_RE misses its target by more than 2 mV. A full run takes about 8 s on two cores.
+which writes each deck into its own folder under /tmp/review_cases_run, runs it there with `ngspice -b`, and stops with an error when a measurement is missing or not a number, or when V_RE misses its target by more than 2 mV. A full run takes about 8 s on two cores.
 
 ## Clock followers
 
