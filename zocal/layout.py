@@ -4,13 +4,11 @@ import klayout.db as db
 
 from zocal import pdk
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
         ("Metal4", "Metal5"): "Via4"}
 VIA_SIZE = 0.19
 # pad that holds a via with the endcap enclosure on all four sides and meets Mn.d
 PAD = 0.39
-NARROW_PAD = 0.29
 
 
 def um(value):
@@ -49,12 +47,6 @@ class Drawing:
             self.rect(lower, x - lower_pad[0] / 2, y - lower_pad[1] / 2, x + lower_pad[0] / 2, y + lower_pad[1] / 2)
         if upper_pad:
             self.rect(upper, x - upper_pad[0] / 2, y - upper_pad[1] / 2, x + upper_pad[0] / 2, y + upper_pad[1] / 2)
-
-    def stack(self, lower, upper, x, y, pad=(PAD, PAD)):
-        """Vias from one metal up to another, with a pad on every layer between."""
-        first, last = METALS.index(lower), METALS.index(upper)
-        for level in range(first, last):
-            self.via(METALS[level], METALS[level + 1], x, y, pad, pad)
 
     def pin(self, name, metal, x1, y1, x2, y2, at=None):
         self.rect(metal, x1, y1, x2, y2)

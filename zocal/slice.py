@@ -6,7 +6,6 @@ import klayout.db as db
 from zocal import layout as draw
 from zocal import pcells, template
 
-TRACK_SPACE = 0.21
 LANE = 0.2
 
 
@@ -103,10 +102,6 @@ class Slice:
 
     # tracks
 
-    def track_span(self, index):
-        y = self.t.track_y(index)
-        return y - self.t.track_width / 2, y + self.t.track_width / 2
-
     def wire(self, y, x1, x2):
         self.paint.hwire("Metal2", x1, x2, y, self.t.track_width)
 
@@ -161,10 +156,6 @@ class Slice:
         self.paint.vwire("Metal3", x, min(y1, y2) - 0.145, max(y1, y2) + 0.145, LANE)
         for y in (y1, y2):
             self.paint.via("Metal2", "Metal3", x, y, None, None)
-
-    def drop(self, x, track_y, device_y):
-        """A tap from a Metal2 track down (or up) a Metal3 lane to a Metal2 pad."""
-        self.lane(x, track_y, device_y)
 
     def connect_to_rail(self, x, y, rail, metal="Metal1", width=0.4):
         """Run a vertical wire from a point to a rail on the named metal."""

@@ -17,10 +17,16 @@ FOLLOWER_CURRENT = 0.5e-3
 VCE_LIMIT = 1.40
 VBC_LIMIT = 0.40
 VCE_MODEL_FLOOR = 0.40
+SWING_FLOOR = 0.25
+CLOCK_PERIOD = 50e-12
+LOADS = (0, 10, 25, 50)
+LOAD_VRE = 0.60
 
 CORNERS = {
     "cold_wcs": {"vcc": 3.135, "temp": -40, "hbt": "hbt_wcs", "res": "res_wcs"},
     "hot_bcs": {"vcc": 3.465, "temp": 125, "hbt": "hbt_bcs", "res": "res_bcs"},
+    "tt": {"vcc": 3.3, "temp": 27, "hbt": "hbt_typ", "res": "res_typ"},
+    "ss": {"vcc": 3.135, "temp": 125, "hbt": "hbt_wcs", "res": "res_wcs"},
 }
 
 LATCH_HBTS = {
@@ -39,7 +45,8 @@ class StudyError(RuntimeError):
 
 
 def latch(tail_nx):
-    text, count = re.subn(r"^(XQT\s.*\snpn13G2\s+Nx=)\d+\b", rf"\g<1>{tail_nx}",
+    drawn = r"\g<2>" if tail_nx is None else tail_nx
+    text, count = re.subn(r"^(XQT\s.*\snpn13G2\s+Nx=)(\d+)\b", rf"\g<1>{drawn}",
                           CDL.read_text(), flags=re.M)
     if count != 1:
         raise StudyError(f"tail XQT with an Nx not found exactly once in {CDL}")
@@ -132,6 +139,41 @@ def crossing_deck(corner, vre, tail_nx, length, transient):
                  "meas tran tran_delay trig clock val=0 rise=3 targ output val=0 cross=3\n"
                  "echo RESULT tran_vbc_max $&tran_vbc_max tran_vce_min $&tran_vce_min"
                  " tran_vce_max $&tran_vce_max tran_q_pp $&tran_q_pp tran_delay $&tran_delay\n")
+    return deck + ".endc\n.end\n"
+
+
+def load_deck(corner, vre, length, load):
+    vcc = CORNERS[corner]["vcc"]
+    low = vcc - SWING
+    edge = 10e-12
+    clock = f"{10e-12:.4g} {edge:.4g} {edge:.4g} {CLOCK_PERIOD / 2 - edge:.4g} {CLOCK_PERIOD:.4g}"
+    start, stop = 5 * CLOCK_PERIOD, 8 * CLOCK_PERIOD
+    window = f"from={start:.4g} to={stop:.4g}"
+    falls = "".join(f"meas tran fall_{n} trig v(ck) val=$&ck_top td={start:.4g} fall={n}"
+                    f" targ v(ck) val=$&ck_bottom td={start:.4g} fall={n}\n"
+                    for n in (1, 2, 3))
+    deck = (header(f"clock follower load, {corner}, C_load {load} fF, V_RE {vre} V, tail as drawn",
+                   corner, tail_nx=None)
+            + f"VCC vcc 0 {vcc}\n"
+            + "VB vbias 0 1.2\n"
+            + f"VD d 0 {vcc}\n"
+            + f"VDN dn 0 {low:.4f}\n"
+            + f"VCKB ckb 0 dc {vcc} pulse({vcc} {low:.4f} {clock})\n"
+            + f"VCKNB cknb 0 dc {low:.4f} pulse({low:.4f} {vcc} {clock})\n"
+            + followers(length)
+            + (f"CL ck 0 {load}f\n" if load else "")
+            + "X1 d dn ck ckn q qn vbias vcc 0 zc_latch_x1\n"
+            + ".control\nset num_threads=1\n"
+            + bias_search(vre)
+            + "op\n" + echo("bias", {"vre": "v(x1.ne)"})
+            + f"tran 0.25p {stop:.4g} 0 0.25p\n"
+            + f"meas tran ck_high max v(ck) {window}\n"
+            + f"meas tran ck_low min v(ck) {window}\n"
+            + "let ck_top = ck_high - 0.1 * (ck_high - ck_low)\n"
+            + "let ck_bottom = ck_low + 0.1 * (ck_high - ck_low)\n"
+            + falls
+            + echo("load", {"pp": "ck_high - ck_low", "fall_1": "fall_1",
+                            "fall_2": "fall_2", "fall_3": "fall_3"}))
     return deck + ".endc\n.end\n"
 
 
@@ -248,11 +290,33 @@ def startup(corner, vre, tail_nx, length, bias_after_supply):
     return values
 
 
+def slowest_fall(falls):
+    if not falls or min(falls) <= 0:
+        raise StudyError(f"fall times {falls} are not all positive")
+    return max(falls)
+
+
+def loads_keeping_swing(points, corner):
+    swings = {load: values["load_pp"] for (where, load), values in points.items() if where == corner}
+    if not swings:
+        raise StudyError(f"no load points for {corner}")
+    return [load for load, swing in swings.items() if swing >= SWING_FLOOR]
+
+
+def follower_load(corner, length, load):
+    keys = ["bias_vre", "load_pp", "load_fall_1", "load_fall_2", "load_fall_3"]
+    name = f"load_{corner}_{load}ff"
+    values = run_deck(name, load_deck(corner, LOAD_VRE, length, load), keys)
+    check_vre(name, values["bias_vre"], LOAD_VRE)
+    values["load_fall"] = slowest_fall([values[f"load_fall_{n}"] for n in (1, 2, 3)])
+    return values
+
+
 def mark(value, ok):
     return f"{value:.3f}" if ok else f"**{value:.3f}**"
 
 
-def report(sizes, case1, breakdown, case4):
+def report(sizes, case1, breakdown, case4, load_sizes, loads):
     out = ["| corner | pull-down l (µm) | follower I at low (mA) | follower V_BE (V) |",
            "|---|---|---|---|"]
     for corner, (length, values) in sizes.items():
@@ -302,6 +366,20 @@ def report(sizes, case1, breakdown, case4):
                    f"| {mark(worst_vce, worst_vce <= VCE_LIMIT)} (X{worst.upper()}) "
                    f"| {values[f'vce_{second}']:.3f} (X{second.upper()}) "
                    f"| {values['vce_fol']:.3f} |")
+
+    out += ["", "| corner | pull-down l (µm) | C_load (fF) | emitter swing (mV) "
+            "| fall 10-90% (ps) | mean fall slew 10-90% (mV/ps) |", "|---|---|---|---|---|---|"]
+    for (corner, load), values in loads.items():
+        swing = values["load_pp"] * 1e3
+        shown = f"{swing:.0f}" if values["load_pp"] >= SWING_FLOOR else f"**{swing:.0f}**"
+        fall = values["load_fall"] * 1e12
+        out.append(f"| {corner} | {load_sizes[corner][0]:.3f} | {load} | {shown} "
+                   f"| {fall:.1f} | {0.8 * swing / fall:.1f} |")
+
+    out += ["", "| corner | C_load with swing from 250 mV (fF) |", "|---|---|"]
+    for corner in load_sizes:
+        kept = loads_keeping_swing(loads, corner)
+        out.append(f"| {corner} | {', '.join(map(str, kept)) if kept else 'none'} |")
     return "\n".join(out)
 
 
@@ -311,13 +389,15 @@ def main():
     args = parser.parse_args()
 
     # follower pull-downs per corner
-    sizes = {corner: size_follower(corner) for corner in CORNERS}
-    length = {corner: sizes[corner][0] for corner in CORNERS}
+    sizes = {corner: size_follower(corner) for corner in ("cold_wcs", "hot_bcs")}
+    load_sizes = {corner: size_follower(corner) for corner in ("tt", "ss")}
+    length = {corner: size[0] for corner, size in (sizes | load_sizes).items()}
 
     # study points
     case1_points = [(vre, nx) for vre in (0.56, 0.60, 0.66) for nx in (1, 2, 4)]
     breakdown_points = [(0.56, nx) for nx in (1, 2, 4)]
     case4_points = [(0.60, nx, True) for nx in (1, 2, 4)] + [(0.60, 1, False)]
+    load_points = [(corner, load) for corner in load_sizes for load in LOADS]
     with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
         case1 = {point: pool.submit(crossing, "cold_wcs", *point, length["cold_wcs"], True)
                  for point in case1_points}
@@ -325,11 +405,14 @@ def main():
                      for point in breakdown_points}
         case4 = {(vre, nx, after): pool.submit(startup, "hot_bcs", vre, nx, length["hot_bcs"], after)
                  for vre, nx, after in case4_points}
+        loads = {(corner, load): pool.submit(follower_load, corner, length[corner], load)
+                 for corner, load in load_points}
         case1 = {point: job.result() for point, job in case1.items()}
         breakdown = {point: job.result() for point, job in breakdown.items()}
         case4 = {point: job.result() for point, job in case4.items()}
+        loads = {point: job.result() for point, job in loads.items()}
 
-    print(report(sizes, case1, breakdown, case4))
+    print(report(sizes, case1, breakdown, case4, load_sizes, loads))
 
 
 if __name__ == "__main__":
