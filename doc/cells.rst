@@ -81,4 +81,7 @@ throughout the fastest stated supply ramp, with no second reference on VBIAS.
 zc_prescaler states a maximum load for each of its outputs Q2, Q4 and Q8.
 Q2 and Q4 also clock the next stage, so its logic, swing, delay and
 toggle-rate rows run with all three outputs at that load together. Isolating
-followers are added if those rows fail.
+followers are added if those rows fail. At 20 GHz on Q2, a follower of
+0.5 mA kept a swing of 250 mV or more into 25 fF and fell to 231 mV (tt) and
+219 mV (ss) into 50 fF in the schematic study, with one latch clock input as
+the next stage.

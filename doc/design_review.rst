@@ -9,7 +9,7 @@ reported only faults that they could show with a failing case. Findings 9 to
 added. The figures of findings 1 to 12 come from decks with ideal or kit
 resistors and no layout parasitics, so every fix must be shown again on
 extracted netlists by the test in its row. A second review read only the plan
-and the specification and simulated nothing. Its cases 13 and 16 were
+and the specification and simulated nothing. Its cases 13, 14 and 16 were
 simulated at schematic level by ``python studies/review_cases/run.py``. A test
 marked pending is not built yet and is listed under its key in
 ``signoff/pending``.
@@ -167,11 +167,13 @@ Second review
    * - 14
      - A load on prescaler output Q2 or Q4 also loads the next stage's clock,
        and no row sets that load.
-     - not shown, zc_prescaler is not built yet
+     - serious, held (a 0.5 mA follower swings 231 mV at tt and 219 mV at
+       ss into 50 fF at 20 GHz, against 250 mV)
      - Rule for zc_prescaler: a stated maximum load per tap, with the logic,
        swing, delay and toggle-rate rows run with all three taps at that load
-       together.
-     - Pending (``statement:cell:zc_prescaler``)
+       together. The follower study keeps 250 mV up to 25 fF at both corners.
+     - Pending (``statement:cell:zc_prescaler``), and
+       ``python studies/review_cases/run.py``
    * - 15
      - The track map left no usable L1 track for the outputs of zc_buf_x1 and
        zc_lsf_x1.

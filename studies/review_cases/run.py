@@ -291,7 +291,7 @@ def startup(corner, vre, tail_nx, length, bias_after_supply):
 
 
 def slowest_fall(falls):
-    if not falls or min(falls) <= 0:
+    if not falls or not all(fall > 0 for fall in falls):
         raise StudyError(f"fall times {falls} are not all positive")
     return max(falls)
 
@@ -300,6 +300,8 @@ def loads_keeping_swing(points, corner):
     swings = {load: values["load_pp"] for (where, load), values in points.items() if where == corner}
     if not swings:
         raise StudyError(f"no load points for {corner}")
+    if not all(swing > 0 for swing in swings.values()):
+        raise StudyError(f"{corner}: swings {swings} are not all positive")
     return [load for load, swing in swings.items() if swing >= SWING_FLOOR]
 
 

@@ -8,7 +8,7 @@ The tables were produced from the repository root with
 .venv/bin/python studies/review_cases/run.py
 ```
 
-which writes each deck into its own folder under /tmp/review_cases_run, runs it there with `ngspice -b`, and stops with an error when a measurement is missing or not a number, or when V_RE misses its target by more than 2 mV. A full run takes about 8 s on two cores.
+which writes each deck into its own folder under /tmp/review_cases_run, runs it there with `ngspice -b`, and stops with an error when a measurement is missing or not a number, or when V_RE misses its target by more than 2 mV. A full run takes about 10 s on two cores.
 
 ## Clock followers
 
@@ -67,3 +67,25 @@ With VBIAS held at 0 V the tail is off, and NC rides one small V_BE below the fo
 The crossing limit is met by either of two changes. The first keeps the tail at Nx=1 and narrows the V_RE window to 0.56 to 0.62 V, which leaves the bias reference a window 60 mV wide instead of 100 mV. The second keeps the window of 0.56 to 0.66 V and draws the tail at Nx=4, with 14 mV of margin at the upper edge. Nx=4 lowers VBIAS by 55 to 64 mV, so a bias reference that sets VBIAS through a replica of the tail must scale that replica too. It also raises the Q peak-to-peak at 10 GHz (0.360 to 0.398 V at V_RE = 0.60 V, unloaded) and takes four times the tail emitter area, while the clock-to-Q delay and the breakdown-side V_CE stay the same.
 
 Neither change helps start-up. In these runs the tail V_CE stays at or below 1.40 V only when VBIAS rises with VCC. With VBIAS at 0 V it crosses 1.40 V at VCC = 2.45 V, so the bias must be up before the supply gets there. The tail carries only nanoamperes at the peak and its base is held by VBIAS, but the V_CE row has no current condition, so start-up with VBIAS following the supply fails it.
+
+## Load on a divider output at 20 GHz
+
+A prescaler output such as Q2 is the emitter of the follower that also clocks the next stage, so a load on the output slows that clock. The divider is not drawn yet, so these runs take only the driver. It is one clock follower as above (npn13G2 Nx=1, rppd pull-down 0.5 µm wide, sized at each corner for 0.5 mA at the low level), whose base is switched by an ideal source between VCC and VCC - S as a 20 GHz square wave with 10 ps edges, the Q2 rate for a 40 GHz input. The emitter drives a capacitor C_load to VEE and the CK pin of one zc_latch_x1, whose tail is as drawn and whose VBIAS is set for V_RE = 0.60 V. CK_N is driven by the complementary follower without C_load. A zc_div2_x1 stage puts two clock bases on this wire, so the second one and the wire itself are left out. The same command as above runs them. Swing and 10-90% fall time are taken over the last three of eight periods (250 to 400 ps), and the fall time is the largest of the three falls. The corners are tt (3.3 V, 27 °C, hbt_typ, res_typ) and ss (3.135 V, 125 °C, hbt_wcs, res_wcs). A bold swing is below the 250 mV lower limit of the swing row.
+
+| corner | pull-down l (µm) | C_load (fF) | emitter swing (mV) | fall 10-90% (ps) | mean fall slew 10-90% (mV/ps) |
+|---|---|---|---|---|---|
+| tt | 8.210 | 0 | 303 | 8.8 | 27.4 |
+| tt | 8.210 | 10 | 298 | 10.4 | 22.9 |
+| tt | 8.210 | 25 | 290 | 15.5 | 15.0 |
+| tt | 8.210 | 50 | **231** | 19.9 | 9.3 |
+| ss | 6.991 | 0 | 301 | 9.3 | 25.9 |
+| ss | 6.991 | 10 | 297 | 11.6 | 20.5 |
+| ss | 6.991 | 25 | 282 | 16.3 | 13.8 |
+| ss | 6.991 | 50 | **219** | 19.6 | 8.9 |
+
+| corner | C_load with swing from 250 mV (fF) |
+|---|---|
+| tt | 0, 10, 25 |
+| ss | 0, 10, 25 |
+
+Up to 25 fF the swing stays at 282 mV or more at both corners. At 50 fF the emitter no longer completes its fall within half a period and the swing drops to 231 mV at tt and 219 mV at ss, below the swing row. The clock keeps about three quarters of its swing, but a 50 fF load on Q2 does fail the row, and no row limits that load yet. Linear interpolation between the 25 and 50 fF rows puts the 250 mV point near 42 fF at tt and 38 fF at ss. The slew-limited hand estimate for 50 fF is 0.5 mA / 50 fF = 10 mV/ps, which gives 30 ps for a 300 mV fall against a 25 ps half period. The 50 fF runs fall at 9.3 mV/ps (tt) and 8.9 mV/ps (ss) between their 10% and 90% points, 7% and 11% below the estimate.
