@@ -46,7 +46,7 @@ def build(case=None, template_path=template.SLICE_FILE):
     cell.add("TailSource", tail, f"zc_tail_nx{tail_nx}_w{_tag(w)}_l{_tag(l)}", tail_x, low)
     load_y = up + PSD_TOP + 0.31 + 0.2 + w / 2
     load_y = round(max(load_y, up + TRANS_TOP + 1.1 + w / 2), 3)
-    cell.add("LoadPair", {"device": "rppd", "w": w, "l": l, "spacing": pitch},
+    cell.add("LoadPair", {"device": case["load"]["device"], "w": w, "l": l, "spacing": pitch},
              f"zc_loadpair_w{_tag(w)}_l{_tag(l)}_s{_tag(pitch)}", c0, load_y)
 
     # substrate taps on both sides of every pair
