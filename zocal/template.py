@@ -177,7 +177,7 @@ def _validate(template, data):
                     raise TemplateError(f"{path}: edges.{cell}.{side} has no entry for {group}")
 
 
-TAIL_CELL = {"load.w": float, "load.l": float, "tail.v_re": float, "cell.nx": int, "tail.nx": int,
+TAIL_CELL = {"load.device": str, "load.w": float, "load.l": float, "tail.v_re": float, "cell.nx": int, "tail.nx": int,
              "tail.emitter_units": int}
 
 
