@@ -5,11 +5,11 @@ BASE_PYTHON := /root/.pyenv/versions/$(PYTHON_VERSION)/bin/python
 endif
 VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := zc_latch_x1 zc_slice_empty
 TAIL_CELLS := zc_latch_x1
-export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
 
 .PHONY: all setup gds lef arrays views rails nets signoff swing commit-views test pytest clean
 

@@ -2,9 +2,10 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from zocal import template
 
 ROOT = Path(__file__).resolve().parents[2]
 SLICE = ROOT / "tech" / "slice.toml"
@@ -53,13 +54,10 @@ class Report:
 # input parsing
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RailInputError(f"{path}: file not found")
     try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise RailInputError(f"{path}: {error}") from None
+        return template.read_toml(path)
+    except template.TemplateError as error:
+        raise RailInputError(str(error)) from None
 
 
 def _get(path, data, key):
