@@ -136,7 +136,10 @@ tail V_CE at or below 1.40 V there needs V_RE of at least 0.54 V, and the
 window starts at 0.56 V to keep 20 mV of margin. The upper bound comes from
 saturation of the tail at 3.135 V and -40 °C with hbt_wcs. Each case is taken
 with that corner's own models, every device at its own current and
-self-heating on.
+self-heating on. The figures in this paragraph come from the design
+review's own decks, with ideal or kit resistors and no layout parasitics. No
+run in this project has repeated them yet; the HBT-limit rows that will are
+listed in ``signoff/pending``.
 
 HBT limits
 ----------
