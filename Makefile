@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON_VERSION ?= 3.12.1
 BASE_PYTHON ?= $(HOME)/.pyenv/versions/$(PYTHON_VERSION)/bin/python
 ifeq ($(wildcard $(BASE_PYTHON)),)
@@ -10,8 +11,11 @@ export PDK ?= ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := zc_latch_x1 zc_slice_empty
 TAIL_CELLS := zc_latch_x1
+LIBERTY_CELLS := zc_latch_x1
+JOBS ?= $(shell nproc)
 
-.PHONY: all setup gds lef arrays views rails nets signoff swing commit-views test pytest clean
+.PHONY: all setup gds lef arrays views extract characterise lib verilog datasheets rails nets signoff swing \
+	commit-views test pytest clean
 
 all: signoff
 
@@ -29,9 +33,14 @@ gds: setup
 lef: gds
 	mkdir -p build/lef
 	for cell in $(CELLS); do \
-	  ZOCAL_GDS=build/gds/$$cell.gds ZOCAL_CELL=$$cell ZOCAL_LEF=build/lef/$$cell.lef \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) scripts/write_lef.tcl > build/lef/$$cell.magic.log 2>&1 || exit 1; \
+	  rm -f build/lef/$$cell.lef; \
+	  if [ -n "$${ZOCAL_OUTPUTS+set}" ]; then outputs="$$ZOCAL_OUTPUTS"; \
+	  else outputs=$$($(PY) -m zocal.characterise.config outputs $$cell) || exit 1; fi; \
+	  ZOCAL_GDS=build/gds/$$cell.gds ZOCAL_CELL=$$cell ZOCAL_LEF=build/lef/$$cell.lef ZOCAL_OUTPUTS="$$outputs" \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) scripts/write_lef.tcl > build/lef/$$cell.magic.log 2>&1 \
+	    || { echo "magic wrote no LEF for $$cell, see build/lef/$$cell.magic.log"; exit 1; }; \
 	  test -s build/lef/$$cell.lef || { echo "no LEF written for $$cell"; exit 1; }; \
+	  grep -q '^ *PIN ' build/lef/$$cell.lef || { echo "the LEF of $$cell has no PIN"; exit 1; }; \
 	done
 
 arrays: gds
@@ -40,13 +49,41 @@ arrays: gds
 
 views: gds lef arrays
 
-# committed views are refreshed from the build only on request
-commit-views: views
-	cp build/lef/*.lef lef/
+# characterisation on the netlists that signoff extract writes, so that signoff simulates the same circuit
+extract: views
+	signoff extract signoff/zocal.toml $(LIBERTY_CELLS)
 
-signoff: views
-	signoff run signoff/zocal.toml
-	signoff run signoff/arrays.toml
+characterise: extract
+	$(PY) -m zocal.characterise $(LIBERTY_CELLS) --jobs $(JOBS) --out build/characterise
+
+lib: characterise
+	$(PY) -m zocal.characterise.liberty $(LIBERTY_CELLS) --results build/characterise --lef build/lef --out build/lib
+
+# the Verilog models carry the committed Liberty's delays
+verilog: setup
+	$(PY) -m zocal.characterise.verilog $(LIBERTY_CELLS) --lib lib/zocal_tt.lib --out build/verilog
+
+# committed views are refreshed from the build only on request
+commit-views: views lib verilog
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(PY) -m zocal.characterise.verilog $(LIBERTY_CELLS) --lib lib/zocal_tt.lib --out verilog
+
+# datasheets quote the spec table of the last sign-off run and the committed Liberty
+datasheets: setup
+	$(PY) -m zocal.characterise.datasheet $(LIBERTY_CELLS) --out doc/datasheets
+
+# both configurations run whole; the last two lines are their verdicts
+signoff: views lib
+	@status=0; \
+	for config in zocal arrays; do \
+	  signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	echo "verdicts (signed off only where both read SIGNOFF PASS):"; \
+	tail -n 1 build/signoff-zocal.txt; \
+	tail -n 1 build/signoff-arrays.txt; \
+	exit $$status
 
 pytest: setup
 	$(PY) -m pytest -q tests
@@ -65,10 +102,24 @@ nets: gds
 swing: signoff
 	$(PY) -m zocal.checks.swing $(TAIL_CELLS)
 
-# the tests, then every view rebuilt and judged whole, then what is still open
-test: pytest rails nets signoff swing
+# the tests, then every view rebuilt and judged whole, then what is still open and the two verdicts
+test: pytest rails nets signoff swing hbt-study divider-study
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	@echo "verdicts (signed off only where both read SIGNOFF PASS):"
+	@tail -n 1 build/signoff-zocal.txt
+	@tail -n 1 build/signoff-arrays.txt
 
 clean:
 	rm -rf build
+
+# the latch's toggle rate against two extracted latches wired as a divider, at tt
+.PHONY: divider-study
+divider-study: signoff
+	$(PY) studies/latch_divider/run.py --corner tt
+
+# the HBT check on the extracted latch with V_RE forced to 0.50 V, where it must flag V_CE, and to 0.56 V
+.PHONY: hbt-study
+hbt-study: gds
+	signoff extract signoff/zocal.toml zc_latch_x1
+	$(PY) studies/low_vre/run.py

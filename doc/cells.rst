@@ -20,12 +20,13 @@ slice.
      - D latch, transparent while CK is high
      - D (L0), CK (L1)
      - Q (L0)
-     - drawn, drc and lvs clean
+     - drawn and characterised, with Liberty, Verilog and a datasheet
+       (``doc/datasheets/zc_latch_x1.md``)
    * - zc_slice_empty
      - rails, taps and every track passed through
      - none
      - none
-     - drawn, drc clean
+     - drawn, drc and lvs clean, judged by a bench in place of logic
    * - zc_dff_x1
      - master-slave flip-flop, rising edge
      - D (L0), CK (L1)

@@ -6,12 +6,13 @@ independent passes that were each given only the statement of work and the
 plan. The passes worked concrete cases in ngspice with the kit's models and
 reported only faults that they could show with a failing case. Findings 9 to
 12 came from one further pass over the interfaces after the track map was
-added. The figures of findings 1 to 12 come from decks with ideal or kit
-resistors and no layout parasitics, so every fix must be shown again on
-extracted netlists by the test in its row. A second review read only the plan
-and the specification and simulated nothing. Its cases 13, 14 and 16 were
-simulated at schematic level by ``python studies/review_cases/run.py``. A test
-marked pending is not built yet and is listed under its key in
+added. The figures in the cases of findings 1 to 12 come from the review's
+own decks, with ideal or kit resistors and no layout parasitics. Those decks
+are not part of this project and were not run here, so every fix must be shown
+again on extracted netlists by the test in its row. A second review read only
+the plan and the specification and simulated nothing. Its cases 13, 14 and 16
+were simulated at schematic level by ``python studies/review_cases/run.py``. A
+test marked pending is not built yet and is listed under its key in
 ``signoff/pending``.
 
 First review
@@ -34,9 +35,10 @@ First review
      - Every cell with a tail has two levels above it. The buffer gets a
        common-base pair with bases on VCC, and the AND's B_N reaches Y_N
        through an upper device with its base on VCC.
-     - HBT-limit bench on zc_buf_x1 and zc_and2_x1 at every corner and
-       temperature, pending (``zocal:spec:latch_hbt_*``, ``statement:check:hbt_limits``,
-       ``statement:cell:zc_buf_x1``, ``statement:cell:zc_and2_x1``)
+     - The HBT-limit check ``python -m zocal.checks.hbt`` runs in bench
+       latch_hbt of ``signoff run signoff/zocal.toml`` on zc_latch_x1 at every
+       corner and temperature. The same bench on zc_buf_x1 and zc_and2_x1 is
+       pending (``statement:cell:zc_buf_x1``, ``statement:cell:zc_and2_x1``)
    * - 2
      - The lower bound on V_RE used V_BE at 1 mA typical for every level. At
        3.465 V, 125 °C and hbt_bcs with the follower at 0.5 mA, the tail V_CE
@@ -45,26 +47,30 @@ First review
      - Bounds derived per corner with each device at its own current, giving
        a V_RE window of 0.56 to 0.66 V. Followers that drive a lower pair are
        Nx=1 and carry at least 0.5 mA.
-     - HBT-limit bench on zc_latch_x1 with VBIAS forced to the window's lower
-       edge, and to 0.50 V where it must fail, pending
-       (``zocal:spec:latch_hbt_*``, ``statement:check:hbt_limits``)
+     - ``make hbt-study`` on the extracted latch at 3.465 V, 125 °C and
+       hbt_bcs. With V_RE at 0.56 V the tail V_CE is 1.358 V and passes, and
+       with V_RE at 0.50 V it is 1.424 V, which the HBT-limit check flags
    * - 3
      - The V_RE, swing and tail-current windows contradicted each other,
        because R_L/R_E drifted from 0.487 to 0.513 over the resistor corners.
      - serious
      - R_E is two load units in series, so R_L/R_E is exactly 0.5. The windows
        were set again with their reasons.
-     - Swing, V_RE and tail-current spec rows of zc_latch_x1 (bench latch_dc
-       in ``signoff run signoff/zocal.toml``), and the swing-against-I·R check
-       ``python -m zocal.checks.swing``, whose unit tests compute R_L/R_E at
-       the three resistor corners (``tests/test_swing.py``)
+     - The TailSource parameter check (units must be 2), with the generator
+       drawing R_E from the load's own w and l, lvs of zc_latch_x1 against its
+       CDL in ``signoff run signoff/zocal.toml``, and ``tests/test_swing.py``,
+       which reads R_L and R_E from the CDL and from the drawn TailSource and
+       LoadPair parameters and checks R_L/R_E = 0.5 at the three resistor
+       corners, with a planted CDL (one emitter unit 1.13 µm long) that must
+       fail. The swing, V_RE and tail-current rows of bench latch_dc hold at
+       every corner
    * - 4
      - The rail rating summed the layers' limits, but current divides by
        conductance. Metal1 took up to 29% of 10 mA, 1.44 mA/µm against
        1 mA/µm.
      - serious
-     - Metal1 2.0 µm with Metal2 to Metal5 at 3.0 µm each, so Metal1 takes at
-       most 17% (0.84 mA/µm).
+     - Metal1 2.0 µm with Metal2 to Metal5 at 3.0 µm each. The rail check
+       (``make rails``) gives Metal1 at most 16.8% of 10 mA (0.840 mA/µm).
      - ``tests/test_rails.py``
    * - 5
      - Resistors were sized for nominal current. Loads and R_E at 0.9 µm per mA
@@ -74,8 +80,10 @@ First review
      - Loads and R_E at least 1.1 µm wide per nominal mA, pull-downs sized for
        1.25 times nominal. The datasheet states that nothing rates rppd at
        125 °C.
-     - Current-density check on every rppd at ff, -40 and 125 °C, pending
-       (``statement:check:current_density``)
+     - The current-density check ``python -m zocal.checks.density`` on every
+       rppd of zc_latch_x1 in every latch_hbt run, gated by spec row
+       latch_rppd_density, and ``tests/test_density.py`` with a case just past
+       1.2 mA/µm
    * - 6
      - A fixture zc_bias on the same VBIAS as the zc_bias under test hid a dead
        start-up.
@@ -93,9 +101,10 @@ First review
      - The V_BC limit applies to every device whose emitter carries more than
        10% of its tail. The fault has entries on logic and on the tail V_CE
        row.
-     - Both fault entries and a unit test of the HBT-limit check with this
-       case, pending (``statement:fault:swapped_and_inputs``,
-       ``zocal:spec:latch_hbt_*``, ``statement:check:hbt_limits``)
+     - ``tests/test_hbt.py`` runs the HBT-limit check on this case (forward
+       V_BC 1.04 V, 5.7% of the tail at the collector, all of it at the
+       emitter), which must fail. The two fault entries wait for zc_and2_x1
+       (``statement:fault:swapped_and_inputs``)
    * - 8
      - The abutment arrays used mirrored orientations. MX touches one slice's
        VCC rail to its neighbour's VEE rail.
@@ -161,14 +170,14 @@ Second review
      - Spec row latch_crossing_vbc of ``signoff run signoff/zocal.toml``
        (bench latch_crossing on the extracted latch, both clock devices on,
        V_RE swept to 0.64 V, three temperatures at each corner), which gave
-       0.378 V at ss and -40 °C. The HBT-limit rows over whole clock cycles
-       are pending (``zocal:spec:latch_hbt_*``), and the schematic study is
-       ``python studies/review_cases/run.py``
+       0.382 V at ss and -40 °C. The HBT-limit row latch_hbt_vbc judges every
+       device over whole clock cycles in the same run, and the schematic study
+       is ``python studies/review_cases/run.py``
    * - 14
      - A load on prescaler output Q2 or Q4 also loads the next stage's clock,
        and no row sets that load.
-     - serious, held (a 0.5 mA follower swings 231 mV at tt and 219 mV at
-       ss into 50 fF at 20 GHz, against 250 mV)
+     - serious, held (in the study a 0.5 mA follower swings 231 mV at tt and
+       219 mV at ss into 50 fF at 20 GHz, against 250 mV)
      - Rule for zc_prescaler: a stated maximum load per tap, with the logic,
        swing, delay and toggle-rate rows run with all three taps at that load
        together. The follower study keeps 250 mV up to 25 fF at both corners.
@@ -192,3 +201,175 @@ Second review
        supply ramp with the real zc_bias, pending
        (``statement:spec:startup_hbt_limits``), and
        ``python studies/review_cases/run.py``
+
+Review of the speed change
+--------------------------
+
+The plan's speed section added drive x2 and a divider bus that shifts in
+every divider. Its review found the three cases below, which are numbered as
+in the plan's own review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 31 26
+
+   * - no.
+     - case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 17
+     - Drive x2 breaks the tail's forward V_BC limit at the top of the V_RE
+       window, because each x2 clock device carries 1 mA at the crossing.
+     - serious
+     - In x2 the clock pair and the followers that drive a clock input are
+       Nx=2. The fallback is a row window of 0.56 to 0.60 V held by the bias
+       reference.
+     - HBT-limit bench with VBIAS at the window's top on zc_div2_x2 clocked by
+       zc_buf_x2, pending (``statement:cell:zc_div2_x2``,
+       ``statement:cell:zc_buf_x2``)
+   * - 18
+     - The track map let x2 dividers pass the bus straight through, so the
+       row gave two taps instead of Q2, Q4 and Q8.
+     - serious
+     - The bus shifts in every zc_div2 slice of either drive.
+     - lvs of zc_prescaler and of the div2_x2-beside-div2_x1 array and the
+       merged-taps fault, pending (``statement:cell:zc_prescaler``,
+       ``statement:fault:merged_divider_taps``)
+   * - 19
+     - A left-heavy row puts more than half its current on one end.
+     - minor
+     - The rail check takes each end's current from the row's own current
+       distribution at ff and 125 °C.
+     - The rail check on zc_prescaler with its measured per-slice currents,
+       pending (``statement:cell:zc_prescaler``)
+
+Review of the first landing
+---------------------------
+
+A review of the first landing (the template, the primitives and
+zc_latch_x1) found cases 20 to 31, and the characterisation work that
+followed found cases 32 to 34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 31 26
+
+   * - no.
+     - case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 20
+     - The empty slice was judged in an analog configuration, whose lvs
+       refuses a schematic with no device, and a 'tool:' row stood in.
+     - minor
+     - zc_slice_empty is a cell of ``signoff/zocal.toml``, where lvs matches
+       its ports and catches a short between them. Bench slice_empty stands
+       in for logic. The net trace is kept only for the VEE guard tracks.
+     - lvs and bench slice_empty in ``signoff run signoff/zocal.toml``, and
+       ``tests/test_nets.py``
+   * - 21
+     - The test of R_L/R_E divided a value by twice itself and could not
+       fail.
+     - minor
+     - The test reads both resistors from the CDL and the drawn parameters.
+     - ``tests/test_swing.py`` with a planted CDL that must fail
+   * - 22
+     - The swing check's rppd value was 0.4% above the kit's, because the
+       r3_cmc model widens the body a second time.
+     - minor
+     - The formula follows the kit's subcircuit and model.
+     - ``tests/test_swing.py``, which compares one rppd with an ngspice run at
+       the three resistor corners within 0.05%
+   * - 23
+     - The swing check passed a negative tail current and swing, crashed on
+       a tail of 0 and ignored the unit and netlist columns.
+     - serious
+     - Each of these is refused with a message and exit code 2, and a swing
+       that is not positive fails.
+     - ``tests/test_swing.py``
+   * - 24
+     - The template loader grid-checked only some lengths. A tap centre of
+       1.003 µm built a GDS with 285 off-grid vertices, and a height of
+       41.6 µm was accepted.
+     - serious
+     - Every length is checked against the 5 nm grid and the height against
+       a whole number of 3.78 µm rows.
+     - ``tests/test_template.py``, a case just past each length, and
+       ``tests/test_rule_constants.py`` for the row height
+   * - 25
+     - A garbled or empty GDS, a TOML file that is not UTF-8 or an unset
+       PDK_ROOT gave a traceback and exit 1, the code of a real failure.
+     - minor
+     - One line naming the input, and exit code 2.
+     - ``tests/test_rails.py``, ``tests/test_nets.py``,
+       ``tests/test_template.py``
+   * - 26
+     - The LEF step wrote a valid-looking LEF of an empty macro from an
+       unreadable GDS.
+     - serious
+     - ``scripts/write_lef.tcl`` stops when the cell is missing or empty, and
+       the Makefile refuses a LEF with no pin. Pins carry their directions.
+     - ``tests/test_lef_step.py``
+   * - 27
+     - ``make`` ended on the arrays verdict alone, so a failing zocal run could
+       end in SIGNOFF PASS.
+     - serious
+     - Both configurations always run, and their two verdicts are the last
+       lines printed.
+     - ``make`` and ``make test``
+   * - 28
+     - Variant names left out parameters, and a name already taken was reused
+       with other parameters, so two variants could become one cell.
+     - serious
+     - Names are made from every parameter in one place, and a name taken
+       with other parameters is refused.
+     - ``tests/test_pcells.py``
+   * - 29
+     - Rule values and kit-cell offsets were written in as bare numbers.
+     - minor
+     - Rule values are read from the kit's tech file by rule name or named
+       once, and the npn13G2 outline constants are compared with the kit cell.
+     - ``tests/test_rule_constants.py``
+   * - 30
+     - Figures in the documents named no run.
+     - minor
+     - Each figure names its run, or was dropped.
+     - ``studies/resistor_corners/run.py``, ``studies/follower_levels/run.py``
+   * - 31
+     - The crossing bench's clock followers carried 0.462 mA at ss and
+       -40 °C, under the 0.5 mA floor, and were described as library cells.
+     - serious
+     - The fixture pull-downs are sized for at least 0.5 mA at every corner
+       and are described as a fixture.
+     - Spec row latch_crossing_follower (at least 0.514 mA) in
+       ``signoff run signoff/zocal.toml``
+   * - 32
+     - A clock follower near 1.0 mA, inside the plan's 0.5 to 1.0 mA range,
+       raises the tail's forward V_BC at the crossing to 0.413 V at ss and
+       -40 °C.
+     - serious, held
+     - None yet. The clock follower's current window must be set before
+       zc_buf_x1 is drawn, and the plan's floor of 0.5 mA at every corner
+       already needs about 0.61 mA nominal.
+     - Stretch row latch_crossing_vbc_1ma in ``signoff run
+       signoff/zocal.toml``, which prints the miss, and the pending row
+       ``statement:rule:clock_follower_current``
+   * - 33
+     - The fixed VBIAS source holds V_RE only at each corner's own
+       temperature. At ff and 125 °C V_RE reaches 0.731 V, so no sign-off row
+       sees the hot tail V_CE at the window's bottom.
+     - serious, held
+     - zc_bias holds V_RE over temperature. Until then ``make hbt-study``
+       forces V_RE to 0.56 and 0.50 V at 3.465 V and 125 °C.
+     - ``make hbt-study``, and the pending row
+       ``statement:fixture:vbias_source``
+   * - 34
+     - The largest V_CE of the latch belongs to the clock device whose side
+       is off (XQC2, 1.327 V at ss and -40 °C), not to the tail, and the
+       headroom table does not describe it.
+     - minor
+     - None needed while it holds; the HBT-limit check judges every device.
+     - Spec row latch_hbt_vce in ``signoff run signoff/zocal.toml``
+

@@ -85,16 +85,23 @@ does not.
      - 0.56 to 0.64 V
    * - swing S
      - 300 mV
-     - 250 to 350 mV (280 to 330 mV expected)
+     - 250 to 350 mV
    * - tail current, x1
      - 1.0 mA
      - 0.85 to 1.20 mA
 
-The tail-current window is wide because R_E moves from 0.914 to 1.094 times its
-typical value over the corners. Loads and R_E are at least 1.1 µm wide per
-nominal mA, because the tail reaches 1.20 mA at ff and rppd is rated
-1.2 mA/µm. The narrower design window for V_RE comes from the clock crossing
-described below.
+The tail-current window is wide because R_E moves from 0.916 to 1.084 times
+its value at res_typ and 27 °C over the three resistor corners at -40, 27 and
+125 °C. Over the design window of V_RE the tail current then spans 0.865 to
+1.170 mA, and V_RE/2 spans 280 to 320 mV before the pair's alpha. These figures
+are printed by ``PYTHONPATH=. .venv/bin/python studies/resistor_corners/run.py``
+from the rppd formula of the swing check, which matches the kit's model in
+ngspice within 0.05%. On the extracted latch with V_RE near 0.60 V, the row
+latch_swing of ``signoff run signoff/zocal.toml`` measures 292.8 to 298.6 mV.
+
+Loads and R_E are at least 1.1 µm wide per nominal mA, because the tail current
+may reach the 1.20 mA top of its window and rppd is rated 1.2 mA/µm. The
+narrower design window for V_RE comes from the clock crossing described below.
 
 Headroom per stacked level
 --------------------------
@@ -137,9 +144,18 @@ window starts at 0.56 V to keep 20 mV of margin. The upper bound comes from
 saturation of the tail at 3.135 V and -40 °C with hbt_wcs. Each case is taken
 with that corner's own models, every device at its own current and
 self-heating on. The figures in this paragraph come from the design
-review's own decks, with ideal or kit resistors and no layout parasitics. No
-run in this project has repeated them yet; the HBT-limit rows that will are
-listed in ``signoff/pending``.
+review's own decks, with ideal or kit resistors and no layout parasitics.
+``make hbt-study`` repeats the breakdown case on the extracted latch at
+3.465 V, 125 °C and hbt_bcs, with bench clock followers of about 0.6 mA. It
+gives a tail V_CE of 1.358 V with V_RE at 0.56 V and 1.424 V with V_RE at
+0.50 V, which the HBT-limit check flags.
+
+Over whole clock cycles the largest V_CE in the latch belongs to the clock
+device whose side is off, not to the tail. Its collector floats up towards
+the upper emitters while it carries no current. Bench latch_hbt of
+``signoff run signoff/zocal.toml`` judges every device. XQC2 sets the
+latch_hbt_vce row at eight of its nine corner and temperature points, and the
+tail sets it at ff and 125 °C.
 
 HBT limits
 ----------
@@ -177,11 +193,20 @@ Emitter followers
 
 An emitter follower is pulled down by an rppd resistor, never by an HBT,
 because an HBT there would see about 2.4 V between collector and emitter. The
-follower's own V_CE is V_BE + S, at most 1.27 V at -40 °C. Followers carry 0.5
-to 1.0 mA nominal, and their pull-downs are sized for 1.25 times nominal
-because the current rises by 20% at ff. A follower that drives a lower pair is
-Nx=1 and carries at least 0.5 mA at every corner, because a lower follower
+follower's own V_CE is V_BE + S. Followers carry 0.5 to 1.0 mA nominal, and
+their pull-downs are sized for 1.25 times nominal because the current at ff is
+up to 1.22 times its value at tt and 27 °C. A follower that drives a lower pair
+is Nx=1 and carries at least 0.5 mA at every corner, because a lower follower
 V_BE raises the tail V_CE.
+
+These figures come from ``PYTHONPATH=. .venv/bin/python
+studies/follower_levels/run.py``, which sizes the rppd pull-down (1.2 µm wide)
+of one Nx=1 follower for its nominal current at tt, 27 °C and the low input
+level, and runs it at every corner at -40, 27 and 125 °C. At -40 °C a follower
+of 1.0 mA nominal reaches a V_CE of 1.229 V with S at 300 mV, and 1.278 V with
+S at the 350 mV top of the swing row. A follower of 0.5 mA nominal carries
+0.411 mA at ss and -40 °C, and one of 1.0 mA nominal carries 0.822 mA there, so
+the 0.5 mA floor needs a nominal current of about 0.61 mA.
 
 Clock crossing and start-up
 ---------------------------
@@ -253,11 +278,13 @@ at Nx=2, and the design window for V_RE narrows to 0.56 to 0.64 V. The
 specification keeps its bounds of 0.56 to 0.66 V, and the project tightens its
 own V_RE spec rows (latch_v_re for zc_latch_x1) to 0.64 V. On the extracted
 latch with the Nx=2 tail, the row latch_crossing_vbc of
-``signoff run signoff/zocal.toml`` measures 0.378 V at the crossing with V_RE
-at 0.64 V (ss, -40 °C), against its limit of 0.40 V. The breakdown side does
-not depend on the tail's Nx,
-because the tail V_CE there is set by the clock level and the clock pair's
-V_BE.
+``signoff run signoff/zocal.toml`` measures 0.382 V at the crossing with V_RE
+at 0.64 V (ss, -40 °C), against its limit of 0.40 V. That bench drives CK and
+CK_N from two followers of its own (Nx=1, rppd pull-down 1.2 µm by 17 µm),
+which are a bench fixture and not library cells. Their smallest collector
+current, printed as follower_ma, is 0.514 mA at ss and -40 °C. The breakdown
+side does not depend on the tail's Nx, because the tail V_CE there is set by
+the clock level and the clock pair's V_BE.
 
 During start-up, a tail whose bias lags the supply sees up to 2.5 V V_CE. With
 VBIAS held at 0 V, the tail V_CE passes 1.40 V when VCC reaches 2.45 V and

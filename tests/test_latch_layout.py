@@ -147,10 +147,14 @@ def test_hbt_placed_as_instance(layout, top, name):
 
 
 def test_tail_holds_nx2(layout):
-    tails = [cell for cell in layout.each_cell() if cell.name.startswith("zc_tail_")]
-    assert len(tails) == 1
+    tails = [cell for cell in layout.each_cell() if cell.name.startswith("zc_tailsource_")]
+    assert [cell.name for cell in tails] == ["zc_tailsource_nx2_w1p2_l1p12_units2"]
     children = {layout.cell(index).name for index in tails[0].each_child_cell()}
     assert "npn13G2_nx2" in children
+
+
+def test_load_named_with_its_device(layout):
+    assert layout.cell("zc_loadpair_devicerppd_w1p2_l1p12_spacing5p8") is not None
 
 
 def test_plain_cell_names(layout):

@@ -1,7 +1,12 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from conftest import run_build
+from conftest import ROOT, run_build
 from zocal import pdk, template
 from zocal.checks import nets
 
@@ -28,6 +33,8 @@ def edited(source, target, draw):
     return target
 
 
+# signoff's lvs, in a configuration of kind "cells", judges the empty slice's ports and shorts; this
+# trace stays only for what signoff does not judge there, both VEE guard tracks on VEE
 def test_empty_slice_passes(empty_gds):
     assert nets.check(empty_gds, "zc_slice_empty", guards()) == []
 
@@ -83,3 +90,42 @@ def test_cli_codes(empty_gds):
 
 def test_cli_guards(empty_gds):
     assert nets.main([str(empty_gds), "zc_slice_empty", "--guards"]) == 0
+
+
+# inputs that cannot be read: one line on stderr and exit 2, never a traceback
+
+@pytest.mark.parametrize("content, problem", [(bytes(range(256)) * 4, "not a readable GDS"),
+                                              (b"", "empty file, not a GDS")])
+def test_unreadable_gds(tmp_path, capsys, content, problem):
+    path = tmp_path / "slice.gds"
+    path.write_bytes(content)
+    assert nets.main([str(path), "zc_slice_empty", "--guards"]) == 2
+    captured = capsys.readouterr()
+    assert captured.err.startswith(f"nets: {path}: {problem}")
+    assert captured.err.count("\n") == 1
+    assert "pass" not in captured.out
+
+
+def test_truncated_gds(empty_gds, tmp_path, capsys):
+    whole = Path(empty_gds).read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole[:len(whole) // 2])
+    assert nets.main([str(path), "zc_slice_empty"]) == 2
+    assert capsys.readouterr().err.startswith(f"nets: {path}: not a readable GDS")
+
+
+def test_without_kit(empty_gds, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert nets.main([str(empty_gds), "zc_slice_empty", "--guards"]) == 2
+    assert capsys.readouterr().err.startswith("nets: PDK_ROOT is not set")
+
+
+def test_cli_garbled_gds(tmp_path):
+    path = tmp_path / "slice.gds"
+    path.write_bytes(bytes(range(256)) * 4)
+    result = subprocess.run([sys.executable, "-m", "zocal.checks.nets", str(path), "zc_slice_empty", "--guards"],
+                            cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "Traceback" not in result.stderr
+    assert result.stderr.startswith(f"nets: {path}: not a readable GDS")
+    assert result.stderr.count("\n") == 1

@@ -1,6 +1,9 @@
+import re
+
 import klayout.db as db
 import pytest
 
+from zocal import layout as draw
 from zocal import pcells
 
 PCELLS = {
@@ -103,6 +106,14 @@ def test_load_spacing_off_grid():
 
 # static variants
 
+NAMES = {
+    "DiffPair": "zc_diffpair_nx1_spacing5p8",
+    "LoadPair": "zc_loadpair_devicerppd_w1p2_l1p12_spacing5p8",
+    "TailSource": "zc_tailsource_nx2_w1p2_l1p12_units2",
+    "TapStrip": "zc_tapstrip_length10_width0p78_vertical1",
+}
+
+
 @pytest.fixture
 def layout():
     fresh = db.Layout()
@@ -112,26 +123,93 @@ def layout():
 
 @pytest.mark.parametrize("name", PCELLS)
 def test_variant_name(layout, name):
-    cell = pcells.variant(layout, name, LEGAL[name], f"zc_test_{name.lower()}")
-    assert cell.name == f"zc_test_{name.lower()}"
+    cell = pcells.variant(layout, name, LEGAL[name])
+    assert cell.name == NAMES[name] == pcells.variant_name(name, LEGAL[name])
     assert not cell.is_proxy()
     assert not cell.is_empty()
 
 
 @pytest.mark.parametrize("name", PCELLS)
 def test_variant_leaves_no_proxy(layout, name):
-    pcells.variant(layout, name, LEGAL[name], f"zc_test_{name.lower()}")
+    pcells.variant(layout, name, LEGAL[name])
     assert [cell.name for cell in layout.each_cell() if cell.is_proxy()] == []
     assert [cell.name for cell in layout.each_cell() if "$" in cell.name] == []
 
 
 def test_variant_reused(layout):
-    first = pcells.variant(layout, "DiffPair", LEGAL["DiffPair"], "zc_test_pair")
-    second = pcells.variant(layout, "DiffPair", LEGAL["DiffPair"], "zc_test_pair")
+    first = pcells.variant(layout, "DiffPair", LEGAL["DiffPair"])
+    second = pcells.variant(layout, "DiffPair", dict(LEGAL["DiffPair"]))
     assert first.cell_index() == second.cell_index()
 
 
 def test_variant_checks_params(layout):
+    params = {**LEGAL["TapStrip"], "width": 0.775}
     with pytest.raises(pcells.ParameterError, match="tap strip width 0.775"):
-        pcells.variant(layout, "TapStrip", {**LEGAL["TapStrip"], "width": 0.775}, "zc_test_tapstrip")
-    assert layout.cell("zc_test_tapstrip") is None
+        pcells.variant(layout, "TapStrip", params)
+    assert layout.cell(pcells.variant_name("TapStrip", params)) is None
+
+
+# names from every parameter
+
+def test_name_fills_in_defaults():
+    assert pcells.variant_name("TailSource", {"nx": 2}) == NAMES["TailSource"]
+    assert pcells.variant_name("DiffPair", {}) == NAMES["DiffPair"]
+
+
+def test_loads_differing_in_device_only(layout):
+    rppd = {"device": "rppd", "w": 1.0, "l": 2.0, "spacing": 5.8}
+    rsil = {**rppd, "device": "rsil"}
+    assert pcells.variant_name("LoadPair", rppd) != pcells.variant_name("LoadPair", rsil)
+    first = pcells.variant(layout, "LoadPair", rppd)
+    second = pcells.variant(layout, "LoadPair", rsil)
+    assert first.cell_index() != second.cell_index()
+    children = [{layout.cell(index).name for index in cell.each_child_cell()} for cell in (first, second)]
+    assert children == [{"rppd_w1_l2"}, {"rsil_w1_l2"}]
+
+
+def test_tails_differing_in_units_only():
+    two = pcells.variant_name("TailSource", {**LEGAL["TailSource"], "units": 2})
+    three = pcells.variant_name("TailSource", {**LEGAL["TailSource"], "units": 3})
+    assert two != three
+    assert three == "zc_tailsource_nx2_w1p2_l1p12_units3"
+
+
+@pytest.mark.parametrize("name", PCELLS)
+def test_names_are_plain(name):
+    assert re.fullmatch(r"[A-Za-z0-9_]+", pcells.variant_name(name, LEGAL[name]))
+
+
+def test_unknown_parameter_refused():
+    with pytest.raises(pcells.ParameterError, match="DiffPair has no parameter pitch"):
+        pcells.variant_name("DiffPair", {"nx": 1, "pitch": 5.8})
+
+
+# a name taken with other parameters
+
+def test_name_taken_by_other_parameters(layout):
+    pcells.variant(layout, "DiffPair", {"nx": 1, "spacing": 5.8})
+    # 0.1 nm apart, below what a name shows
+    with pytest.raises(draw.VariantError, match="zc_diffpair_nx1_spacing5p8 is taken"):
+        pcells.variant(layout, "DiffPair", {"nx": 1, "spacing": 5.8000001})
+
+
+def test_name_taken_by_a_hand_made_cell(layout):
+    layout.create_cell(NAMES["DiffPair"])
+    with pytest.raises(draw.VariantError, match="made by hand"):
+        pcells.variant(layout, "DiffPair", LEGAL["DiffPair"])
+
+
+def test_kit_device_name_taken_by_other_parameters(layout):
+    draw.rppd(layout, 1.2, 1.12)
+    with pytest.raises(draw.VariantError, match="rppd_w1p2_l1p12 is taken"):
+        draw.rppd(layout, 1.2000001, 1.12)
+    assert draw.rppd(layout, 1.2, 1.12).name == "rppd_w1p2_l1p12"
+
+
+def test_record_stays_out_of_the_gds(layout, tmp_path):
+    cell = pcells.variant(layout, "DiffPair", LEGAL["DiffPair"])
+    assert cell.meta_info_value(draw.RECORD) == {"primitive": "DiffPair", "params": LEGAL["DiffPair"]}
+    layout.write(str(tmp_path / "pair.gds"))
+    loaded = db.Layout()
+    loaded.read(str(tmp_path / "pair.gds"))
+    assert loaded.cell(NAMES["DiffPair"]).meta_info_value(draw.RECORD) is None

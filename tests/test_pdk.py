@@ -51,3 +51,43 @@ def test_cli_without_kit(tmp_path, build_cli):
     assert result.returncode != 0
     assert "/tmp/nokit-root" in result.stderr
     assert not out.exists() or not list(out.rglob("*.gds"))
+
+
+# rule values from the kit's tech file
+
+def test_rule_values():
+    assert pdk.rule("pSD_b") == 0.31
+    assert pdk.rule("Mn_b") == 0.21
+    assert pdk.rule("grid") == 0.005
+
+
+def test_unknown_rule():
+    with pytest.raises(pdk.KitError, match="no rule value pSD_zz"):
+        pdk.rule("pSD_zz")
+
+
+def test_rule_that_is_not_a_number():
+    with pytest.raises(pdk.KitError, match="no rule value techName"):
+        pdk.rule("techName")
+
+
+def test_unset_root_fails_after_the_kit_was_read(monkeypatch):
+    pdk.layer("Metal2")
+    pdk.rule("Mn_b")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(pdk.KitError, match="PDK_ROOT is not set"):
+        pdk.layer("Metal2")
+    with pytest.raises(pdk.KitError, match="PDK_ROOT is not set"):
+        pdk.rule("Mn_b")
+
+
+def test_garbled_tech_file(tmp_path):
+    python = tmp_path / "nokit/libs.tech/klayout/python"
+    (python / "pycell4klayout-api/source/python/cni").mkdir(parents=True)
+    (python / "sg13g2_pycell_lib").mkdir()
+    (python / "sg13g2_pycell_lib/__init__.py").write_text("")
+    (python / "sg13g2_pycell_lib/sg13g2_tech.json").write_text('{"techParams": ')
+    (tmp_path / "nokit/libs.tech/klayout/tech").mkdir()
+    (tmp_path / "nokit/libs.tech/klayout/tech/sg13g2.lyp").write_text("<layer-properties/>")
+    with pytest.raises(pdk.KitError, match="sg13g2_tech.json: no readable techParams"):
+        pdk.rules(pdk_root=str(tmp_path), kit="nokit")

@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -241,3 +244,67 @@ def test_drawn_vias_bad_input(tmp_path):
         rails.count_rail_vias(tmp_path / "none.gds", "slice", stack)
     with pytest.raises(rails.RailInputError, match="no cell other"):
         rails.count_rail_vias(_slice_gds(tmp_path, 1, 1), "other", stack)
+
+
+# inputs that cannot be read: one line on stderr and exit 2, never a traceback
+
+def _garbage(tmp_path):
+    path = tmp_path / "garbage.gds"
+    path.write_bytes(bytes(range(256)) * 4)
+    return path
+
+
+def _empty(tmp_path):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    return path
+
+
+def _truncated(tmp_path):
+    whole = _slice_gds(tmp_path, 35, 35).read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole[:len(whole) // 2])
+    return path
+
+
+@pytest.mark.parametrize("make, problem", [(_garbage, "not a readable GDS"), (_empty, "empty file, not a GDS"),
+                                           (_truncated, "not a readable GDS")])
+def test_unreadable_gds(tmp_path, capsys, make, problem):
+    path = make(tmp_path)
+    assert rails.main(["--gds", str(path), "--cell", "slice"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(f"rails: {path}: {problem}")
+    assert captured.err.count("\n") == 1
+
+
+@pytest.mark.parametrize("option, name", [("--slice", "slice.toml"), ("--metal", "metal.toml")])
+def test_toml_not_utf8(tmp_path, capsys, option, name):
+    path = tmp_path / name
+    text = SLICE_TEXT if name == "slice.toml" else METAL_TEXT
+    path.write_bytes(b"# \xff\n" + text.encode())
+    assert rails.main([option, str(path)]) == 2
+    assert capsys.readouterr().err == f"rails: {path}: not UTF-8 text (byte 2 is 0xff)\n"
+
+
+def test_gds_without_kit(tmp_path, capsys, monkeypatch):
+    path = _slice_gds(tmp_path, 35, 35)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert rails.main(["--gds", str(path), "--cell", "slice"]) == 2
+    assert capsys.readouterr().err.startswith("rails: PDK_ROOT is not set")
+
+
+def test_cli_unreadable_inputs(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    environment = dict(os.environ, PYTHONPATH=str(root))
+    unset = {key: value for key, value in environment.items() if key != "PDK_ROOT"}
+    garbage = _garbage(tmp_path)
+    cases = [(["--gds", str(garbage), "--cell", "slice"], environment, f"{garbage}: not a readable GDS"),
+             (["--gds", str(_slice_gds(tmp_path, 35, 35)), "--cell", "slice"], unset, "PDK_ROOT is not set")]
+    for arguments, env, problem in cases:
+        result = subprocess.run([sys.executable, "-m", "zocal.checks.rails", *arguments], cwd=root, env=env,
+                                capture_output=True, text=True)
+        assert result.returncode == 2, result.stderr
+        assert "Traceback" not in result.stderr
+        assert result.stderr.startswith(f"rails: {problem}")
+        assert result.stderr.count("\n") == 1

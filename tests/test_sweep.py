@@ -52,3 +52,19 @@ def test_point_past_a_limit_stops_the_build(tmp_path):
     path.write_text(text)
     with pytest.raises(pcells.ParameterError, match="2.45"):
         sweep.build(path)
+
+
+def test_sheet_cells_named_from_parameters():
+    layout, top, _ = sweep.build()
+    names = {cell.name for cell in layout.each_cell()}
+    for primitive, params in sweep.points():
+        assert pcells.variant_name(primitive, params) in names
+    assert [name for name in names if "$" in name] == []
+
+
+def test_cli_grid_not_utf8(tmp_path, capsys):
+    path = tmp_path / "sweep.toml"
+    path.write_bytes(sweep.GRID.read_bytes().replace(b"# Parameter", b"# Param\xe8ter", 1))
+    assert sweep.main([str(tmp_path / "gds"), str(tmp_path / "cdl"), str(path)]) == 2
+    assert capsys.readouterr().err.strip() == f"error: {path}: not UTF-8 text (byte 7 is 0xe8)"
+    assert not (tmp_path / "gds").exists()

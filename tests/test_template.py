@@ -1,4 +1,6 @@
+import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -159,4 +161,91 @@ def test_cli_unknown_cell(tmp_path, build_cli):
     result = build_cli("zc_nothing_x1", "--out", out)
     assert result.returncode == 2
     assert "zc_nothing_x1" in result.stderr
+    assert empty_or_absent(out)
+
+
+# every length on the 5 nm grid, the height in whole CoreSite rows
+
+def with_value(folder, dotted, value):
+    section, key = dotted.rsplit(".", 1)
+    start = SLICE_TEXT.index(f"[{section}]\n")
+    line = re.compile(rf"^{key} = .*$", re.M).search(SLICE_TEXT, start)
+    path = folder / "slice.toml"
+    path.write_text(SLICE_TEXT[:line.start()] + f"{key} = {value}" + SLICE_TEXT[line.end():])
+    return path
+
+
+def test_every_length_is_checked():
+    data = tomllib.loads(SLICE_TEXT)
+    lengths = [f"{section}.{key}" for section in ("slice", "tracks", "rails", "tap_strip", "rows")
+               for key, value in data[section].items() if isinstance(value, float)]
+    assert sorted(lengths) == sorted(template.LENGTHS.values())
+
+
+@pytest.mark.parametrize("key", template.LENGTHS)
+def test_length_off_grid(tmp_path, key):
+    dotted = template.LENGTHS[key]
+    value = round(getattr(template.load(), key) + 0.003, 3)
+    path = with_value(tmp_path, dotted, value)
+    with pytest.raises(template.TemplateError) as error:
+        template.load(path)
+    assert str(error.value) == f"{path}: {dotted} = {value:g} is off the 5 nm grid"
+
+
+@pytest.mark.parametrize("key", [key for key in template.LENGTHS if key != "height"])
+def test_length_one_grid_step_up(tmp_path, key):
+    value = round(getattr(template.load(), key) + 0.005, 3)
+    assert getattr(template.load(with_value(tmp_path, template.LENGTHS[key], value)), key) == value
+
+
+def test_tap_centre_just_off_and_on_grid(tmp_path):
+    with pytest.raises(template.TemplateError, match="tap_strip.centre = 1.003 is off the 5 nm grid"):
+        template.load(with_value(tmp_path, "tap_strip.centre", 1.003))
+    assert template.load(with_value(tmp_path, "tap_strip.centre", 1.005)).tap_centre == 1.005
+
+
+@pytest.mark.parametrize("height", [41.6, 41.585, 41.575])
+def test_height_between_rows(tmp_path, height):
+    path = with_value(tmp_path, "slice.height", height)
+    with pytest.raises(template.TemplateError) as error:
+        template.load(path)
+    assert f"slice.height = {height:g} is not a whole number of 3.78 um CoreSite rows" in str(error.value)
+    assert str(path) in str(error.value)
+
+
+def test_height_of_eleven_rows(tmp_path):
+    assert template.load(with_value(tmp_path, "slice.height", 41.58)).height == 41.58
+    assert 41.58 == pytest.approx(11 * template.CORE_ROW)
+
+
+# unreadable files
+
+def test_slice_not_utf8(tmp_path):
+    path = tmp_path / "slice.toml"
+    path.write_bytes(SLICE_TEXT.replace("# Zocal", "# Zocal \xe9", 1).encode("latin-1"))
+    with pytest.raises(template.TemplateError) as error:
+        template.load(path)
+    assert str(error.value).startswith(f"{path}: not UTF-8 text")
+    assert "\n" not in str(error.value)
+
+
+def test_case_not_utf8(tmp_path):
+    path = tmp_path / "zc_latch_x1.toml"
+    path.write_bytes(b"\xff\xfe" + CASE_TEXT.encode())
+    with pytest.raises(template.TemplateError, match="not UTF-8 text"):
+        template.case("zc_latch_x1", tmp_path)
+
+
+def test_slice_is_a_folder(tmp_path):
+    with pytest.raises(template.TemplateError, match="cannot be read"):
+        template.read_toml(tmp_path)
+
+
+def test_cli_template_not_utf8(tmp_path, build_cli):
+    path = tmp_path / "slice.toml"
+    path.write_bytes(b"\xff" + SLICE_TEXT.encode())
+    out = tmp_path / "gds"
+    result = build_cli("zc_latch_x1", "--out", out, "--template", path)
+    assert result.returncode == 2
+    assert result.stderr.strip() == f"error: {path}: not UTF-8 text (byte 0 is 0xff)"
     assert empty_or_absent(out)

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import sys
@@ -32,10 +33,15 @@ def layer_file(pdk_root=None, kit=KIT):
     return kit_root(pdk_root, kit) / "libs.tech/klayout/tech/sg13g2.lyp"
 
 
-@lru_cache(maxsize=None)
 def layers(pdk_root=None, kit=KIT):
     """Layer name to (layer, datatype), from the kit's layer properties."""
-    text = layer_file(pdk_root, kit).read_text()
+    return _layers_in(layer_file(pdk_root, kit))
+
+
+# the kit is looked up on every call and only its files are cached, so an unset PDK_ROOT always fails
+@lru_cache(maxsize=None)
+def _layers_in(path):
+    text = path.read_text()
     found = {}
     for block in re.findall(r"<properties>(.*?)</properties>", text, re.S):
         name = re.search(r"<name>\s*([\w.]+)\s*</name>", block)
@@ -43,8 +49,39 @@ def layers(pdk_root=None, kit=KIT):
         if name and source:
             found[name.group(1)] = (int(source.group(1)), int(source.group(2)))
     if "Metal1.drawing" not in found:
-        raise KitError(f"{layer_file(pdk_root, kit)} holds no Metal1.drawing layer")
+        raise KitError(f"{path} holds no Metal1.drawing layer")
     return found
+
+
+def rule_file(pdk_root=None, kit=KIT):
+    """The tech file whose techParams the kit's own PyCells read."""
+    return kit_root(pdk_root, kit) / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+
+
+def rules(pdk_root=None, kit=KIT):
+    """Layout rule values by name (pSD_b for pSD.b, Mn_b for Mn.b, ...), as the kit's PyCells read them."""
+    return _rules_in(rule_file(pdk_root, kit))
+
+
+@lru_cache(maxsize=None)
+def _rules_in(path):
+    try:
+        table = json.loads(path.read_text())["techParams"]
+    except FileNotFoundError:
+        raise KitError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: no readable techParams ({error})") from None
+    if not isinstance(table, dict):
+        raise KitError(f"{path}: techParams is not a table")
+    return table
+
+
+def rule(name):
+    """One rule value in um, by its name in the kit's tech file."""
+    value = rules().get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"{rule_file()} holds no rule value {name}")
+    return float(value)
 
 
 def layer(name, purpose="drawing"):

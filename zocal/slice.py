@@ -7,6 +7,8 @@ from zocal import layout as draw
 from zocal import pcells, template
 
 LANE = 0.2
+# tap columns start just above the VEE Metal1 rail
+TAP_COLUMN_BOTTOM = 2.3
 
 
 class Slice:
@@ -33,11 +35,11 @@ class Slice:
 
     # primitives
 
-    def add(self, primitive, params, cell_name, x, y, rotation=0):
-        if cell_name not in self.wrapped:
-            cell = pcells.variant(self.layout, primitive, params, cell_name)
-            self.wrapped[cell_name] = gf.Component(kcl=self.component.kcl, kdb_cell=cell)
-        reference = self.component.add_ref(self.wrapped[cell_name])
+    def add(self, primitive, params, x, y, rotation=0):
+        cell = pcells.variant(self.layout, primitive, params)
+        if cell.name not in self.wrapped:
+            self.wrapped[cell.name] = gf.Component(kcl=self.component.kcl, kdb_cell=cell)
+        reference = self.component.add_ref(self.wrapped[cell.name])
         if rotation:
             reference.drotate(rotation)
         reference.dmove((x, y))
@@ -79,15 +81,13 @@ class Slice:
         inset = self.t.tap_inset
         length = round(self.width - 2 * inset, 3)
         y = self.t.tap_centre - self.t.tap_width / 2
-        self.add("TapStrip", {"length": length, "width": self.t.tap_width, "vertical": False},
-                 f"zc_tapstrip_{draw.readable(length)}", inset, y)
+        self.add("TapStrip", {"length": length, "width": self.t.tap_width, "vertical": False}, inset, y)
 
     def tap_column(self, x, bottom, top):
         """A vertical ptap1 strip from just above the VEE rail; its Metal1 joins the rail."""
         length = round(top - bottom, 3)
         width = self.t.tap_column_width
-        self.add("TapStrip", {"length": length, "width": width, "vertical": True},
-                 f"zc_tapcolumn_{draw.readable(length)}", x, bottom)
+        self.add("TapStrip", {"length": length, "width": width, "vertical": True}, x, bottom)
         metal1_top = self.t.metal1_width
         self.paint.rect("Metal1", x + 0.08, metal1_top - 0.1, x + width - 0.08, bottom + 0.3)
         return x + width / 2
@@ -124,7 +124,7 @@ class Slice:
     def tie_guards(self, x):
         """Join both VEE guard tracks to a tap column's Metal1."""
         for name in ("VEE_LOW", "VEE_HIGH"):
-            self.paint.via("Metal1", "Metal2", x, self.t.track(name), (0.39, 0.39), None)
+            self.paint.via("Metal1", "Metal2", x, self.t.track(name), (draw.PAD, draw.PAD), None)
 
     def edge_pin(self, pin, group, side, inner):
         """Bring a differential pair to the slice edge on its tracks, from inner x (P, N); returns the track ys."""
@@ -153,7 +153,8 @@ class Slice:
 
     def lane(self, x, y1, y2):
         """A Metal3 lane between two Via2 landings."""
-        self.paint.vwire("Metal3", x, min(y1, y2) - 0.145, max(y1, y2) + 0.145, LANE)
+        reach = draw.VIA_LANDING / 2
+        self.paint.vwire("Metal3", x, min(y1, y2) - reach, max(y1, y2) + reach, LANE)
         for y in (y1, y2):
             self.paint.via("Metal2", "Metal3", x, y, None, None)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from zocal import layout as draw
-from zocal import pcells, template
+from zocal import pcells, pdk, template
 
 GRID = template.CASES / "sweep.toml"
 NAME = "zc_sweep"
@@ -31,17 +31,11 @@ def points(path=GRID):
             for values in itertools.product(*(grid[key] for key in keys)):
                 params = dict(zip(keys, values))
                 if primitive == "DiffPair":
-                    shared = pcells.ring_width(params["nx"]) - 0.5
-                    params["spacing"] = round(shared if params["spacing"] == "shared" else
-                                              pcells.ring_width(params["nx"]) + 0.61, 3)
+                    nx = params["nx"]
+                    params["spacing"] = round(pcells.shared_pitch(nx) if params["spacing"] == "shared" else
+                                              pcells.ring_width(nx) + pcells.RING_GAP, 3)
                 found.append((primitive, params))
     return found
-
-
-def cell_name(primitive, params):
-    tags = "_".join(f"{key}{draw.readable(value) if isinstance(value, float) else value}"
-                    for key, value in params.items())
-    return f"zc_sweep_{primitive.lower()}_{tags}".replace("True", "1").replace("False", "0")
 
 
 def circuit(index, primitive, params):
@@ -75,13 +69,13 @@ def build(grid=GRID):
         column = list(dict.fromkeys(name for name, _ in points(grid))).index(primitive)
         row = columns.get(primitive, 0)
         columns[primitive] = row + 1
-        cell = pcells.variant(layout, primitive, params, cell_name(primitive, params))
+        cell = pcells.variant(layout, primitive, params)
         height = 46.0 if primitive == "TapStrip" else ROW
         x, y = column * COLUMN, (row * height if primitive == "TapStrip" else row * ROW)
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(draw.um(x), draw.um(y + 6.0))))
         lines += circuit(index, primitive, params)
     # one tap names the substrate for lvs
-    tap = pcells.variant(layout, "TapStrip", {"length": 2.0, "width": 0.78, "vertical": True}, "zc_sweep_tap")
+    tap = pcells.variant(layout, "TapStrip", {"length": 2.0, "width": 0.78, "vertical": True})
     top.insert(db.CellInstArray(tap.cell_index(), db.Trans(draw.um(-10.0), 0)))
     paint.label("VEE", "Metal1", -10.0 + 0.39, 1.0)
     draw.make_static(layout)
@@ -94,7 +88,7 @@ def main(argv=None):
     out_gds, out_cdl = Path(argv[0]), Path(argv[1])
     try:
         layout, top, text = build(Path(argv[2]) if len(argv) > 2 else GRID)
-    except (SweepError, template.TemplateError, pcells.ParameterError) as error:
+    except (SweepError, template.TemplateError, pcells.ParameterError, draw.VariantError, pdk.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     out_gds.mkdir(parents=True, exist_ok=True)

@@ -8,6 +8,31 @@ ROOT = Path(__file__).resolve().parent.parent
 SLICE_FILE = ROOT / "tech/slice.toml"
 CASES = ROOT / "tests/cases"
 GRID = 0.005
+# height of the kit's CoreSite, one standard-cell row
+CORE_ROW = 3.78
+# Mn.b, the least space from a track to a rail strap
+METAL_SPACE = 0.21
+
+# every length of the template, each on the 5 nm grid
+LENGTHS = {
+    "height": "slice.height",
+    "width_step": "slice.width_step",
+    "keepout": "slice.edge_keepout",
+    "pitch": "tracks.pitch",
+    "track_width": "tracks.width",
+    "first_centre": "tracks.first_centre",
+    "metal1_width": "rails.metal1_width",
+    "strap_width": "rails.strap_width",
+    "rail_via_pitch": "rails.via_pitch",
+    "tap_width": "tap_strip.width",
+    "tap_centre": "tap_strip.centre",
+    "tap_inset": "tap_strip.edge_inset",
+    "row_lower": "rows.lower",
+    "row_upper": "rows.upper",
+    "hbt_pitch": "rows.hbt_pitch",
+    "tap_column_width": "rows.tap_column_width",
+    "tap_to_ring": "rows.tap_to_ring",
+}
 
 
 class TemplateError(ValueError):
@@ -21,6 +46,11 @@ def read_toml(path):
             return tomllib.load(handle)
     except FileNotFoundError:
         raise TemplateError(f"{path}: file not found") from None
+    except OSError as error:
+        raise TemplateError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        byte = error.object[error.start]
+        raise TemplateError(f"{path}: not UTF-8 text (byte {error.start} is 0x{byte:02x})") from None
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{path}: not valid TOML ({error})") from None
 
@@ -148,10 +178,13 @@ def load(path=SLICE_FILE):
 
 def _validate(template, data):
     path = template.path
-    for key in ("height", "width_step", "keepout", "pitch", "track_width", "first_centre", "metal1_width",
-                "strap_width", "row_lower", "row_upper", "hbt_pitch"):
+    for key, dotted in LENGTHS.items():
         if not on_grid(getattr(template, key)):
-            raise TemplateError(f"{path}: {key} is off the 5 nm grid")
+            raise TemplateError(f"{path}: {dotted} = {getattr(template, key):g} is off the 5 nm grid")
+    rows = template.height / CORE_ROW
+    if abs(rows - round(rows)) > 1e-6:
+        raise TemplateError(f"{path}: slice.height = {template.height:g} is not a whole number of "
+                            f"{CORE_ROW} um CoreSite rows ({rows:.3f})")
     used = []
     for value in template.tracks.values():
         used += list(value) if isinstance(value, tuple) else [value]
@@ -164,9 +197,10 @@ def _validate(template, data):
     blocked = set(data["rows"].get("blocked_lower", [])) | set(data["rows"].get("blocked_upper", []))
     if blocked & set(used):
         raise TemplateError(f"{path}: track_map uses a track that an HBT row blocks")
-    if template.track_y(template.last_usable) + template.track_width / 2 + 0.21 > template.height - template.strap_width:
+    half = template.track_width / 2
+    if template.track_y(template.last_usable) + half + METAL_SPACE > template.height - template.strap_width:
         raise TemplateError(f"{path}: the last usable track is too close to the VCC rail")
-    if template.track_y(template.first_usable) - template.track_width / 2 - 0.21 < template.strap_width:
+    if template.track_y(template.first_usable) - half - METAL_SPACE < template.strap_width:
         raise TemplateError(f"{path}: the first usable track is too close to the VEE rail")
     for cell, sides in template.edges.items():
         for side in ("left", "right"):

@@ -1,5 +1,5 @@
 from zocal import template
-from zocal.slice import Slice
+from zocal.slice import TAP_COLUMN_BOTTOM, Slice
 
 NAME = "zc_slice_empty"
 REQUIRED = {"cell.width": float}
@@ -13,7 +13,7 @@ def build(case=None, template_path=template.SLICE_FILE):
     # one tap column in the middle ties both VEE guards
     x = round((cell.width - t.tap_column_width) / 2, 3)
     top = t.track("VEE_HIGH") + 1.0
-    cell.tie_guards(cell.tap_column(x, 2.3, top))
+    cell.tie_guards(cell.tap_column(x, TAP_COLUMN_BOTTOM, top))
 
     cell.finish()
     return cell

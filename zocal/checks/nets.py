@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from zocal import pdk
+from zocal.checks.rails import first_line
 
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 
@@ -16,8 +17,13 @@ def _layout(gds, cell_name):
     path = Path(gds)
     if not path.is_file():
         raise NetInputError(f"{path}: file not found")
+    if path.stat().st_size == 0:
+        raise NetInputError(f"{path}: empty file, not a GDS")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise NetInputError(f"{path}: not a readable GDS ({first_line(error)})") from None
     cell = layout.cell(cell_name)
     if cell is None:
         raise NetInputError(f"{path}: no cell {cell_name}")

@@ -183,21 +183,35 @@ def count_rail_vias(gds, cell_name, stack, slice_path=SLICE):
     data = _read(slice_path)
     height = _number(slice_path, "slice.height", _get(slice_path, data, "slice.height"))
     band = _number(slice_path, "rails.strap_width", _get(slice_path, data, "rails.strap_width"))
+    if path.stat().st_size == 0:
+        raise RailInputError(f"{path}: empty file, not a GDS")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RailInputError(f"{path}: not a readable GDS ({first_line(error)})") from None
     cell = layout.cell(cell_name)
     if cell is None:
         raise RailInputError(f"{path}: no cell {cell_name}")
     levels = sorted(_level(layer) for layer in stack)
     counts = {}
     for cut in (f"Via{n}" for n in range(levels[0], levels[-1])):
-        index = layout.find_layer(*pdk.layer(cut))
+        try:
+            number = pdk.layer(cut)
+        except pdk.KitError as error:
+            raise RailInputError(str(error)) from None
+        index = layout.find_layer(*number)
         shapes = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         centres = [box.center().to_dtype(layout.dbu) for box in (polygon.bbox() for polygon in shapes.each())]
         bottom = sum(1 for point in centres if 0 <= point.y <= band)
         top = sum(1 for point in centres if height - band <= point.y <= height)
         counts[cut] = min(bottom, top)
     return counts
+
+
+def first_line(error):
+    text = str(error).strip()
+    return text.splitlines()[0] if text else type(error).__name__
 
 
 def check_rails(stack, current_ma, metal, drawn_vias=None, required_vias=0):

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from zocal import layout as draw
-from zocal import template
+from zocal import pdk, template
 
 LIBRARY = "Zocal"
 
@@ -9,6 +9,7 @@ LIBRARY = "Zocal"
 RING_HALF_X = 3.15
 RING_BOTTOM = -3.13
 RING_TOP = 3.58
+RING_BAR = 0.5
 PSD_HALF_X = 3.35
 PSD_BOTTOM = -3.33
 PSD_TOP = 3.78
@@ -18,12 +19,30 @@ TRANS_TOP = 2.88
 EMITTER_PITCH = 1.85
 EMITTER_HALF_Y = (-0.785, 0.77)
 BASE_Y = -1.14
+BASE_PIN_LEFT = -0.975
 COLLECTOR_Y = 1.13
-# rppd heads drawn by the kit: GatPoly runs 0.43 past each end of the body
+COLLECTOR_PIN_BOTTOM = 1.01
+
+# rppd heads drawn by the kit: GatPoly runs 0.43 past each end of the body, and the head
+# Metal1 is 0.30 long and stops 0.02 inside each side of the body
 RPPD_HEAD = 0.43
 RPPD_HEAD_METAL = 0.30
-# right edge of the tail resistor's riser, left of the npn13G2 base pin by the Metal1 space
-TAIL_RISER_RIGHT = -0.975 - 0.225
+RPPD_HEAD_METAL_INSET = 0.02
+
+# npnG2.d2, SalBlock to TRANS; the kit's tech file does not carry it
+NPNG2_D2_SPACE = 0.90
+
+# Metal2 emitter strap, reaching past the outer emitter centres
+STRAP_WIDTH = 0.4
+STRAP_REACH = 0.5
+# least gap between the rings of a pair drawn apart
+RING_GAP = 0.61
+# gaps between the GatPoly heads of the two loads, and of the emitter resistor's units
+LOAD_HEAD_GAP = 0.4
+SERIES_HEAD_GAP = 0.3
+# right edge of the tail resistor's riser, a Metal1 gap left of the npn13G2 base pin
+TAIL_RISER_TO_BASE_PIN = 0.225
+TAIL_RISER_RIGHT = BASE_PIN_LEFT - TAIL_RISER_TO_BASE_PIN
 
 
 class ParameterError(ValueError):
@@ -37,6 +56,16 @@ def require(condition, message):
 
 def ring_width(nx):
     return 2 * RING_HALF_X + (nx - 1) * EMITTER_PITCH
+
+
+def shared_pitch(nx):
+    """Pitch of two devices whose rings overlap by one ring bar."""
+    return ring_width(nx) - RING_BAR
+
+
+def block_overhang():
+    """How far the kit's rppd draws SalBlock and EXTBlock past the sides of its body (Sal.c)."""
+    return pdk.rule("Sal_c")
 
 
 def rppd_length(w, l):
@@ -54,14 +83,15 @@ class DiffPair(db.PCellDeclarationHelper):
 
     def check_params(self, nx, spacing):
         require(isinstance(nx, int) and 1 <= nx <= 4, f"diff pair nx must be 1 to 4, not {nx}")
-        least = ring_width(nx) - 0.5
-        require(spacing >= least - 1e-9, f"diff pair spacing {spacing} um is below {least:.3f} um, where the rings would cover a TRANS")
+        shared = shared_pitch(nx)
+        require(spacing >= shared - 1e-9,
+                f"diff pair spacing {spacing} um is below {shared:.3f} um, where the rings would cover a TRANS")
         require(spacing <= 40, f"diff pair spacing {spacing} um is above 40 um")
         require(template.on_grid(spacing), f"diff pair spacing {spacing} um is off the 5 nm grid")
-        shared = ring_width(nx) - 0.5
         gap = spacing - ring_width(nx)
-        require(abs(spacing - shared) < 1e-9 or gap >= 0.21 + 0.4 - 1e-9,
-                f"diff pair spacing {spacing} um neither shares the rings ({shared:.3f} um) nor clears them by 0.61 um")
+        require(abs(spacing - shared) < 1e-9 or gap >= RING_GAP - 1e-9,
+                f"diff pair spacing {spacing} um neither shares the rings ({shared:.3f} um) "
+                f"nor clears them by {RING_GAP} um")
 
     def produce_impl(self):
         self.check_params(self.nx, self.spacing)
@@ -74,8 +104,8 @@ def draw_pair(layout, cell, nx, spacing):
     span = (nx - 1) * EMITTER_PITCH
     for x in (0.0, spacing):
         paint.place(device, x, 0.0)
-    paint.hwire("Metal2", -0.5, spacing + span + 0.5, 0.0, 0.4)
-    if spacing > ring_width(nx) + 0.1:
+    paint.hwire("Metal2", -STRAP_REACH, spacing + span + STRAP_REACH, 0.0, STRAP_WIDTH)
+    if spacing > shared_pitch(nx) + 1e-9:
         # separate rings: join the pSD so that no pSD gap falls below pSD.b
         paint.rect("pSD", span + PSD_HALF_X, PSD_BOTTOM, spacing - PSD_HALF_X, PSD_TOP)
 
@@ -97,7 +127,7 @@ class LoadPair(db.PCellDeclarationHelper):
         require(w_min - 1e-9 <= w <= w_max + 1e-9, f"{device} load w {w} um is outside {w_min} to {w_max} um")
         require(l_min - 1e-9 <= l <= l_max + 1e-9, f"{device} load l {l} um is outside {l_min} to {l_max} um")
         require(template.on_grid(w) and template.on_grid(l), "load w and l must lie on the 5 nm grid")
-        least = rppd_length(w, l) + 0.4
+        least = rppd_length(w, l) + LOAD_HEAD_GAP
         require(spacing >= least - 1e-9, f"load spacing {spacing} um is below {least:.3f} um")
         require(template.on_grid(spacing), f"load spacing {spacing} um is off the 5 nm grid")
 
@@ -112,8 +142,7 @@ class LoadPair(db.PCellDeclarationHelper):
 def resistor(layout, device, w, l):
     if device == "rppd":
         return draw.rppd(layout, w, l)
-    return draw.kit_device(layout, "rsil", {"w": f"{w:g}u", "l": f"{l:g}u"},
-                           f"rsil_w{draw.readable(w)}_l{draw.readable(l)}")
+    return draw.rsil(layout, w, l)
 
 
 def place_resistor(paint, unit, x, y, w, l):
@@ -151,10 +180,10 @@ class TailSource(db.PCellDeclarationHelper):
 def tail_geometry(nx, w, l, units):
     """Centres of the emitter resistor's units, their y and pitch, from the HBT origin, in um."""
     unit_length = rppd_length(w, l)
-    pitch = unit_length + 0.3
-    # SalBlock lies 0.2 outside the body and must clear TRANS by 0.9 (npnG2.d2),
-    # and EXTBlock, also 0.2 out, must clear the ring's pSD by 0.31 (EXTB.c)
-    top = min(TRANS_BOTTOM - 0.9 - 0.2, PSD_BOTTOM - 0.31 - 0.2)
+    pitch = unit_length + SERIES_HEAD_GAP
+    # SalBlock must clear TRANS by npnG2.d2, and EXTBlock the ring's pSD by EXTB.c
+    overhang = block_overhang()
+    top = min(TRANS_BOTTOM - NPNG2_D2_SPACE - overhang, PSD_BOTTOM - pdk.rule("EXTB_c") - overhang)
     centre_y = top - w / 2
     # the free head rises to the emitter left of the base pin, so the resistor starts there
     first = TAIL_RISER_RIGHT - RPPD_HEAD_METAL + unit_length / 2
@@ -167,7 +196,7 @@ def draw_tail(layout, cell, nx, w, l, units):
     unit = draw.rppd(layout, w, l)
     centres, y, pitch = tail_geometry(nx, w, l, units)
     heads = [place_resistor(paint, unit, x, y, w, l) for x in centres]
-    body = (y - w / 2 + 0.02, y + w / 2 - 0.02)
+    body = (y - w / 2 + RPPD_HEAD_METAL_INSET, y + w / 2 - RPPD_HEAD_METAL_INSET)
 
     # series joints on Metal1
     for (_, right), (left, _) in zip(heads, heads[1:]):
@@ -175,16 +204,17 @@ def draw_tail(layout, cell, nx, w, l, units):
 
     # the first unit's free head rises to the emitter, clear of the base pin
     riser = heads[0][0]
-    paint.rect("Metal1", riser[0], body[0], riser[1], 0.2)
+    paint.rect("Metal1", riser[0], body[0], riser[1], STRAP_WIDTH / 2)
     middle = (riser[0] + riser[1]) / 2
-    paint.via("Metal1", "Metal2", middle, 0.0, (0.30, 0.39), (0.39, 0.29))
-    paint.hwire("Metal2", middle, 0.0, 0.0, 0.4)
+    paint.via("Metal1", "Metal2", middle, 0.0, (RPPD_HEAD_METAL, draw.PAD), (draw.PAD, draw.VIA_LANDING))
+    paint.hwire("Metal2", middle, 0.0, 0.0, STRAP_WIDTH)
 
 
 def tail_ground_head(nx, w, l, units):
     centres, y, _ = tail_geometry(nx, w, l, units)
     half = l / 2
-    return centres[-1] + half + RPPD_HEAD - RPPD_HEAD_METAL, centres[-1] + half + RPPD_HEAD, y - w / 2 + 0.02
+    right = centres[-1] + half + RPPD_HEAD
+    return right - RPPD_HEAD_METAL, right, y - w / 2 + RPPD_HEAD_METAL_INSET
 
 
 class TapStrip(db.PCellDeclarationHelper):
@@ -227,27 +257,46 @@ _library = None
 def library():
     global _library
     if _library is None:
-        from zocal import pdk
-
         pdk.load_pcells()
         _library = ZocalLibrary()
     return _library
 
 
-def variant(layout, name, params, cell_name):
-    """A static, readably named copy of a Zocal PCell variant in the given layout."""
-    existing = layout.cell(cell_name)
+def declaration(primitive):
+    found = library().layout().pcell_declaration(primitive)
+    if found is None:
+        raise ParameterError(f"the {LIBRARY} library has no primitive {primitive}")
+    return found
+
+
+def complete(primitive, params):
+    """Every parameter of a primitive in declared order, with the defaults of those not given."""
+    declared = declaration(primitive).get_parameters()
+    unknown = sorted(set(params) - {item.name for item in declared})
+    require(not unknown, f"{primitive} has no parameter {', '.join(unknown)}")
+    return {item.name: params.get(item.name, item.default) for item in declared}
+
+
+def variant_name(primitive, params):
+    """The cell name of a variant, from the primitive and every one of its parameters."""
+    return draw.variant_name(f"zc_{primitive.lower()}", complete(primitive, params))
+
+
+def variant(layout, primitive, params):
+    """A static copy of a Zocal PCell variant in the given layout, named by variant_name."""
+    full = complete(primitive, params)
+    name = draw.variant_name(f"zc_{primitive.lower()}", full)
+    record = {"primitive": primitive, "params": full}
+    existing = draw.claimed(layout, name, record)
     if existing is not None:
         return existing
-    library()
-    declaration = _library.layout().pcell_declaration(name)
-    checker = getattr(declaration, "check_params")
-    checker(**params)
-    proxy = layout.create_cell(name, LIBRARY, params)
+    declaration(primitive).check_params(**full)
+    proxy = layout.create_cell(primitive, LIBRARY, full)
     index = layout.convert_cell_to_static(proxy.cell_index())
     static = layout.cell(index)
-    static.name = cell_name
+    static.name = name
     if proxy.cell_index() != index:
         layout.delete_cell(proxy.cell_index())
     draw.make_static(layout)
+    draw.keep_record(static, record)
     return static

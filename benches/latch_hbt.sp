@@ -1,0 +1,44 @@
+zc_latch_x1 HBT limits: every HBT of the cell over whole clock cycles, written out for zocal.checks.hbt
+* ports: D D_N CK CK_N Q Q_N VBIAS VCC VEE
+XDUT D D_N CK CK_N Q Q_N VBIAS VCC VEE zc_latch_x1
+* a second latch loads the outputs as in a chain
+XLOAD Q Q_N CK CK_N QL QL_N VBIAS VCC VEE zc_latch_x1
+VSUP VCC 0 {vdd}
+VGND VEE 0 0
+VB VBIAS 0 {vbias}
+
+* clock followers as the library draws them, so the L1 levels move with V_BE at every temperature
+XFP VCC CKB CK VEE npn13G2 Nx=1
+XFN VCC CKNB CK_N VEE npn13G2 Nx=1
+XRP CK VEE VEE rppd w=1.2u l=19u m=1 b=0
+XRN CK_N VEE VEE rppd w=1.2u l=19u m=1 b=0
+
+* CK held high from the operating point for 200 ps, then 10 GHz with 20 ps edges
+VCKB CKB 0 PULSE({vdd} {vdd - 0.3} 200p 20p 20p 30p 100p)
+VCKNB CKNB 0 PULSE({vdd - 0.3} {vdd} 200p 20p 20p 30p 100p)
+
+* D at L0 every 150 ps, so its edges fall alternately in the hold and in the transparent phase
+VD D 0 PULSE({vdd} {vdd - 0.3} 225p 20p 20p 130p 300p)
+VDN D_N 0 PULSE({vdd - 0.3} {vdd} 225p 20p 20p 130p 300p)
+
+* terminal nodes and currents of every HBT and rppd in the cell
+.save v(d) v(d_n) v(ck) v(ck_n) v(q) v(q_n) v(vbias)
++ v(xdut.nd) v(xdut.nh) v(xdut.nc) v(xdut.ne)
++ @q.xdut.xqd1.qnpn13g2[ic] @q.xdut.xqd1.qnpn13g2[ie]
++ @q.xdut.xqd2.qnpn13g2[ic] @q.xdut.xqd2.qnpn13g2[ie]
++ @q.xdut.xqh1.qnpn13g2[ic] @q.xdut.xqh1.qnpn13g2[ie]
++ @q.xdut.xqh2.qnpn13g2[ic] @q.xdut.xqh2.qnpn13g2[ie]
++ @q.xdut.xqc1.qnpn13g2[ic] @q.xdut.xqc1.qnpn13g2[ie]
++ @q.xdut.xqc2.qnpn13g2[ic] @q.xdut.xqc2.qnpn13g2[ie]
++ @q.xdut.xqt.qnpn13g2[ic] @q.xdut.xqt.qnpn13g2[ie]
++ @n.xdut.x0.nr1[ibody] @n.xdut.x1.nr1[ibody] @n.xdut.x2.nr1[ibody] @n.xdut.x3.nr1[ibody]
+.tran 0.5p 1.4n 0 0.5p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.dat all
+.endc
+.end

@@ -1,0 +1,285 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from zocal import template
+from zocal.checks import hbt
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "tests/fixtures/zc_latch_x1.extracted.spice"
+RUNNER = ROOT / "studies/low_vre/run.py"
+spec = importlib.util.spec_from_file_location("low_vre_run", RUNNER)
+study = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(study)
+
+NETLIST = """\
+.subckt zc_latch_x1 D D_N CK CK_N Q Q_N VBIAS VCC VEE
+XQA Q D nc VEE npn13g2 nx=1
+XQB Q_N D_N nc VEE npn13g2 nx=1
+XQT nc VBIAS ne VEE npn13g2 nx=2
+.ends zc_latch_x1
+"""
+DECK = "a latch\nXDUT D D_N CK CK_N Q Q_N VBIAS VCC VEE zc_latch_x1\n.end\n"
+TERMINALS = {"xqa": ("q", "d", "xdut.nc"), "xqb": ("q_n", "d_n", "xdut.nc"), "xqt": ("xdut.nc", "vbias", "xdut.ne")}
+NX = {"xqa": 1, "xqb": 1, "xqt": 2}
+LIMITS = {"vce_max_v": 1.40, "vcb_reverse_max_v": 3.80, "veb_reverse_max_v": 1.00, "vbc_forward_max_v": 0.40,
+          "ic_per_emitter_ma": 3.5}
+TT = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27, "res": "typ", "cap": "typ", "hbt": "typ"}
+TT_VBIAS = 1.442
+
+
+def probe(device, kind):
+    return f"@q.xdut.{device}.qnpn13g2[{kind}]"
+
+
+def quiet():
+    """Every device well inside its limits: V_CE 1.2 V, tail 1 mA shared by XQA and XQB."""
+    row = {"d": 2.6, "d_n": 2.6, "q": 3.0, "q_n": 3.0, "vbias": 1.5, "xdut.nc": 1.8, "xdut.ne": 0.6}
+    for device, share in (("xqa", 0.5), ("xqb", 0.5), ("xqt", 1.0)):
+        row[probe(device, "ic")] = share * 1e-3
+        row[probe(device, "ie")] = -share * 1e-3
+    return row
+
+
+def place(row, device, figure, value):
+    """Set one figure of one device by moving its collector, base or collector current."""
+    collector, base, emitter = TERMINALS[device]
+    if figure == "vce_max_v":
+        row[collector] = row[emitter] + value
+    elif figure == "vcb_reverse_max_v":
+        row[base] = row[collector] - value
+    elif figure == "veb_reverse_max_v":
+        row[base] = row[emitter] - value
+    elif figure == "vbc_forward_max_v":
+        row[base] = row[collector] + value
+    else:
+        row[probe(device, "ic")] = value * 1e-3 * NX[device]
+    return row
+
+
+def write_run(folder, rows, netlist=NETLIST, deck=DECK, drop=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / hbt.NETLIST).write_text(netlist)
+    (folder / hbt.DECK).write_text(deck)
+    names = [name for name in rows[0] if name not in drop]
+    lines = [" time " + " ".join(name if name.startswith("@") else f"v({name})" for name in names)]
+    for index, row in enumerate(rows):
+        lines.append(f" {index * 1e-12:.10e} " + " ".join(f"{row[name]:.10e}" for name in names))
+    (folder / hbt.WAVES).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def verdicts(folder):
+    return {verdict.figure: verdict for verdict in hbt.check_folder(folder).verdicts}
+
+
+# limits
+
+def test_limits_file_matches_the_spec_rows():
+    limits = hbt.read_limits()
+    rows = template.read_toml(ROOT / "signoff/zocal.limits.toml")["spec"]
+    maxima = {row["figure"].split(".", 1)[1]: row["max"] for row in rows if row["figure"].startswith("latch_hbt.")}
+    assert maxima == LIMITS
+    assert {figure: limits[figure] for figure in LIMITS} == LIMITS
+    assert limits["vbc_tail_share"] == 0.10
+
+
+@pytest.mark.parametrize("figure", list(LIMITS))
+@pytest.mark.parametrize("step,ok", [(0.001, False), (-0.001, True)])
+def test_just_past_each_limit(tmp_path, figure, step, ok):
+    value = LIMITS[figure] + step
+    verdict = verdicts(write_run(tmp_path, [quiet(), place(quiet(), "xqa", figure, value)]))[figure]
+    assert verdict.worst.device == "XQA"
+    assert verdict.worst.value == pytest.approx(value, abs=1e-9)
+    assert verdict.ok is ok
+
+
+@pytest.mark.parametrize("step,ok", [(0.001, False), (-0.001, True)])
+def test_tail_current_limit_scales_with_nx(tmp_path, step, ok):
+    row = quiet()
+    row[probe("xqt", "ic")] = (2 * 3.5 + step) * 1e-3
+    verdict = verdicts(write_run(tmp_path, [row]))["ic_per_emitter_ma"]
+    assert verdict.worst.device == "XQT"
+    assert verdict.worst.value == pytest.approx(3.5 + step / 2, abs=1e-9)
+    assert verdict.ok is ok
+
+
+# worst device and time
+
+WORSE = {"vce_max_v": (1.30, 1.35), "vcb_reverse_max_v": (2.0, 2.5), "veb_reverse_max_v": (0.30, 0.35),
+         "vbc_forward_max_v": (0.30, 0.35), "ic_per_emitter_ma": (2.0, 2.5)}
+
+
+@pytest.mark.parametrize("figure", list(WORSE))
+def test_worst_device_in_both_orders(tmp_path, figure):
+    lower, higher = WORSE[figure]
+    for first, second, name in ((lower, higher, "XQB"), (higher, lower, "XQA")):
+        row = place(place(quiet(), "xqa", figure, first), "xqb", figure, second)
+        verdict = verdicts(write_run(tmp_path / name, [row]))[figure]
+        assert verdict.worst.device == name
+        assert verdict.worst.value == pytest.approx(higher, abs=1e-9)
+
+
+def test_worst_time_is_named(tmp_path):
+    rows = [place(quiet(), "xqa", "vce_max_v", value) for value in (1.30, 1.36, 1.33)]
+    verdict = verdicts(write_run(tmp_path, rows))["vce_max_v"]
+    assert (verdict.worst.device, verdict.worst.time) == ("XQA", pytest.approx(1e-12))
+
+
+# forward V_BC gated on the emitter's share of the tail
+
+def test_swapped_and_case_fails(tmp_path):
+    # the emitter carries the whole tail and only 5.7% of it reaches the collector
+    row = place(quiet(), "xqa", "vbc_forward_max_v", 1.04)
+    row[probe("xqa", "ie")] = -1e-3
+    row[probe("xqa", "ic")] = 0.057e-3
+    row[probe("xqb", "ie")] = 0.0
+    row[probe("xqb", "ic")] = 0.0
+    verdict = verdicts(write_run(tmp_path, [row]))["vbc_forward_max_v"]
+    assert (verdict.worst.device, verdict.ok) == ("XQA", False)
+    assert verdict.worst.value == pytest.approx(1.04)
+
+
+def test_forward_vbc_only_under_ten_percent_passes(tmp_path):
+    starved = place(quiet(), "xqa", "vbc_forward_max_v", 0.60)
+    starved[probe("xqa", "ie")] = -0.09e-3
+    carrying = place(quiet(), "xqa", "vbc_forward_max_v", 0.20)
+    verdict = verdicts(write_run(tmp_path, [starved, carrying]))["vbc_forward_max_v"]
+    assert (verdict.worst.device, verdict.ok) == ("XQA", True)
+    assert verdict.worst.value == pytest.approx(0.20)
+
+
+@pytest.mark.parametrize("share,ok", [(0.099, True), (0.101, False)])
+def test_ten_percent_share_on_both_sides(tmp_path, share, ok):
+    row = place(quiet(), "xqa", "vbc_forward_max_v", 0.60)
+    row[probe("xqa", "ie")] = -share * 1e-3
+    assert verdicts(write_run(tmp_path, [row]))["vbc_forward_max_v"].ok is ok
+
+
+def test_tail_is_always_judged_against_itself(tmp_path):
+    row = place(quiet(), "xqt", "vbc_forward_max_v", 0.41)
+    verdict = verdicts(write_run(tmp_path, [row]))["vbc_forward_max_v"]
+    assert (verdict.worst.device, verdict.ok) == ("XQT", False)
+
+
+# command line and bad input
+
+def test_cli_exit_codes(tmp_path, capsys):
+    assert hbt.main([str(write_run(tmp_path / "quiet", [quiet()]))]) == 0
+    failing = write_run(tmp_path / "hot", [place(quiet(), "xqt", "vce_max_v", 1.43)])
+    assert hbt.main([str(failing)]) == 1
+    output = capsys.readouterr().out
+    assert "V_CE 1.4300 V at XQT" in output and "vce_max_v = 1.43000" in output and "hbt limits: FAIL" in output
+
+
+def test_post_hands_a_failing_figure_to_signoff(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(write_run(tmp_path, [place(quiet(), "xqt", "vce_max_v", 1.43)])))
+    assert hbt.main(["--post"]) == 0
+    assert "vce_max_v = 1.43000" in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "nothing"))
+    assert hbt.main(["--post"]) == 2
+
+
+def test_no_folder_is_an_input_error(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert hbt.main([]) == 2
+    assert "run folder" in capsys.readouterr().err
+
+
+def bad_input(tmp_path, capsys, change):
+    folder = write_run(tmp_path, [quiet(), quiet()])
+    change(folder)
+    code = hbt.main([str(folder)])
+    return code, capsys.readouterr().err
+
+
+def test_missing_file(tmp_path, capsys):
+    code, error = bad_input(tmp_path, capsys, lambda folder: (folder / hbt.WAVES).unlink())
+    assert code == 2 and "waves.dat: file not found" in error
+
+
+def test_empty_file(tmp_path, capsys):
+    code, error = bad_input(tmp_path, capsys, lambda folder: (folder / hbt.WAVES).write_text(""))
+    assert code == 2 and "empty file" in error
+
+
+@pytest.mark.parametrize("garble,message", [(lambda line: line.replace("3.0000000000e+00", "3.0e+0x", 1), "not a number"),
+                                            (lambda line: line.rsplit(" ", 1)[0], "line 3 has"),
+                                            (lambda line: line.replace("3.0000000000e+00", "nan", 1), "not finite")])
+def test_garbled_line(tmp_path, capsys, garble, message):
+    def change(folder):
+        lines = (folder / hbt.WAVES).read_text().splitlines()
+        lines[2] = garble(lines[2])
+        (folder / hbt.WAVES).write_text("\n".join(lines) + "\n")
+    code, error = bad_input(tmp_path, capsys, change)
+    assert code == 2 and message in error
+
+
+def test_missing_column(tmp_path, capsys):
+    write_run(tmp_path, [quiet()], drop=[probe("xqb", "ie")])
+    assert hbt.main([str(tmp_path)]) == 2
+    assert "no column @q.xdut.xqb.qnpn13g2[ie] (XQB ie)" in capsys.readouterr().err
+
+
+def test_missing_voltage_column(tmp_path, capsys):
+    write_run(tmp_path, [quiet()], drop=["xdut.ne"])
+    assert hbt.main([str(tmp_path)]) == 2
+    assert "no column xdut.ne (XQT emitter)" in capsys.readouterr().err
+
+
+def test_deck_without_the_instance(tmp_path, capsys):
+    write_run(tmp_path, [quiet()], deck="a latch\nXOTHER D D_N CK CK_N Q Q_N VBIAS VCC VEE zc_latch_x1\n")
+    assert hbt.main([str(tmp_path)]) == 2
+    assert "no instance xdut" in capsys.readouterr().err
+
+
+def test_netlist_without_the_tail(tmp_path, capsys):
+    write_run(tmp_path, [quiet()], netlist=NETLIST.replace("XQT nc VBIAS ne VEE npn13g2 nx=2\n", ""))
+    assert hbt.main([str(tmp_path)]) == 2
+    assert "tail xqt" in capsys.readouterr().err
+
+
+# the extracted latch
+
+def test_every_hbt_of_the_extracted_latch():
+    found = {device.name: device for device in hbt.hbts(FIXTURE)}
+    assert sorted(found) == ["XQC1", "XQC2", "XQD1", "XQD2", "XQH1", "XQH2", "XQT"]
+    assert found["XQT"] == hbt.Device("XQT", "nc", "vbias", "ne", 2)
+    assert {name: device.nx for name, device in found.items() if name != "XQT"} == dict.fromkeys(
+        ["XQC1", "XQC2", "XQD1", "XQD2", "XQH1", "XQH2"], 1)
+
+
+MEASURES = """\
+.meas tran tail_vce max par('v(xdut.nc)-v(xdut.ne)')
+.meas tran tail_vbc max par('v(vbias)-v(xdut.nc)')
+.meas tran tail_ic max @q.xdut.xqt.qnpn13g2[ic]
+.meas tran qd1_vcb max par('v(q_n)-v(d)')
+.meas tran qc2_veb max par('v(xdut.nc)-v(ck_n)')
+"""
+
+
+def measured(output, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", output)
+    assert match, f"ngspice printed no {name}"
+    return float(match[1])
+
+
+def test_figures_agree_with_a_second_ngspice_run(tmp_path):
+    bench = tmp_path / "bench"
+    study.prepare(bench, FIXTURE)
+    study.ngspice(bench, hbt.DECK, study.deck("latch_hbt at tt", TT, TT_VBIAS))
+    report = hbt.check_folder(bench)
+
+    plain = tmp_path / "plain"
+    study.prepare(plain, FIXTURE)
+    output = study.ngspice(plain, "plain.sp", study.deck("latch_hbt at tt, measured", TT, TT_VBIAS, MEASURES))
+
+    tail, qd1, qc2 = (report.peaks[name] for name in ("XQT", "XQD1", "XQC2"))
+    assert tail["vce_max_v"].value == pytest.approx(measured(output, "tail_vce"), abs=1e-4)
+    assert tail["vbc_forward_max_v"].value == pytest.approx(measured(output, "tail_vbc"), abs=1e-4)
+    assert tail["ic_per_emitter_ma"].value == pytest.approx(measured(output, "tail_ic") * 1e3 / 2, rel=1e-3)
+    assert qd1["vcb_reverse_max_v"].value == pytest.approx(measured(output, "qd1_vcb"), abs=1e-4)
+    assert qc2["veb_reverse_max_v"].value == pytest.approx(measured(output, "qc2_veb"), abs=1e-4)
+    assert 0.9 < tail["vce_max_v"].value < 1.4

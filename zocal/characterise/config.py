@@ -1,0 +1,264 @@
+import ast
+import operator
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from zocal import template
+
+ROOT = template.ROOT
+CELLS_CONFIG = ROOT / "signoff/zocal.toml"
+SETUP = ROOT / "tech/characterise.toml"
+
+# kit model sections by corner process
+MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+DIODE = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
+
+
+class ConfigError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    hbt: str
+    res: str
+    cap: str
+    params: dict
+
+    def model_lines(self, kit_models):
+        lines = [
+            f".lib {kit_models}/cornerMOSlv.lib {MOS[self.process]}",
+            f".lib {kit_models}/cornerMOShv.lib {MOS[self.process]}",
+            f".lib {kit_models}/cornerRES.lib res_{self.res}",
+            f".lib {kit_models}/cornerCAP.lib cap_{self.cap}",
+            f".lib {kit_models}/cornerHBT.lib hbt_{self.hbt}",
+            f".lib {kit_models}/cornerDIO.lib {DIODE[self.process]}",
+        ]
+        return lines
+
+
+@dataclass(frozen=True)
+class Setup:
+    thresholds: dict
+    slews_ps: tuple
+    loads_ff: tuple
+    constraint_slews_ps: tuple
+    settle_ps: float
+    step_ps: float
+    search_ps: tuple
+    resolution_ps: float
+    margin_ps: float
+    capacitance_slew_ps: float
+    waveform: tuple
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    pairs: dict
+    levels: dict
+    bias: dict
+    liberty: dict
+    case: dict = field(repr=False)
+
+    def level(self, pin, value, corner):
+        """Voltage of a logic value on a pin at a corner."""
+        low, high = self.levels[pin]
+        return evaluate(high if value else low, corner)
+
+
+# arithmetic on the names vdd and a corner's params, nothing else
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+              ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def evaluate(text, corner):
+    names = {"vdd": corner.vdd, **corner.params}
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id in names:
+            return float(names[node.id])
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.operand))
+        raise ConfigError(f"cannot evaluate {text!r}")
+
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        return float(text)
+    try:
+        return walk(ast.parse(str(text), mode="eval"))
+    except SyntaxError:
+        raise ConfigError(f"cannot evaluate {text!r}") from None
+
+
+def _read(path):
+    try:
+        return template.read_toml(path)
+    except template.TemplateError as error:
+        raise ConfigError(str(error)) from None
+
+
+def _need(table, key, where, kind):
+    if key not in table:
+        raise ConfigError(f"{where}: missing {key}")
+    value = table[key]
+    if kind is float and isinstance(value, (int, float)) and not isinstance(value, bool):
+        return float(value)
+    if not isinstance(value, kind) or isinstance(value, bool) and kind is not bool:
+        raise ConfigError(f"{where}: {key} has the wrong type ({value!r})")
+    return value
+
+
+def corners(config=CELLS_CONFIG):
+    """Corners of a signoff configuration and the files it includes."""
+    data = _read(config)
+    found = list(data.get("corner", []))
+    include = data.get("include")
+    if include:
+        found += _read(ROOT / include).get("corner", [])
+    if not found:
+        raise ConfigError(f"{config}: no [[corner]]")
+    result = []
+    for entry in found:
+        where = f"{config}: corner {entry.get('name', '?')}"
+        process = _need(entry, "process", where, str)
+        if process not in MOS:
+            raise ConfigError(f"{where}: unknown process {process!r}")
+        result.append(Corner(name=_need(entry, "name", where, str), process=process,
+                             vdd=_need(entry, "vdd", where, float), temp=_need(entry, "temp", where, float),
+                             hbt=entry.get("hbt", "typ"), res=entry.get("res", "typ"), cap=entry.get("cap", "typ"),
+                             params=dict(entry.get("params", {}))))
+    return result
+
+
+def setup(path=SETUP, config=CELLS_CONFIG):
+    data = _read(path)
+    where = str(path)
+    thresholds = _need(data, "thresholds", where, dict)
+    for key in ("input_pct", "output_pct", "slew_lower_pct", "slew_upper_pct"):
+        value = _need(thresholds, key, f"{where} [thresholds]", float)
+        if not 0 < value < 100:
+            raise ConfigError(f"{where}: {key} must lie between 0 and 100, not {value}")
+    if thresholds["slew_lower_pct"] >= thresholds["slew_upper_pct"]:
+        raise ConfigError(f"{where}: slew_lower_pct must lie below slew_upper_pct")
+    grid = _need(data, "grid", where, dict)
+    timing = _need(data, "timing", where, dict)
+    lists = {}
+    for key in ("slew_ps", "load_ff", "constraint_slew_ps"):
+        values = _need(grid, key, f"{where} [grid]", list)
+        if len(values) < 2 or any(not isinstance(item, (int, float)) or item <= 0 for item in values) \
+                or sorted(values) != values or len(set(values)) != len(values):
+            raise ConfigError(f"{where}: grid.{key} must be two or more rising positive numbers")
+        lists[key] = tuple(float(item) for item in values)
+    search = _need(timing, "search_ps", f"{where} [timing]", list)
+    if len(search) != 2 or search[0] >= search[1]:
+        raise ConfigError(f"{where}: timing.search_ps must be [low, high]")
+    return Setup(thresholds={key: float(value) for key, value in thresholds.items()},
+                 slews_ps=lists["slew_ps"], loads_ff=lists["load_ff"], constraint_slews_ps=lists["constraint_slew_ps"],
+                 settle_ps=_need(timing, "settle_ps", where, float), step_ps=_need(timing, "step_ps", where, float),
+                 search_ps=(float(search[0]), float(search[1])),
+                 resolution_ps=_need(timing, "resolution_ps", where, float),
+                 margin_ps=_need(timing, "margin_ps", where, float),
+                 capacitance_slew_ps=_need(timing, "capacitance_slew_ps", where, float),
+                 waveform=waveform(config))
+
+
+def waveform(config=CELLS_CONFIG):
+    """The driver edge as (time, share of swing) points, from [models] of the signoff configuration."""
+    data = _read(config)
+    points = data.get("models", {}).get("waveform")
+    if points is None:
+        raise ConfigError(f"{config}: [models] gives no waveform, so the driver edge is stated nowhere")
+    try:
+        points = tuple((float(time), float(share)) for time, share in points)
+    except (TypeError, ValueError):
+        raise ConfigError(f"{config}: [models] waveform must be [time, share] pairs") from None
+    times = [time for time, _ in points]
+    shares = [share for _, share in points]
+    if len(points) < 2 or shares[0] != 0 or shares[-1] != 1 or times != sorted(times) \
+            or any(later < earlier for earlier, later in zip(shares, shares[1:])):
+        raise ConfigError(f"{config}: [models] waveform must rise from share 0 to share 1 in time order")
+    return points
+
+
+def cell(name, config=CELLS_CONFIG, cases=template.CASES):
+    data = _read(config)
+    entries = [entry for entry in data.get("cell", []) if entry.get("name") == name]
+    if not entries:
+        raise ConfigError(f"{config}: no [[cell]] named {name}")
+    entry = entries[0]
+    where = f"{config}: cell {name}"
+    ports = tuple(_need(entry, "ports", where, str).split())
+    levels = _need(entry, "levels", where, dict)
+    bias = dict(entry.get("bias", {}))
+    case = template.case(name, cases, required={})
+    liberty = case.get("liberty")
+    if not isinstance(liberty, dict):
+        raise ConfigError(f"{cases}/{name}.toml: no [liberty] table")
+    outputs = tuple(_need(liberty, "outputs", f"{name} [liberty]", dict))
+    supplies = {"VCC", "VEE"}
+    inputs = tuple(port for port in ports if port not in outputs and port not in bias and port not in supplies)
+    pairs = {}
+    for port in inputs + outputs:
+        if port.endswith("_N"):
+            continue
+        if port + "_N" in ports:
+            pairs[port] = port + "_N"
+    for port in inputs + outputs:
+        if port not in levels:
+            raise ConfigError(f"{where}: no levels for {port}")
+        if not isinstance(levels[port], list) or len(levels[port]) != 2:
+            raise ConfigError(f"{where}: levels of {port} must be [low, high]")
+    return Cell(name=name, ports=ports, inputs=inputs, outputs=outputs, pairs=pairs,
+                levels={key: tuple(value) for key, value in levels.items()}, bias=bias, liberty=liberty, case=case)
+
+
+_STEP = re.compile(r"^([A-Za-z]\w*)=([01])$")
+
+
+def sequence(text):
+    """'D=0 CK=1; CK=0; D=1' as a list of {pin: value} steps."""
+    steps = []
+    for part in str(text).split(";"):
+        step = {}
+        for item in part.split():
+            match = _STEP.match(item)
+            if not match:
+                raise ConfigError(f"cannot read {item!r} in the sequence {text!r}")
+            step[match.group(1)] = int(match.group(2))
+        if not step:
+            raise ConfigError(f"the sequence {text!r} has an empty step")
+        steps.append(step)
+    return steps
+
+
+def outputs(name, cases=template.CASES):
+    """Output pins that a cell's case table names, in its [liberty] table; none for a cell without one."""
+    case = template.case(name, cases, required={})
+    return list(case.get("liberty", {}).get("outputs", {}))
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 3 or sys.argv[1] != "outputs":
+        print("usage: python -m zocal.characterise.config outputs CELL", file=sys.stderr)
+        sys.exit(2)
+    try:
+        print(" ".join(outputs(sys.argv[2])))
+    except (ConfigError, template.TemplateError) as error:
+        print(f"config: {error}", file=sys.stderr)
+        sys.exit(2)

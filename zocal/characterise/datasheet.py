@@ -1,0 +1,176 @@
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+from zocal import template
+from zocal.characterise import config
+from zocal.characterise.libparse import ParseError, parse
+
+GENERATOR = "python -m zocal.characterise.datasheet"
+VALUES = Path("build/signoff/zocal/spec/values.csv")
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no spec table (run signoff run signoff/zocal.toml first)")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: the header lacks row, where, value, unit or netlist")
+        values = {}
+        for number, line in enumerate(reader, 2):
+            try:
+                values[(line["row"], line["where"])] = (float(line["value"]), line["unit"], line["netlist"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: line {number} has no number in value") from None
+    return values
+
+
+def pin_classes(cell_name, slice_template):
+    """Level class of every pin that the template's edge table puts on a track group."""
+    edges = slice_template.edges.get(cell_name)
+    if edges is None:
+        raise DatasheetError(f"{slice_template.path}: no edges entry for {cell_name}")
+    classes = {}
+    for side in ("left", "right"):
+        for group, pin in edges[side].items():
+            if pin in ("pass", "end"):
+                continue
+            kind = slice_template.classes.get(group, "bias" if group == "VBIAS" else None)
+            for name in (pin,) if kind == "bias" else (pin, pin + "_N"):
+                _, _, sides = classes.get(name, (kind, group, []))
+                classes[name] = (kind, group, sides + [side])
+    return {name: (kind, group, " and ".join(sides)) for name, (kind, group, sides) in classes.items()}
+
+
+def commit():
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=template.ROOT, capture_output=True,
+                                text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        raise DatasheetError("git could not name the commit") from None
+    if result.returncode != 0 or not result.stdout.strip():
+        raise DatasheetError("git could not name the commit")
+    return result.stdout.strip()
+
+
+def _at(timing, table, point):
+    group = timing.one(table)
+    template = group.names[0]
+    return group.values()[point[2][template][0].index(point[0])][point[2][template][1].index(point[1])]
+
+
+def sheet(cell, corners, libraries, values, revision, slice_template, point):
+    lines = [f"# {cell.name}", "", cell.case["cell"].get("function", "") + ".", ""]
+    if not lines[2].strip(". "):
+        raise DatasheetError(f"{cell.name}: the case table gives no [cell] function")
+
+    # pins
+    library = libraries[corners[0].name]
+    liberty_cell = library.one("cell", cell.name)
+    pins = {pin.names[0]: pin for pin in liberty_cell.find("pin")}
+    classes = pin_classes(cell.name, slice_template)
+    lines += ["## Pins", "", "| pin | direction | level class | track, edge | capacitance at tt (fF) |",
+              "|---|---|---|---|---|"]
+    for port in cell.ports:
+        if port in ("VCC", "VEE"):
+            lines.append(f"| {port} | supply | {'3.3 V' if port == 'VCC' else '0 V, substrate'} | rail | |")
+            continue
+        if port not in pins:
+            raise DatasheetError(f"{cell.name}: {port} is not a pin of the Liberty cell")
+        if port not in classes:
+            raise DatasheetError(f"{cell.name}: the edge table puts {port} on no track")
+        kind, group, side = classes[port]
+        capacitance = pins[port].attributes.get("capacitance", "")
+        lines.append(f"| {port} | {pins[port].attributes['direction']} | {kind} | {group}, {side} | {capacitance} |")
+
+    # measured figures
+    header = "| quantity | unit | " + " | ".join(
+        f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} °C, hbt_{corner.hbt}, res_{corner.res})" for corner in corners)
+    lines += ["", "## Measured", "", header + " |", "|---|---|" + "---|" * len(corners)]
+    for quantity, row, unit in cell.case["datasheet"]["rows"]:
+        cells = []
+        for corner in corners:
+            found = values.get((row, corner.name))
+            if found is None:
+                raise DatasheetError(f"{cell.name}: the spec table has no {row} at {corner.name}")
+            value, _, netlist = found
+            if netlist != "layout":
+                raise DatasheetError(f"{cell.name}: {row} at {corner.name} was not measured after extraction")
+            cells.append(f"{value:.4g}")
+        lines.append(f"| {quantity} | {unit} | " + " | ".join(cells) + " |")
+    supply = []
+    for corner in corners:
+        power = float(libraries[corner.name].one("cell", cell.name).attributes["cell_leakage_power"])
+        supply.append(f"{power / 1000 / corner.vdd:.4g}")
+    lines.append("| supply current, static | mA | " + " | ".join(supply) + " |")
+    delay = []
+    for corner in corners:
+        timing = [item for item in libraries[corner.name].one("cell", cell.name).one("pin", "Q").find("timing")
+                  if item.attributes.get("timing_type") == "rising_edge"]
+        if len(timing) != 1:
+            raise DatasheetError(f"{cell.name}: no single rising_edge arc on Q at {corner.name}")
+        delay.append(f"{max(_at(timing[0], 'cell_rise', point), _at(timing[0], 'cell_fall', point)):.4g}")
+    lines.append(f"| CK to Q delay, Liberty at {point[0]:g} ps and {point[1]:g} fF, slower edge | ps | "
+                 + " | ".join(delay) + " |")
+
+    lines += ["", "## Source of the figures", "",
+              f"The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit {revision}, "
+              "taken on the netlist that `signoff extract` writes. The static supply current is the Liberty "
+              "cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, "
+              f"`lib/zocal_*.lib`). This page was written by `{GENERATOR}`.", "",
+              "Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits "
+              "are rows of the same sign-off run and are not repeated on this page.", "",
+              "The rppd current rating of the SG13G2 Process Specification (section 2.15) is given at 105 °C. "
+              "Nothing rates rppd at 125 °C, where the ss corner runs.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--values", default=str(VALUES))
+    parser.add_argument("--lib", default="lib")
+    parser.add_argument("--out", default="doc/datasheets")
+    parser.add_argument("--config", default=str(config.CELLS_CONFIG))
+    parser.add_argument("--revision", default=None)
+    args = parser.parse_args(argv)
+    try:
+        corners = config.corners(Path(args.config))
+        libraries = {}
+        for corner in corners:
+            path = Path(args.lib) / f"zocal_{corner.name}.lib"
+            if not path.is_file():
+                raise DatasheetError(f"{path}: no Liberty file")
+            libraries[corner.name] = parse(path.read_text())
+        values = read_values(args.values)
+        revision = args.revision or commit()
+        slice_template = template.load()
+        reference = config._read(config.SETUP).get("verilog", {})
+        grid = {}
+        for group in libraries[corners[0].name].find("lu_table_template"):
+            indices = [[float(item) for item in group.attributes[key].strip('"').split(",")] for key in ("index_1", "index_2")]
+            grid[group.names[0]] = indices
+        point = (float(reference["slew_ps"]), float(reference["load_ff"]), grid)
+        for name in args.cells:
+            cell = config.cell(name, Path(args.config))
+            out = Path(args.out) / f"{name}.md"
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(sheet(cell, corners, libraries, values, revision, slice_template, point))
+            print(f"wrote {out}")
+    except (DatasheetError, config.ConfigError, ParseError, template.TemplateError, KeyError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,379 @@
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from zocal import template
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "tech/hbt_limits.toml"
+WAVES = "waves.dat"
+NETLIST = "cells.spice"
+DECK = "run.sp"
+CELL = "zc_latch_x1"
+INSTANCE = "xdut"
+TAIL = "xqt"
+MODEL = "npn13g2"
+# the VBIC transistor inside the kit's npn13G2 subcircuit
+INNER = "qnpn13g2"
+
+FIGURES = {
+    "vce_max_v": ("V_CE", "V", "V_CE"),
+    "vcb_reverse_max_v": ("reverse V_CB", "V", "V_CB rev"),
+    "veb_reverse_max_v": ("reverse V_EB", "V", "V_EB rev"),
+    "vbc_forward_max_v": ("forward V_BC", "V", "V_BC fwd"),
+    "ic_per_emitter_ma": ("I_C per emitter", "mA", "I_C/Nx mA"),
+}
+SHARE = "vbc_tail_share"
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class HbtInputError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    collector: str
+    base: str
+    emitter: str
+    nx: int
+
+
+@dataclass(frozen=True)
+class Series:
+    vc: list
+    vb: list
+    ve: list
+    ic: list
+    ie: list
+
+
+@dataclass(frozen=True)
+class Peak:
+    value: float
+    device: str
+    time: float
+
+
+@dataclass(frozen=True)
+class Verdict:
+    figure: str
+    worst: Peak
+    limit: float
+    ok: bool
+
+
+@dataclass(frozen=True)
+class Report:
+    devices: list
+    peaks: dict
+    verdicts: list
+    points: int
+    span: tuple
+
+    @property
+    def ok(self):
+        return all(verdict.ok for verdict in self.verdicts)
+
+
+@dataclass(frozen=True)
+class Waves:
+    path: Path
+    time: list
+    columns: dict
+
+    def column(self, name, what):
+        if name not in self.columns:
+            raise HbtInputError(f"{self.path}: no column {name} ({what})")
+        return self.columns[name]
+
+    def voltage(self, node, what):
+        if node in ("0", "gnd"):
+            return [0.0] * len(self.time)
+        return self.column(node, what)
+
+
+# reading
+
+def spice_number(text, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise HbtInputError(f"{where}: {text!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def logical_lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise HbtInputError(f"{path}: file not found")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise HbtInputError(f"{path}: a continuation line comes first")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def split_instance(line):
+    words = line.split()
+    positional = [word for word in words if "=" not in word]
+    params = {}
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+    if not positional:
+        return "", [], "", params
+    return positional[0], positional[1:-1], positional[-1].lower(), params
+
+
+def subcircuit(path, cell):
+    """Ports and instance lines of the first definition of cell in a netlist."""
+    ports, body, inside = None, [], False
+    for line in logical_lines(path):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower() and ports is None:
+            ports, inside = [word.lower() for word in words[2:] if "=" not in word], True
+        elif keyword == ".ends" and inside:
+            return ports, body
+        elif inside and keyword.startswith("x"):
+            body.append(line)
+    if ports is None:
+        raise HbtInputError(f"{path}: no .subckt {cell}")
+    raise HbtInputError(f"{path}: .subckt {cell} has no .ends")
+
+
+def hbts(path, cell=CELL):
+    _, body = subcircuit(path, cell)
+    found = []
+    for line in body:
+        name, nodes, model, params = split_instance(line)
+        if model != MODEL:
+            continue
+        if len(nodes) != 4:
+            raise HbtInputError(f"{path}: {name} has {len(nodes)} nodes, not collector, base, emitter and substrate")
+        nx = spice_number(params.get("nx", "1"), f"{path}: {name} nx")
+        if nx != int(nx) or nx < 1:
+            raise HbtInputError(f"{path}: {name} has nx={params['nx']}, not a whole number of emitters")
+        found.append(Device(name, nodes[0].lower(), nodes[1].lower(), nodes[2].lower(), int(nx)))
+    if not found:
+        raise HbtInputError(f"{path}: .subckt {cell} holds no {MODEL}")
+    return found
+
+
+def port_map(deck, instance, cell, ports):
+    """{port: top-level node} from the deck line that places the cell as instance."""
+    for line in logical_lines(deck):
+        name, nodes, model, _ = split_instance(line)
+        if name.lower() != instance or model != cell.lower():
+            continue
+        if len(nodes) != len(ports):
+            raise HbtInputError(f"{deck}: {instance} has {len(nodes)} nodes, {cell} has {len(ports)} ports")
+        return {port: node.lower() for port, node in zip(ports, nodes)}
+    raise HbtInputError(f"{deck}: no instance {instance} of {cell}")
+
+
+def node_name(node, ports, instance):
+    return ports.get(node, f"{instance}.{node}")
+
+
+def column_name(text):
+    text = text.lower()
+    match = re.fullmatch(r"v\((.+)\)", text)
+    return match[1] if match else text
+
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file with wr_vecnames; a repeated time column must repeat the first."""
+    path = Path(path)
+    if not path.is_file():
+        raise HbtInputError(f"{path}: file not found")
+    lines = path.read_text(errors="replace").splitlines()
+    if not any(line.strip() for line in lines):
+        raise HbtInputError(f"{path}: empty file")
+    names = [column_name(word) for word in lines[0].split()]
+    if not names or names[0] != "time":
+        raise HbtInputError(f"{path}: line 1 is not a header that starts with time")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(names):
+            raise HbtInputError(f"{path}: line {number} has {len(words)} fields, the header {len(names)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise HbtInputError(f"{path}: line {number} holds a field that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise HbtInputError(f"{path}: line {number} holds a value that is not finite")
+        rows.append(values)
+    if not rows:
+        raise HbtInputError(f"{path}: no data under the header")
+    columns = {}
+    for index, name in enumerate(names):
+        values = [row[index] for row in rows]
+        if name in columns and values != columns[name]:
+            raise HbtInputError(f"{path}: two columns named {name} differ")
+        columns.setdefault(name, values)
+    time = columns["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise HbtInputError(f"{path}: time runs backwards")
+    return Waves(path, time, columns)
+
+
+def read_limits(path=LIMITS):
+    try:
+        data = template.read_toml(path)
+    except template.TemplateError as error:
+        raise HbtInputError(str(error)) from None
+    table = data.get(MODEL)
+    if not isinstance(table, dict):
+        raise HbtInputError(f"{path}: no [{MODEL}] table")
+    limits = {}
+    for key in [*FIGURES, SHARE]:
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise HbtInputError(f"{path}: {MODEL}.{key} = {value!r} is not a positive number")
+        limits[key] = float(value)
+    return limits
+
+
+# judging
+
+def terminals(devices, waves, ports, instance):
+    series = {}
+    for device in devices:
+        def voltage(node, role):
+            return waves.voltage(node_name(node, ports, instance), f"{device.name} {role}")
+
+        def current(kind):
+            probe = f"@q.{instance}.{device.name.lower()}.{INNER}[{kind}]"
+            return waves.column(probe, f"{device.name} {kind}")
+
+        series[device.name] = Series(voltage(device.collector, "collector"), voltage(device.base, "base"),
+                                     voltage(device.emitter, "emitter"), current("ic"), current("ie"))
+    return series
+
+
+def _worst(values, time, device, keep=None):
+    best = None
+    for index, value in enumerate(values):
+        if keep is not None and not keep[index]:
+            continue
+        if best is None or value > values[best]:
+            best = index
+    return None if best is None else Peak(values[best], device, time[best])
+
+
+def device_peaks(device, series, time, tail_current, share, is_tail):
+    """The worst of each figure for one device, forward V_BC only while its emitter carries over share of the tail."""
+    # ngspice's ie flows into the emitter, so a conducting npn has it negative
+    if is_tail:
+        carrying = [True] * len(time)
+    else:
+        carrying = [-ie > share * tail for ie, tail in zip(series.ie, tail_current)]
+    return {
+        "vce_max_v": _worst([c - e for c, e in zip(series.vc, series.ve)], time, device.name),
+        "vcb_reverse_max_v": _worst([c - b for c, b in zip(series.vc, series.vb)], time, device.name),
+        "veb_reverse_max_v": _worst([e - b for e, b in zip(series.ve, series.vb)], time, device.name),
+        "vbc_forward_max_v": _worst([b - c for b, c in zip(series.vb, series.vc)], time, device.name, carrying),
+        "ic_per_emitter_ma": _worst([abs(ic) * 1e3 / device.nx for ic in series.ic], time, device.name),
+    }
+
+
+def judge(devices, series, time, tail, limits):
+    names = {device.name.lower(): device.name for device in devices}
+    if tail.lower() not in names:
+        raise HbtInputError(f"the tail {tail} is not among the HBTs ({', '.join(names.values())})")
+    tail_name = names[tail.lower()]
+    tail_current = series[tail_name].ic
+    peaks = {device.name: device_peaks(device, series[device.name], time, tail_current, limits[SHARE],
+                                       device.name == tail_name) for device in devices}
+    verdicts = []
+    for figure in FIGURES:
+        candidates = [found[figure] for found in peaks.values() if found[figure] is not None]
+        worst = candidates[0]
+        for peak in candidates[1:]:
+            if peak.value > worst.value:
+                worst = peak
+        verdicts.append(Verdict(figure, worst, limits[figure], worst.value <= limits[figure]))
+    return Report(devices, peaks, verdicts, len(time), (time[0], time[-1]))
+
+
+def check_folder(folder, cell=CELL, instance=INSTANCE, tail=TAIL, limits_path=LIMITS):
+    folder = Path(folder)
+    limits = read_limits(limits_path)
+    netlist = folder / NETLIST
+    ports, _ = subcircuit(netlist, cell)
+    devices = hbts(netlist, cell)
+    mapping = port_map(folder / DECK, instance.lower(), cell, ports)
+    waves = read_waves(folder / WAVES)
+    return judge(devices, terminals(devices, waves, mapping, instance.lower()), waves.time, tail, limits)
+
+
+# report
+
+def show(report, heading):
+    lines = [f"{heading}: {len(report.devices)} HBTs, {report.points} points from "
+             f"{report.span[0] * 1e12:.1f} to {report.span[1] * 1e12:.1f} ps",
+             "device  Nx" + "".join(f"{FIGURES[figure][2]:>11}" for figure in FIGURES)]
+    for device in report.devices:
+        found = report.peaks[device.name]
+        cells = ["-" if found[figure] is None else f"{found[figure].value:.4f}" for figure in FIGURES]
+        lines.append(f"{device.name:<7}{device.nx:>3}" + "".join(f"{cell:>11}" for cell in cells))
+    for verdict in report.verdicts:
+        label, unit, _ = FIGURES[verdict.figure]
+        lines.append(f"{label} {verdict.worst.value:.4f} {unit} at {verdict.worst.device}, "
+                     f"{verdict.worst.time * 1e12:.1f} ps, limit {verdict.limit:.2f} {unit}: "
+                     f"{'pass' if verdict.ok else 'FAIL'}")
+    lines += [f"{verdict.figure} = {verdict.worst.value:.5f}" for verdict in report.verdicts]
+    lines.append(f"hbt limits: {'pass' if report.ok else 'FAIL'}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m zocal.checks.hbt")
+    parser.add_argument("folders", nargs="*")
+    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--instance", default=INSTANCE)
+    parser.add_argument("--tail", default=TAIL)
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--post", action="store_true")
+    args = parser.parse_args(argv)
+    folders = args.folders or ([os.environ["SIGNOFF_DIR"]] if os.environ.get("SIGNOFF_DIR") else [])
+    if not folders:
+        print("hbt: name a run folder, or run as a signoff post with SIGNOFF_DIR set", file=sys.stderr)
+        return 2
+    code = 0
+    for folder in folders:
+        try:
+            report = check_folder(folder, args.cell, args.instance, args.tail, args.limits)
+        except HbtInputError as error:
+            print(f"hbt: {error}", file=sys.stderr)
+            code = 2
+            continue
+        print(show(report, f"{args.cell} {args.instance} in {folder}"))
+        if not report.ok and code == 0:
+            code = 1
+    # as a post, a figure over its limit still goes to signoff, whose own rows fail it
+    if args.post and code == 1:
+        return 0
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,9 @@ make test     # runs the tests, rebuilds every view, runs the sign-off whole and
 
 Both make the Python 3.12 virtual environment in `.venv` from `requirements.txt` on first use (with `uv`, from the machine's pyenv Python 3.12.1). `.ci/run` installs the Debian packages it calls and runs `make test`.
 
-The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice, netgen and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `signoff` is the sign-off. A run is signed off only when its last line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and nothing there is signed off.
+The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice, netgen, OpenSTA and Yosys (which `signoff` calls) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `signoff` is the sign-off. A run is signed off only when its last line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and nothing there is signed off.
+
+`make` and `make test` run two configurations, `signoff/zocal.toml` (the cells) and `signoff/arrays.toml` (the sweep sheet and the abutment arrays), and always end by printing both verdicts, one a line. The library is signed off only when both of these last two lines read `SIGNOFF PASS`.
 
 ## Layout of the repository
 
@@ -29,12 +31,19 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `zocal/sweep.py` | the sweep sheet `zc_sweep` with every grid point of `tests/cases/sweep.toml`, and its schematic |
 | `zocal/checks/rails.py` | the rail check: current share and density per layer, vias per rail |
 | `zocal/checks/swing.py` | measured swing against tail current times the hand-computed load, within 10% |
-| `zocal/checks/nets.py` | traces the metal of a slice with no devices for shorts and joins |
+| `zocal/checks/nets.py` | traces the metal of a slice for its VEE guard tracks, which signoff does not judge |
+| `zocal/checks/hbt.py` | the HBT-limit check: every HBT's terminal voltages and currents from a bench run against `tech/hbt_limits.toml` |
+| `zocal/checks/density.py` | the rppd current-density check, 1.2 mA/µm of drawn width |
+| `zocal/characterise/` | the characteriser (ngspice on the netlist from `signoff extract`), and the Liberty, Verilog and datasheet writers |
+| `tech/characterise.toml` | thresholds, table grids and search settings of the characteriser |
+| `lib/` | Liberty at tt, ss and ff, written by the characteriser, committed and compared with each rebuild |
+| `verilog/` | behavioural Verilog, generated from `lib/zocal_tt.lib` so that its delays are Liberty's |
+| `doc/datasheets/` | one page a cell, generated from the sign-off run's spec table and the Liberty files |
 | `cdl/` | schematics, written from the circuit |
 | `lef/` | LEF abstracts written by Magic, committed and compared with each rebuild |
 | `benches/` | ngspice testbenches that `signoff` runs on extracted netlists |
 | `signoff/` | the `signoff` configurations, the specification rows and the pending list |
-| `studies/review_cases/` | schematic-level runs of the design-review cases |
+| `studies/` | schematic-level runs of the design-review cases, the forced-V_RE run, the latch divider and the resistor and follower tables |
 | `doc/` | the slice template, supply and levels, and the design review |
 | `tests/` | pytest, the cell parameter tables (`tests/cases`) and the fault patches (`tests/faults`) |
 
@@ -46,14 +55,21 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `lef` | writes `build/lef/CELL.lef` with Magic's `lef write` |
 | `arrays` | writes the abutment arrays, the sweep sheet and their schematics to `build/` |
 | `views` | all of the above |
-| `commit-views` | copies the rebuilt LEF files into `lef/` |
+| `extract` | `signoff extract` of every characterised cell into `build/extracted/` |
+| `characterise` | the ngspice runs of the characteriser, `JOBS` at a time (default: the number of cores) |
+| `lib` | writes `build/lib/zocal_tt.lib`, `zocal_ss.lib` and `zocal_ff.lib` from those runs |
+| `verilog` | writes `build/verilog/` from the committed `lib/zocal_tt.lib` |
+| `commit-views` | copies the rebuilt LEF and Liberty files into `lef/` and `lib/` and regenerates `verilog/` |
+| `datasheets` | writes `doc/datasheets/` from the last sign-off run |
 | `rails` | the rail check on every slice |
 | `nets` | the net trace of the empty slice |
-| `signoff` | `signoff run` on `signoff/zocal.toml` and `signoff/arrays.toml`, whole |
+| `signoff` | `signoff run` on `signoff/zocal.toml` and `signoff/arrays.toml`, whole, then both verdicts |
 | `swing` | the swing check on the figures of that run |
+| `hbt-study` | the HBT-limit check on the extracted latch with V_RE forced to 0.56 V (passes) and 0.50 V (must be flagged) |
+| `divider-study` | two extracted latches as a divider at tt, whose top clock must agree with the latch's toggle rate within a factor of 1.5 |
 | `pytest` | the unit tests alone |
 
-GDS, extracted netlists and simulation output stay in `build/` and are never committed.
+GDS, extracted netlists and simulation output stay in `build/` and are never committed. The committed LEF and Liberty files are rebuilt by every run and compared by `signoff` (`[[rebuilt]]`), and a test compares `verilog/` with the generator's output on the committed Liberty.
 
 ## Packages
 
