@@ -153,34 +153,34 @@ library (zocal_ff) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "7.437, 7.709, 8.344, 9.962, 13.62", \
-            "8.37, 8.665, 9.292, 10.8, 14.27", \
-            "7.974, 8.414, 9.221, 10.98, 14.72", \
-            "8.243, 8.837, 9.803, 11.71, 15.5"\
+            "6.806, 7.091, 7.736, 9.396, 13.11", \
+            "6.974, 7.314, 8.055, 9.719, 13.24", \
+            "6.42, 6.873, 7.713, 9.503, 13.24", \
+            "5.844, 6.447, 7.432, 9.352, 13.1"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.11, 13.11, 14.73, 18.1, 25.21", \
-            "12.01, 13.01, 14.69, 18.11, 25.33", \
-            "12.76, 13.76, 15.25, 18.33, 25.46", \
-            "11.94, 13.1, 14.97, 18.63, 25.99"\
+            "12.38, 13.27, 14.87, 18.23, 25.29", \
+            "12.73, 13.58, 15.16, 18.45, 25.52", \
+            "14.12, 14.96, 16.35, 19.1, 25.81", \
+            "15.1, 15.89, 17.3, 20.38, 27.13"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "5.595, 6.294, 7.545, 9.883, 13.95", \
-            "6.339, 6.892, 7.756, 9.433, 13.55", \
-            "6.927, 7.519, 8.448, 10.22, 13.68", \
-            "7.219, 7.894, 8.967, 10.96, 14.66"\
+            "5.796, 6.494, 7.792, 10.06, 14.08", \
+            "6.484, 7.022, 7.883, 9.554, 13.67", \
+            "7.102, 7.674, 8.595, 10.36, 13.79", \
+            "7.116, 7.793, 8.864, 10.84, 14.52"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "8.541, 9.823, 11.98, 16.22, 24.44", \
-            "6.222, 8.272, 10.75, 15.14, 23.42", \
-            "7.502, 8.388, 9.901, 13.1, 22.01", \
-            "9.564, 10.45, 11.97, 15.09, 21.55"\
+            "8.709, 9.964, 12.07, 16.29, 24.45", \
+            "6.272, 8.391, 10.81, 15.17, 23.44", \
+            "7.404, 8.294, 9.817, 13.07, 22.01", \
+            "9.682, 10.56, 12.07, 15.19, 21.64"\
           );
         }
       }
@@ -208,34 +208,34 @@ library (zocal_ff) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "6.732, 7.156, 7.899, 9.581, 13.22", \
-            "7.363, 7.872, 8.697, 10.32, 13.83", \
-            "7.694, 8.248, 9.154, 10.97, 14.69", \
-            "9.518, 10.07, 11, 12.81, 16.43"\
+            "6.03, 6.426, 7.185, 8.895, 12.57", \
+            "6.408, 6.89, 7.736, 9.443, 12.94", \
+            "6.803, 7.32, 8.169, 9.9, 13.53", \
+            "7.809, 8.388, 9.323, 11.13, 14.67"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "9.902, 11.25, 13.27, 17.1, 24.72", \
-            "10.27, 11.49, 13.47, 17.32, 24.9", \
-            "11.82, 12.92, 14.53, 17.87, 25.18", \
-            "13.66, 14.56, 16.13, 19.44, 26.5"\
+            "10.72, 11.81, 13.61, 17.29, 24.77", \
+            "10.83, 11.96, 13.81, 17.5, 24.99", \
+            "12.43, 13.49, 15.17, 18.32, 25.4", \
+            "15.48, 16.27, 17.67, 20.69, 27.33"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "3.869, 4.34, 5.29, 7.635, 11.74", \
-            "4.802, 5.289, 6.118, 7.785, 11.59", \
-            "6.119, 6.606, 7.434, 9.108, 12.53", \
-            "8.118, 8.639, 9.497, 11.2, 14.64"\
+            "4.078, 4.559, 5.557, 7.912, 11.96", \
+            "4.869, 5.372, 6.2, 7.863, 11.67", \
+            "5.608, 6.126, 6.974, 8.673, 12.1", \
+            "6.208, 6.79, 7.732, 9.543, 13.04"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.083, 10.27, 12.27, 16.35, 24.44", \
-            "7.619, 9.49, 11.75, 15.85, 23.87", \
-            "9.211, 10.05, 11.51, 14.85, 23.31", \
-            "11.86, 12.66, 14.06, 17.02, 23.39"\
+            "9.248, 10.39, 12.39, 16.44, 24.5", \
+            "7.614, 9.531, 11.76, 15.87, 23.88", \
+            "9.676, 10.45, 11.84, 14.93, 23.33", \
+            "14.01, 14.65, 15.81, 18.41, 24.33"\
           );
         }
       }
@@ -270,34 +270,34 @@ library (zocal_ff) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "7.424, 7.691, 8.324, 9.937, 13.59", \
-            "8.34, 8.641, 9.271, 10.79, 14.26", \
-            "8.009, 8.452, 9.257, 11.01, 14.72", \
-            "8.34, 8.932, 9.898, 11.8, 15.59"\
+            "6.737, 7.017, 7.654, 9.313, 13.03", \
+            "6.904, 7.239, 7.969, 9.642, 13.17", \
+            "6.466, 6.918, 7.746, 9.523, 13.22", \
+            "5.995, 6.598, 7.58, 9.493, 13.22"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.13, 13.12, 14.75, 18.13, 25.25", \
-            "11.93, 12.94, 14.63, 18.07, 25.32", \
-            "12.56, 13.55, 15.08, 18.2, 25.37", \
-            "11.95, 13.11, 14.96, 18.58, 25.87"\
+            "12.43, 13.33, 14.91, 18.27, 25.36", \
+            "12.75, 13.59, 15.14, 18.43, 25.51", \
+            "14.01, 14.82, 16.22, 19, 25.73", \
+            "15.06, 15.85, 17.27, 20.34, 27.03"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "5.641, 6.364, 7.634, 9.962, 14.02", \
-            "6.364, 6.922, 7.799, 9.486, 13.61", \
-            "6.901, 7.498, 8.432, 10.22, 13.7", \
-            "7.152, 7.824, 8.896, 10.89, 14.59"\
+            "5.912, 6.595, 7.946, 10.19, 14.21", \
+            "6.539, 7.081, 7.959, 9.645, 13.78", \
+            "7.102, 7.679, 8.608, 10.39, 13.85", \
+            "7.048, 7.727, 8.799, 10.78, 14.47"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "8.615, 9.902, 12.06, 16.3, 24.5", \
-            "6.361, 8.45, 10.89, 15.27, 23.54", \
-            "7.619, 8.516, 10.05, 13.32, 22.22", \
-            "9.603, 10.5, 12.04, 15.19, 21.73"\
+            "8.821, 10.07, 12.18, 16.38, 24.52", \
+            "6.471, 8.59, 10.97, 15.31, 23.57", \
+            "7.512, 8.413, 9.961, 13.28, 22.23", \
+            "9.718, 10.6, 12.13, 15.28, 21.81"\
           );
         }
       }
@@ -325,34 +325,34 @@ library (zocal_ff) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "6.631, 7.052, 7.786, 9.473, 13.11", \
-            "7.054, 7.57, 8.415, 10.06, 13.57", \
-            "7.179, 7.722, 8.633, 10.46, 14.18", \
-            "8.637, 9.181, 10.09, 11.9, 15.51"\
+            "5.921, 6.318, 7.068, 8.768, 12.45", \
+            "6.061, 6.549, 7.391, 9.134, 12.64", \
+            "6.116, 6.622, 7.473, 9.211, 12.83", \
+            "6.43, 7.005, 7.938, 9.741, 13.27"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "9.925, 11.28, 13.31, 17.15, 24.76", \
-            "10.32, 11.55, 13.51, 17.35, 24.94", \
-            "11.75, 12.85, 14.57, 17.89, 25.21", \
-            "13.27, 14.2, 15.81, 19.19, 26.35"\
+            "10.74, 11.82, 13.64, 17.33, 24.82", \
+            "10.91, 12.03, 13.85, 17.55, 25.03", \
+            "12.45, 13.5, 15.24, 18.39, 25.44", \
+            "15.49, 16.29, 17.67, 20.7, 27.33"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.027, 4.511, 5.522, 7.898, 11.98", \
-            "5.09, 5.602, 6.429, 8.079, 11.97", \
-            "6.639, 7.133, 7.955, 9.632, 13.05", \
-            "9.011, 9.542, 10.41, 12.13, 15.58"\
+            "4.234, 4.744, 5.832, 8.169, 12.19", \
+            "5.198, 5.721, 6.555, 8.194, 12.11", \
+            "6.307, 6.814, 7.67, 9.373, 12.79", \
+            "7.594, 8.174, 9.117, 10.93, 14.44"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.169, 10.33, 12.34, 16.41, 24.49", \
-            "8.036, 9.763, 11.89, 15.95, 23.92", \
-            "9.366, 10.2, 11.64, 15.18, 23.46", \
-            "12.36, 13.13, 14.49, 17.38, 23.64"\
+            "9.306, 10.46, 12.46, 16.49, 24.55", \
+            "8.148, 9.796, 11.9, 15.97, 23.94", \
+            "9.678, 10.47, 11.84, 15.21, 23.46", \
+            "14.02, 14.67, 15.85, 18.44, 24.34"\
           );
         }
       }

@@ -153,34 +153,34 @@ library (zocal_ss) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "10.4, 10.71, 11.48, 13.42, 17.78", \
-            "12.25, 12.47, 13.06, 14.7, 18.75", \
-            "12.86, 13.28, 14.1, 16, 20.11", \
-            "13.23, 13.92, 15.05, 17.28, 21.72"\
+            "10, 10.37, 11.2, 13.2, 17.59", \
+            "10.65, 10.96, 11.7, 13.53, 17.68", \
+            "10.14, 10.65, 11.6, 13.69, 18.05", \
+            "9.512, 10.2, 11.34, 13.62, 18.12"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "16.95, 18, 19.78, 23.62, 31.79", \
-            "17.1, 18.22, 20.07, 23.85, 31.88", \
-            "17.66, 18.59, 20.25, 23.94, 32.04", \
-            "16.94, 18.33, 20.57, 24.87, 32.87"\
+            "17.03, 18.06, 19.83, 23.64, 31.82", \
+            "18, 18.95, 20.63, 24.25, 32.19", \
+            "20.52, 21.16, 22.4, 25.5, 32.94", \
+            "23.04, 23.93, 25.44, 28.68, 35.62"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "10.4, 11.34, 12.78, 15.38, 20.12", \
-            "10.06, 10.7, 11.8, 14.35, 19.43", \
-            "11.03, 11.72, 12.81, 14.88, 18.86", \
-            "11.23, 12.06, 13.39, 15.85, 20.34"\
+            "10.6, 11.53, 12.96, 15.52, 20.23", \
+            "10.35, 10.99, 12.14, 14.7, 19.71", \
+            "11.33, 12.02, 13.1, 15.15, 19.11", \
+            "11.4, 12.23, 13.55, 15.99, 20.45"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "11.88, 13.31, 15.71, 20.55, 29.92", \
-            "10.37, 11.95, 14.47, 19.43, 29.12", \
-            "9.23, 10.2, 12.04, 17.51, 27.48", \
-            "13.32, 14.27, 15.87, 19.17, 26.13"\
+            "11.98, 13.39, 15.76, 20.58, 29.92", \
+            "10.59, 12.1, 14.59, 19.52, 29.18", \
+            "9.019, 10.01, 11.95, 17.5, 27.48", \
+            "13.15, 14.1, 15.71, 19.03, 26.05"\
           );
         }
       }
@@ -208,34 +208,34 @@ library (zocal_ss) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "8.864, 9.354, 10.25, 12.23, 16.51", \
-            "10.39, 10.85, 11.66, 13.48, 17.57", \
-            "11.19, 11.83, 12.87, 14.96, 19.12", \
-            "13.77, 14.44, 15.53, 17.68, 21.9"\
+            "8.294, 8.798, 9.718, 11.75, 16.08", \
+            "9.153, 9.646, 10.5, 12.35, 16.45", \
+            "9.543, 10.14, 11.15, 13.19, 17.39", \
+            "10.61, 11.31, 12.44, 14.63, 18.86"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "13.56, 15, 17.24, 21.64, 30.51", \
-            "13.58, 15.06, 17.41, 21.87, 30.67", \
-            "15.59, 16.65, 18.58, 22.7, 31.22", \
-            "19.55, 20.57, 22.34, 26.05, 33.37"\
+            "14.37, 15.55, 17.58, 21.78, 30.55", \
+            "14.69, 15.99, 18.06, 22.25, 30.85", \
+            "17.37, 18.29, 19.95, 23.68, 31.76", \
+            "23.06, 23.92, 25.44, 28.7, 35.48"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "5.575, 6.277, 7.553, 10.34, 15.16", \
-            "6.732, 7.296, 8.218, 10.12, 15", \
-            "8.825, 9.402, 10.36, 12.27, 16.1", \
-            "12.09, 12.7, 13.71, 15.72, 19.7"\
+            "5.864, 6.552, 7.921, 10.65, 15.41", \
+            "6.887, 7.451, 8.353, 10.26, 15.11", \
+            "8.121, 8.733, 9.734, 11.68, 15.51", \
+            "9.167, 9.874, 11.02, 13.22, 17.38"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "12.45, 13.81, 16.16, 20.92, 30.42", \
-            "12.06, 13.48, 15.79, 20.41, 29.69", \
-            "12.12, 12.98, 14.81, 20.14, 29.37", \
-            "16.72, 17.57, 19.05, 22.18, 29.53"\
+            "12.64, 13.98, 16.31, 21.04, 30.52", \
+            "12.12, 13.52, 15.81, 20.44, 29.71", \
+            "12.87, 13.66, 15.21, 20.29, 29.43", \
+            "20.18, 20.84, 22.02, 24.66, 30.87"\
           );
         }
       }
@@ -270,34 +270,34 @@ library (zocal_ss) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "10.42, 10.73, 11.49, 13.43, 17.78", \
-            "12.28, 12.5, 13.09, 14.72, 18.77", \
-            "12.9, 13.32, 14.13, 16.01, 20.13", \
-            "13.33, 14.02, 15.14, 17.37, 21.8"\
+            "9.937, 10.3, 11.13, 13.13, 17.53", \
+            "10.57, 10.89, 11.64, 13.48, 17.63", \
+            "10.17, 10.67, 11.61, 13.68, 18.01", \
+            "9.648, 10.33, 11.47, 13.74, 18.21"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "17.08, 18.13, 19.9, 23.73, 31.88", \
-            "17.13, 18.26, 20.11, 23.9, 31.95", \
-            "17.58, 18.52, 20.19, 23.91, 32.03", \
-            "16.92, 18.3, 20.52, 24.78, 32.83"\
+            "17.18, 18.19, 19.96, 23.76, 31.92", \
+            "18.12, 19.06, 20.73, 24.33, 32.26", \
+            "20.55, 21.18, 22.43, 25.52, 32.96", \
+            "23.05, 23.92, 25.43, 28.64, 35.58"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "10.41, 11.34, 12.79, 15.38, 20.12", \
-            "10.05, 10.7, 11.8, 14.35, 19.42", \
-            "10.99, 11.69, 12.78, 14.86, 18.85", \
-            "11.17, 12, 13.33, 15.79, 20.28"\
+            "10.65, 11.59, 13.03, 15.58, 20.29", \
+            "10.37, 11.02, 12.18, 14.75, 19.77", \
+            "11.33, 12.02, 13.11, 15.18, 19.14", \
+            "11.34, 12.17, 13.49, 15.94, 20.41"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "11.94, 13.38, 15.78, 20.62, 29.99", \
-            "10.45, 12.02, 14.55, 19.51, 29.2", \
-            "9.356, 10.32, 12.17, 17.66, 27.6", \
-            "13.4, 14.35, 15.97, 19.29, 26.29"\
+            "12.06, 13.47, 15.85, 20.66, 30", \
+            "10.7, 12.2, 14.69, 19.62, 29.28", \
+            "9.135, 10.11, 12.09, 17.65, 27.61", \
+            "13.23, 14.18, 15.8, 19.15, 26.2"\
           );
         }
       }
@@ -325,34 +325,34 @@ library (zocal_ss) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "8.816, 9.307, 10.2, 12.18, 16.45", \
-            "10.23, 10.69, 11.51, 13.32, 17.4", \
-            "10.82, 11.47, 12.51, 14.6, 18.79", \
-            "13.15, 13.81, 14.9, 17.03, 21.25"\
+            "8.234, 8.733, 9.65, 11.68, 16.01", \
+            "8.936, 9.435, 10.3, 12.15, 16.24", \
+            "9.044, 9.643, 10.65, 12.68, 16.91", \
+            "9.613, 10.31, 11.45, 13.63, 17.85"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "13.58, 15.02, 17.28, 21.68, 30.56", \
-            "13.61, 15.11, 17.45, 21.92, 30.73", \
-            "15.64, 16.68, 18.6, 22.72, 31.26", \
-            "19.26, 20.3, 22.09, 25.86, 33.29"\
+            "14.38, 15.58, 17.61, 21.83, 30.6", \
+            "14.72, 16.03, 18.11, 22.31, 30.92", \
+            "17.52, 18.41, 20.06, 23.75, 31.82", \
+            "23.09, 23.94, 25.46, 28.71, 35.56"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "5.726, 6.45, 7.784, 10.55, 15.34", \
-            "6.942, 7.516, 8.429, 10.39, 15.29", \
-            "9.197, 9.767, 10.73, 12.64, 16.47", \
-            "12.72, 13.33, 14.35, 16.37, 20.37"\
+            "6.051, 6.74, 8.165, 10.86, 15.59", \
+            "7.12, 7.692, 8.585, 10.56, 15.44", \
+            "8.616, 9.231, 10.23, 12.17, 16", \
+            "10.16, 10.87, 12.02, 14.21, 18.37"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "12.48, 13.85, 16.21, 20.96, 30.45", \
-            "12.23, 13.62, 15.87, 20.47, 29.72", \
-            "12.24, 13.09, 15.16, 20.34, 29.48", \
-            "17.08, 17.92, 19.38, 22.46, 29.94"\
+            "12.68, 14.02, 16.35, 21.08, 30.54", \
+            "12.3, 13.65, 15.9, 20.5, 29.75", \
+            "12.86, 13.65, 15.35, 20.46, 29.52", \
+            "20.18, 20.84, 22.03, 24.66, 31.04"\
           );
         }
       }

@@ -153,34 +153,34 @@ library (zocal_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "8.706, 8.989, 9.651, 11.42, 15.41", \
-            "10.2, 10.45, 11.03, 12.57, 16.3", \
-            "10.1, 10.52, 11.34, 13.18, 17.15", \
-            "10.44, 11.07, 12.11, 14.16, 18.25"\
+            "8.163, 8.473, 9.196, 11, 15.05", \
+            "8.663, 8.952, 9.658, 11.37, 15.17", \
+            "8.034, 8.506, 9.389, 11.31, 15.35", \
+            "7.444, 8.083, 9.141, 11.23, 15.32"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "14.33, 15.33, 17.05, 20.63, 28.23", \
-            "14.27, 15.35, 17.1, 20.71, 28.32", \
-            "15.17, 16.01, 17.44, 20.82, 28.44", \
-            "14.1, 15.38, 17.43, 21.4, 29.18"\
+            "14.46, 15.45, 17.12, 20.72, 28.3", \
+            "15.1, 16.03, 17.63, 21.09, 28.59", \
+            "17.14, 17.87, 19.1, 21.97, 29.03", \
+            "18.6, 19.43, 20.87, 24.02, 30.98"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "7.51, 8.385, 9.815, 12.25, 16.62", \
-            "7.91, 8.471, 9.434, 11.46, 16.12", \
-            "8.723, 9.367, 10.38, 12.29, 15.97", \
-            "8.914, 9.673, 10.87, 13.09, 17.16"\
+            "7.727, 8.632, 10.06, 12.43, 16.76", \
+            "8.087, 8.667, 9.621, 11.66, 16.31", \
+            "8.937, 9.574, 10.57, 12.48, 16.13", \
+            "8.989, 9.744, 10.94, 13.14, 17.17"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.05, 11.41, 13.69, 18.22, 27.02", \
-            "8.231, 9.941, 12.39, 17.04, 26.03", \
-            "8.242, 9.142, 10.71, 14.98, 24.49", \
-            "11.26, 12.17, 13.72, 16.94, 23.63"\
+            "10.19, 11.54, 13.77, 18.28, 27.04", \
+            "8.457, 10.07, 12.47, 17.11, 26.08", \
+            "8.105, 9.022, 10.6, 14.97, 24.49", \
+            "11.18, 12.09, 13.66, 16.9, 23.62"\
           );
         }
       }
@@ -208,34 +208,34 @@ library (zocal_tt) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "7.702, 8.158, 8.965, 10.78, 14.72", \
-            "8.834, 9.295, 10.07, 11.75, 15.54", \
-            "9.224, 9.809, 10.78, 12.74, 16.73", \
-            "11.38, 11.99, 12.99, 14.96, 18.87"\
+            "6.994, 7.435, 8.268, 10.13, 14.12", \
+            "7.621, 8.13, 8.989, 10.72, 14.5", \
+            "7.989, 8.541, 9.461, 11.34, 15.24", \
+            "9.03, 9.666, 10.7, 12.68, 16.53"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "11.48, 12.92, 15.06, 19.17, 27.41", \
-            "11.73, 13.1, 15.26, 19.41, 27.59", \
-            "13.78, 14.7, 16.34, 20.07, 27.97", \
-            "16.25, 17.2, 18.86, 22.39, 29.65"\
+            "12.49, 13.58, 15.47, 19.38, 27.45", \
+            "12.55, 13.77, 15.76, 19.69, 27.72", \
+            "14.84, 15.81, 17.33, 20.75, 28.32", \
+            "18.79, 19.63, 21.08, 24.24, 31.09"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.514, 5.072, 6.196, 8.782, 13.24", \
-            "5.632, 6.147, 7.029, 8.756, 13.09", \
-            "7.32, 7.838, 8.724, 10.51, 14.13", \
-            "9.886, 10.45, 11.38, 13.22, 16.91"\
+            "4.747, 5.347, 6.526, 9.093, 13.48", \
+            "5.74, 6.263, 7.133, 8.853, 13.19", \
+            "6.71, 7.275, 8.196, 10, 13.63", \
+            "7.523, 8.162, 9.2, 11.19, 14.99"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.48, 11.77, 13.96, 18.36, 27.16", \
-            "9.639, 11.25, 13.49, 17.86, 26.49", \
-            "10.46, 11.33, 12.82, 17.18, 26.02", \
-            "13.97, 14.8, 16.23, 19.28, 25.89"\
+            "10.69, 11.94, 14.1, 18.47, 27.24", \
+            "9.729, 11.29, 13.51, 17.87, 26.51", \
+            "11.05, 11.85, 13.25, 17.26, 26.04", \
+            "16.71, 17.36, 18.53, 21.16, 27.19"\
           );
         }
       }
@@ -270,34 +270,34 @@ library (zocal_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "8.708, 8.987, 9.644, 11.41, 15.4", \
-            "10.2, 10.45, 11.03, 12.57, 16.3", \
-            "10.13, 10.56, 11.37, 13.2, 17.14", \
-            "10.53, 11.16, 12.2, 14.25, 18.34"\
+            "8.098, 8.403, 9.123, 10.93, 14.97", \
+            "8.574, 8.868, 9.582, 11.31, 15.11", \
+            "8.073, 8.541, 9.416, 11.32, 15.32", \
+            "7.583, 8.222, 9.277, 11.36, 15.43"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "14.39, 15.39, 17.11, 20.7, 28.29", \
-            "14.24, 15.32, 17.07, 20.69, 28.33", \
-            "15.01, 15.87, 17.32, 20.73, 28.39", \
-            "14.1, 15.37, 17.4, 21.34, 29.09"\
+            "14.54, 15.53, 17.2, 20.79, 28.37", \
+            "15.18, 16.08, 17.67, 21.11, 28.61", \
+            "17.06, 17.79, 19.03, 21.91, 28.99", \
+            "18.57, 19.39, 20.83, 23.97, 30.88"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "7.556, 8.449, 9.884, 12.31, 16.67", \
-            "7.934, 8.504, 9.47, 11.5, 16.17", \
-            "8.702, 9.349, 10.36, 12.29, 15.99", \
-            "8.853, 9.61, 10.81, 13.03, 17.1"\
+            "7.852, 8.757, 10.18, 12.54, 16.88", \
+            "8.139, 8.732, 9.69, 11.76, 16.41", \
+            "8.943, 9.584, 10.59, 12.51, 16.2", \
+            "8.936, 9.691, 10.88, 13.09, 17.13"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.12, 11.49, 13.76, 18.3, 27.09", \
-            "8.39, 10.07, 12.5, 17.16, 26.13", \
-            "8.355, 9.278, 10.86, 15.19, 24.66", \
-            "11.32, 12.23, 13.8, 17.05, 23.8"\
+            "10.3, 11.63, 13.87, 18.39, 27.13", \
+            "8.649, 10.22, 12.61, 17.24, 26.19", \
+            "8.215, 9.148, 10.74, 15.2, 24.66", \
+            "11.23, 12.15, 13.72, 17, 23.78"\
           );
         }
       }
@@ -325,34 +325,34 @@ library (zocal_tt) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "7.627, 8.081, 8.883, 10.7, 14.63", \
-            "8.595, 9.071, 9.859, 11.55, 15.33", \
-            "8.77, 9.371, 10.35, 12.3, 16.29", \
-            "10.63, 11.22, 12.21, 14.17, 18.07"\
+            "6.91, 7.353, 8.179, 10.03, 14.02", \
+            "7.32, 7.838, 8.717, 10.47, 14.24", \
+            "7.391, 7.936, 8.851, 10.73, 14.64", \
+            "7.833, 8.467, 9.493, 11.47, 15.31"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "11.5, 12.95, 15.1, 19.22, 27.45", \
-            "11.77, 13.13, 15.3, 19.45, 27.64", \
-            "13.79, 14.74, 16.37, 20.08, 28", \
-            "15.89, 16.87, 18.57, 22.16, 29.55"\
+            "12.48, 13.6, 15.49, 19.43, 27.5", \
+            "12.63, 13.82, 15.8, 19.72, 27.77", \
+            "14.88, 15.92, 17.44, 20.81, 28.38", \
+            "18.82, 19.64, 21.09, 24.24, 31.15"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.666, 5.262, 6.438, 9.026, 13.45", \
-            "5.888, 6.418, 7.289, 9.017, 13.44", \
-            "7.763, 8.297, 9.182, 10.96, 14.58", \
-            "10.65, 11.22, 12.16, 14.02, 17.72"\
+            "4.902, 5.527, 6.785, 9.329, 13.68", \
+            "6.027, 6.567, 7.437, 9.166, 13.58", \
+            "7.316, 7.872, 8.791, 10.61, 14.23", \
+            "8.725, 9.366, 10.4, 12.4, 16.2"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.56, 11.84, 14.02, 18.42, 27.21", \
-            "10.01, 11.44, 13.62, 17.94, 26.54", \
-            "10.61, 11.46, 12.93, 17.45, 26.15", \
-            "14.42, 15.23, 16.64, 19.62, 26.12"\
+            "10.75, 12, 14.15, 18.53, 27.29", \
+            "10.08, 11.46, 13.65, 17.97, 26.57", \
+            "11.09, 11.86, 13.27, 17.53, 26.17", \
+            "16.73, 17.39, 18.56, 21.17, 27.21"\
           );
         }
       }

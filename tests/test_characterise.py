@@ -151,6 +151,19 @@ def test_falling_output_by_hand(tmp_path):
     assert moved["cross_ps"] == pytest.approx(105.0, abs=0.01)
 
 
+def test_starting_level_is_read_at_rest(tmp_path):
+    # the output dips by 0.1 V while the input edge runs, before it rises; read at rest, 50% is 3.15 V
+    rows = []
+    for step in range(0, 301):
+        value = 3.0 if step < 90 else 2.9 if step < 100 else min(2.9 + (step - 100) * 0.04, 3.3)
+        rows.append((step * 1e-12, value))
+    waves = Waves(write_waves(tmp_path / "wave.txt", rows))
+    at_rest = transition(waves, "v(q)", 95.0, 300.0, THRESHOLDS, rest_ps=80.0)
+    assert at_rest["cross_ps"] == pytest.approx(100 + 0.25 / 0.04, abs=0.01)
+    early = transition(waves, "v(q)", 95.0, 300.0, THRESHOLDS)
+    assert early["cross_ps"] < at_rest["cross_ps"] - 1
+
+
 def test_still_output_is_none(tmp_path):
     waves = Waves(write_waves(tmp_path / "wave.txt", ramp(3.0, 3.0)))
     assert transition(waves, "v(q)", 90.0, 300.0, THRESHOLDS) is None

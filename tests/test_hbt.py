@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from zocal import template
-from zocal.checks import hbt
+from zocal.checks import density, hbt
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests/fixtures/zc_latch_x1.extracted.spice"
@@ -81,6 +81,7 @@ def test_limits_file_matches_the_spec_rows():
     limits = hbt.read_limits()
     rows = template.read_toml(ROOT / "signoff/zocal.limits.toml")["spec"]
     maxima = {row["figure"].split(".", 1)[1]: row["max"] for row in rows if row["figure"].startswith("latch_hbt.")}
+    assert maxima.pop("rppd_ma_per_um") == density.LIMIT_MA_PER_UM
     assert maxima == LIMITS
     assert {figure: limits[figure] for figure in LIMITS} == LIMITS
     assert limits["vbc_tail_share"] == 0.10

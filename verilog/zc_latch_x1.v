@@ -10,10 +10,10 @@ module zc_latch_x1 (D, D_N, CK, CK_N, Q, Q_N, VBIAS);
   assign Q_N = ~IQ;
 
   specify
-    (posedge CK => (Q +: D)) = (11.03, 9.434);
-    (D => Q) = (10.07, 7.029);
-    (posedge CK => (Q_N -: D)) = (11.03, 9.47);
-    (D => Q_N) = (9.859, 7.289);
+    (posedge CK => (Q +: D)) = (9.658, 9.621);
+    (D => Q) = (8.989, 7.133);
+    (posedge CK => (Q_N -: D)) = (9.582, 9.69);
+    (D => Q_N) = (8.717, 7.437);
     $setuphold(negedge CK, D, 3.598, -3.14);
   endspecify
 endmodule

@@ -61,7 +61,8 @@ def delay_tables(cell, corner, setup, runner, netlist):
             event = timed[index][0]
             end = event + setup.settle_ps if index + 1 >= len(timed) else timed[index + 1][0]
             window = _window(setup, slew)
-            moves = {pin: transition(waves, f"v({pin})", event, end - window, setup.thresholds) for pin in cell.outputs}
+            moves = {pin: transition(waves, f"v({pin})", event, end - window, setup.thresholds, event - window)
+                     for pin in cell.outputs}
             moves = {pin: move for pin, move in moves.items() if move is not None}
             # internal energy as Liberty counts it: supply energy beyond each side's static power, less
             # half of C times vdd squared for every output that switches, which the tools add back

@@ -60,9 +60,10 @@ class Waves:
         return float(np.trapezoid(self[name][mask] - baseline, self.time[mask] * 1e-12))
 
 
-def transition(waves, name, event_ps, stop_ps, thresholds):
-    """Delay reference, direction and 20-80 slew of one output's move after an input event."""
-    before = waves.at(name, event_ps - 1.0)
+def transition(waves, name, event_ps, stop_ps, thresholds, rest_ps=None):
+    """Delay reference, direction and 20-80 slew of one output's move after an input event. The starting
+    level is read at rest_ps, before the input's edge begins, because the output moves already during it."""
+    before = waves.at(name, event_ps - 1.0 if rest_ps is None else rest_ps)
     after = waves.at(name, stop_ps)
     if abs(after - before) < 1e-3:
         return None
@@ -71,9 +72,10 @@ def transition(waves, name, event_ps, stop_ps, thresholds):
     def level(pct):
         return before + (after - before) * pct / 100
 
-    middle = waves.crossing(name, level(thresholds["output_pct"]), event_ps - 1.0, stop_ps, rising)
-    lower = waves.crossing(name, level(thresholds["slew_lower_pct"]), event_ps - 1.0, stop_ps, rising)
-    upper = waves.crossing(name, level(thresholds["slew_upper_pct"]), event_ps - 1.0, stop_ps, rising)
+    start = event_ps - 1.0 if rest_ps is None else rest_ps
+    middle = waves.crossing(name, level(thresholds["output_pct"]), start, stop_ps, rising)
+    lower = waves.crossing(name, level(thresholds["slew_lower_pct"]), start, stop_ps, rising)
+    upper = waves.crossing(name, level(thresholds["slew_upper_pct"]), start, stop_ps, rising)
     if middle is None or lower is None or upper is None:
         raise WaveError(f"{waves.path}: {name} moves but crosses its thresholds incompletely")
     return {"rising": rising, "cross_ps": middle, "slew_ps": upper - lower, "swing": after - before}

@@ -1,11 +1,10 @@
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from zocal.checks.hbt import (CELL, DECK, INSTANCE, NETLIST, WAVES, HbtInputError, logical_lines, read_waves,
-                              spice_number, split_instance, subcircuit)
+                              run_folders, spice_number, split_instance, subcircuit)
 
 MODEL = "rppd"
 # the r3_cmc resistor inside the kit's rppd subcircuit
@@ -131,24 +130,11 @@ def main(argv=None):
     parser.add_argument("folders", nargs="*")
     parser.add_argument("--cell", default=CELL)
     parser.add_argument("--instance", default=INSTANCE)
+    parser.add_argument("--post", action="store_true")
     args = parser.parse_args(argv)
-    folders = args.folders or ([os.environ["SIGNOFF_DIR"]] if os.environ.get("SIGNOFF_DIR") else [])
-    if not folders:
-        print("density: name a run folder, or run as a signoff post with SIGNOFF_DIR set", file=sys.stderr)
-        return 2
-    code = 0
-    for folder in folders:
-        try:
-            report = check_folder(folder, args.cell, args.instance)
-        except HbtInputError as error:
-            print(f"density: {error}", file=sys.stderr)
-            code = 2
-            continue
-        print(show(report, f"{args.cell} {args.instance} in {folder}"))
-        if not report.ok and code == 0:
-            code = 1
-    # no spec row reads rppd_ma_per_um, so a post fails its run here rather than pass a density over the limit
-    return code
+    return run_folders("density", args.folders, args.post,
+                       lambda folder: check_folder(folder, args.cell, args.instance),
+                       lambda report, folder: show(report, f"{args.cell} {args.instance} in {folder}"))
 
 
 if __name__ == "__main__":

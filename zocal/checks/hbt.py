@@ -354,23 +354,30 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--post", action="store_true")
     args = parser.parse_args(argv)
-    folders = args.folders or ([os.environ["SIGNOFF_DIR"]] if os.environ.get("SIGNOFF_DIR") else [])
+    return run_folders("hbt", args.folders, args.post,
+                       lambda folder: check_folder(folder, args.cell, args.instance, args.tail, args.limits),
+                       lambda report, folder: show(report, f"{args.cell} {args.instance} in {folder}"))
+
+
+def run_folders(prog, folders, post, check, show_report):
+    """Judge each run folder (SIGNOFF_DIR when none is named): 0 pass, 1 a limit missed, 2 bad input."""
+    folders = folders or ([os.environ["SIGNOFF_DIR"]] if os.environ.get("SIGNOFF_DIR") else [])
     if not folders:
-        print("hbt: name a run folder, or run as a signoff post with SIGNOFF_DIR set", file=sys.stderr)
+        print(f"{prog}: name a run folder, or run as a signoff post with SIGNOFF_DIR set", file=sys.stderr)
         return 2
     code = 0
     for folder in folders:
         try:
-            report = check_folder(folder, args.cell, args.instance, args.tail, args.limits)
+            report = check(folder)
         except HbtInputError as error:
-            print(f"hbt: {error}", file=sys.stderr)
+            print(f"{prog}: {error}", file=sys.stderr)
             code = 2
             continue
-        print(show(report, f"{args.cell} {args.instance} in {folder}"))
+        print(show_report(report, folder))
         if not report.ok and code == 0:
             code = 1
     # as a post, a figure over its limit still goes to signoff, whose own rows fail it
-    if args.post and code == 1:
+    if post and code == 1:
         return 0
     return code
 
