@@ -67,8 +67,9 @@ def _at(timing, table, point):
 
 
 def sheet(cell, corners, libraries, values, revision, slice_template, point):
-    lines = [f"# {cell.name}", "", cell.case["cell"].get("function", "") + ".", ""]
-    if not lines[2].strip(". "):
+    lines = [f"<!-- written by {GENERATOR}; change the generator or the run, not this page -->", "",
+             f"# {cell.name}", "", cell.case["cell"].get("function", "") + ".", ""]
+    if not lines[4].strip(". "):
         raise DatasheetError(f"{cell.name}: the case table gives no [cell] function")
 
     # pins
