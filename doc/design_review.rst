@@ -249,7 +249,7 @@ Review of the first landing
 
 A review of the first landing (the template, the primitives and
 zc_latch_x1) found cases 20 to 31, and the characterisation work that
-followed found cases 32 to 34.
+followed found cases 32 to 36.
 
 .. list-table::
    :header-rows: 1
@@ -372,4 +372,28 @@ followed found cases 32 to 34.
      - minor
      - None needed while it holds; the HBT-limit check judges every device.
      - Spec row latch_hbt_vce in ``signoff run signoff/zocal.toml``
+   * - 35
+     - The load pair accepted a 0.4 µm gap between the two units' GatPoly
+       heads. The kit draws EXTBlock and pSD 0.18 µm past each head, so they
+       lie 0.04 µm apart. The kit's DRC deck, run with its extra rules on one
+       such pair (w 1.2 µm, l 1.12 µm, pitch 2.38 µm), reports EXTB.b and
+       pSD.b.
+     - serious
+     - The least pitch is l + 2 (head + 0.18 µm) + EXTB.b, from the kit's
+       rule value and its rppd and rsil heads.
+     - ``tests/test_pcells.py`` with a pitch 5 nm under the least for each
+       resistor, ``tests/test_rule_constants.py`` against the kit cells, and
+       least-pitch points on the sweep sheet judged by drc in ``signoff run
+       signoff/arrays.toml``
+   * - 36
+     - Characterised delays differed from signoff's re-simulation by up to
+       1.7 ps (18%). The output's starting level was read while the input
+       edge was already under way, and a run that went on from the opposite
+       edge had not reached the thermal state of its operating point.
+     - minor
+     - The starting level is read before the input edge begins, and each
+       direction starts from the operating point of its own first state.
+     - The arcs check of ``signoff run signoff/zocal.toml``, and
+       ``tests/test_characterise.py`` with an output that moves during the
+       input edge
 

@@ -169,18 +169,18 @@ library (zocal_ff) {
         }
         cell_fall (delay_template) {
           values ( \
-            "5.796, 6.494, 7.792, 10.06, 14.08", \
-            "6.484, 7.022, 7.883, 9.554, 13.67", \
-            "7.102, 7.674, 8.595, 10.36, 13.79", \
-            "7.116, 7.793, 8.864, 10.84, 14.52"\
+            "5.823, 6.517, 7.829, 10.09, 14.11", \
+            "6.485, 7.024, 7.888, 9.56, 13.68", \
+            "7.067, 7.644, 8.567, 10.34, 13.77", \
+            "7.01, 7.691, 8.763, 10.74, 14.42"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "8.709, 9.964, 12.07, 16.29, 24.45", \
-            "6.272, 8.391, 10.81, 15.17, 23.44", \
-            "7.404, 8.294, 9.817, 13.07, 22.01", \
-            "9.682, 10.56, 12.07, 15.19, 21.64"\
+            "8.711, 9.967, 12.08, 16.29, 24.45", \
+            "6.263, 8.389, 10.81, 15.17, 23.44", \
+            "7.389, 8.281, 9.808, 13.06, 22", \
+            "9.646, 10.52, 12.03, 15.16, 21.63"\
           );
         }
       }
@@ -196,10 +196,10 @@ library (zocal_ff) {
         }
         fall_power (energy_template) {
           values ( \
-            "-27.29, -63.43, -123.6, -243.8, -484.1", \
-            "-27.25, -63.34, -123.5, -243.7, -484", \
-            "-27.04, -63.15, -123.3, -243.5, -483.8", \
-            "-27.28, -63.33, -123.4, -243.6, -483.9"\
+            "-27.42, -63.56, -123.7, -244, -484.3", \
+            "-27.37, -63.47, -123.6, -243.8, -484.1", \
+            "-27.15, -63.26, -123.4, -243.6, -484", \
+            "-27.38, -63.44, -123.5, -243.7, -484"\
           );
         }
       }
@@ -224,18 +224,18 @@ library (zocal_ff) {
         }
         cell_fall (delay_template) {
           values ( \
-            "4.078, 4.559, 5.557, 7.912, 11.96", \
-            "4.869, 5.372, 6.2, 7.863, 11.67", \
-            "5.608, 6.126, 6.974, 8.673, 12.1", \
-            "6.208, 6.79, 7.732, 9.543, 13.04"\
+            "4.235, 4.747, 5.839, 8.178, 12.21", \
+            "5.194, 5.719, 6.556, 8.199, 12.12", \
+            "6.299, 6.808, 7.666, 9.373, 12.8", \
+            "7.583, 8.165, 9.109, 10.93, 14.43"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.248, 10.39, 12.39, 16.44, 24.5", \
-            "7.614, 9.531, 11.76, 15.87, 23.88", \
-            "9.676, 10.45, 11.84, 14.93, 23.33", \
-            "14.01, 14.65, 15.81, 18.41, 24.33"\
+            "9.309, 10.46, 12.46, 16.49, 24.56", \
+            "8.151, 9.8, 11.91, 15.97, 23.95", \
+            "9.682, 10.47, 11.84, 15.22, 23.47", \
+            "14.03, 14.68, 15.85, 18.45, 24.35"\
           );
         }
       }
@@ -251,10 +251,10 @@ library (zocal_ff) {
         }
         fall_power (energy_template) {
           values ( \
-            "-23.17, -59.29, -119.4, -239.6, -479.9", \
-            "-23.47, -59.5, -119.6, -239.7, -479.9", \
-            "-23.76, -59.76, -119.8, -239.8, -480", \
-            "-23.84, -59.85, -119.9, -239.9, -480"\
+            "-23.49, -59.61, -119.8, -240, -480.2", \
+            "-23.77, -59.81, -119.9, -240, -480.2", \
+            "-24.08, -60.08, -120.1, -240.2, -480.3", \
+            "-24.17, -60.18, -120.2, -240.2, -480.4"\
           );
         }
       }
@@ -270,18 +270,18 @@ library (zocal_ff) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "6.737, 7.017, 7.654, 9.313, 13.03", \
-            "6.904, 7.239, 7.969, 9.642, 13.17", \
-            "6.466, 6.918, 7.746, 9.523, 13.22", \
-            "5.995, 6.598, 7.58, 9.493, 13.22"\
+            "6.732, 7.01, 7.646, 9.304, 13.02", \
+            "6.888, 7.218, 7.946, 9.618, 13.15", \
+            "6.424, 6.87, 7.698, 9.469, 13.16", \
+            "5.885, 6.484, 7.463, 9.372, 13.1"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.43, 13.33, 14.91, 18.27, 25.36", \
-            "12.75, 13.59, 15.14, 18.43, 25.51", \
-            "14.01, 14.82, 16.22, 19, 25.73", \
-            "15.06, 15.85, 17.27, 20.34, 27.03"\
+            "12.45, 13.35, 14.92, 18.28, 25.37", \
+            "12.77, 13.62, 15.17, 18.45, 25.53", \
+            "14.05, 14.87, 16.26, 19.03, 25.75", \
+            "15.12, 15.91, 17.31, 20.36, 27.04"\
           );
         }
         cell_fall (delay_template) {
@@ -305,10 +305,10 @@ library (zocal_ff) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-27.29, -63.43, -123.6, -243.8, -484.1", \
-            "-27.25, -63.34, -123.5, -243.7, -484", \
-            "-27.04, -63.15, -123.3, -243.5, -483.8", \
-            "-27.28, -63.33, -123.4, -243.6, -483.9"\
+            "-27.42, -63.56, -123.7, -244, -484.3", \
+            "-27.37, -63.47, -123.6, -243.8, -484.1", \
+            "-27.15, -63.26, -123.4, -243.6, -484", \
+            "-27.38, -63.44, -123.5, -243.7, -484"\
           );
         }
         fall_power (energy_template) {
@@ -325,18 +325,18 @@ library (zocal_ff) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "5.921, 6.318, 7.068, 8.768, 12.45", \
-            "6.061, 6.549, 7.391, 9.134, 12.64", \
-            "6.116, 6.622, 7.473, 9.211, 12.83", \
-            "6.43, 7.005, 7.938, 9.741, 13.27"\
+            "6.037, 6.432, 7.192, 8.903, 12.58", \
+            "6.417, 6.898, 7.741, 9.446, 12.95", \
+            "6.817, 7.334, 8.182, 9.91, 13.53", \
+            "7.823, 8.402, 9.337, 11.14, 14.68"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "10.74, 11.82, 13.64, 17.33, 24.82", \
-            "10.91, 12.03, 13.85, 17.55, 25.03", \
-            "12.45, 13.5, 15.24, 18.39, 25.44", \
-            "15.49, 16.29, 17.67, 20.7, 27.33"\
+            "10.77, 11.86, 13.66, 17.35, 24.83", \
+            "10.87, 12, 13.85, 17.55, 25.04", \
+            "12.44, 13.5, 15.19, 18.35, 25.44", \
+            "15.5, 16.3, 17.69, 20.72, 27.36"\
           );
         }
         cell_fall (delay_template) {
@@ -360,10 +360,10 @@ library (zocal_ff) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "-23.17, -59.29, -119.4, -239.6, -479.9", \
-            "-23.47, -59.5, -119.6, -239.7, -479.9", \
-            "-23.76, -59.76, -119.8, -239.8, -480", \
-            "-23.84, -59.85, -119.9, -239.9, -480"\
+            "-23.49, -59.61, -119.8, -240, -480.2", \
+            "-23.77, -59.81, -119.9, -240, -480.2", \
+            "-24.08, -60.08, -120.1, -240.2, -480.3", \
+            "-24.17, -60.18, -120.2, -240.2, -480.4"\
           );
         }
         fall_power (energy_template) {

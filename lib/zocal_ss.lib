@@ -169,18 +169,18 @@ library (zocal_ss) {
         }
         cell_fall (delay_template) {
           values ( \
-            "10.6, 11.53, 12.96, 15.52, 20.23", \
-            "10.35, 10.99, 12.14, 14.7, 19.71", \
-            "11.33, 12.02, 13.1, 15.15, 19.11", \
-            "11.4, 12.23, 13.55, 15.99, 20.45"\
+            "10.58, 11.51, 12.94, 15.5, 20.2", \
+            "10.31, 10.95, 12.1, 14.66, 19.67", \
+            "11.27, 11.95, 13.04, 15.09, 19.05", \
+            "11.28, 12.11, 13.43, 15.88, 20.33"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "11.98, 13.39, 15.76, 20.58, 29.92", \
-            "10.59, 12.1, 14.59, 19.52, 29.18", \
-            "9.019, 10.01, 11.95, 17.5, 27.48", \
-            "13.15, 14.1, 15.71, 19.03, 26.05"\
+            "11.97, 13.38, 15.75, 20.57, 29.92", \
+            "10.56, 12.08, 14.57, 19.51, 29.17", \
+            "9.013, 9.996, 11.91, 17.47, 27.46", \
+            "13.14, 14.09, 15.7, 19.02, 26.04"\
           );
         }
       }
@@ -196,10 +196,10 @@ library (zocal_ss) {
         }
         fall_power (energy_template) {
           values ( \
-            "-26.37, -55.91, -105.1, -203.4, -400.1", \
-            "-26.05, -55.6, -104.8, -203.2, -399.9", \
-            "-25.88, -55.42, -104.6, -203, -399.7", \
-            "-25.93, -55.45, -104.6, -203, -399.7"\
+            "-26.33, -55.87, -105.1, -203.4, -400", \
+            "-26, -55.55, -104.8, -203.2, -399.8", \
+            "-25.83, -55.37, -104.6, -203, -399.7", \
+            "-25.88, -55.4, -104.6, -203, -399.7"\
           );
         }
       }
@@ -224,18 +224,18 @@ library (zocal_ss) {
         }
         cell_fall (delay_template) {
           values ( \
-            "5.864, 6.552, 7.921, 10.65, 15.41", \
-            "6.887, 7.451, 8.353, 10.26, 15.11", \
-            "8.121, 8.733, 9.734, 11.68, 15.51", \
-            "9.167, 9.874, 11.02, 13.22, 17.38"\
+            "6.049, 6.741, 8.17, 10.87, 15.6", \
+            "7.116, 7.69, 8.586, 10.56, 15.45", \
+            "8.607, 9.224, 10.23, 12.17, 16.01", \
+            "10.15, 10.86, 12.01, 14.21, 18.37"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "12.64, 13.98, 16.31, 21.04, 30.52", \
-            "12.12, 13.52, 15.81, 20.44, 29.71", \
-            "12.87, 13.66, 15.21, 20.29, 29.43", \
-            "20.18, 20.84, 22.02, 24.66, 30.87"\
+            "12.69, 14.03, 16.35, 21.09, 30.55", \
+            "12.3, 13.65, 15.9, 20.51, 29.77", \
+            "12.86, 13.65, 15.35, 20.46, 29.53", \
+            "20.19, 20.85, 22.03, 24.67, 31.05"\
           );
         }
       }
@@ -251,10 +251,10 @@ library (zocal_ss) {
         }
         fall_power (energy_template) {
           values ( \
-            "-19.12, -48.68, -97.9, -196.3, -392.9", \
-            "-19.17, -48.69, -97.88, -196.2, -392.9", \
-            "-19.43, -48.9, -98.03, -196.3, -392.9", \
-            "-19.52, -48.99, -98.13, -196.4, -393"\
+            "-19.34, -48.9, -98.13, -196.5, -393.2", \
+            "-19.38, -48.9, -98.1, -196.5, -393.1", \
+            "-19.64, -49.11, -98.25, -196.5, -393.2", \
+            "-19.74, -49.22, -98.35, -196.6, -393.2"\
           );
         }
       }
@@ -270,18 +270,18 @@ library (zocal_ss) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "9.937, 10.3, 11.13, 13.13, 17.53", \
-            "10.57, 10.89, 11.64, 13.48, 17.63", \
-            "10.17, 10.67, 11.61, 13.68, 18.01", \
-            "9.648, 10.33, 11.47, 13.74, 18.21"\
+            "9.939, 10.3, 11.13, 13.13, 17.52", \
+            "10.56, 10.88, 11.63, 13.46, 17.61", \
+            "10.13, 10.62, 11.56, 13.63, 17.97", \
+            "9.544, 10.22, 11.36, 13.63, 18.1"\
           );
         }
         rise_transition (delay_template) {
           values ( \
             "17.18, 18.19, 19.96, 23.76, 31.92", \
-            "18.12, 19.06, 20.73, 24.33, 32.26", \
-            "20.55, 21.18, 22.43, 25.52, 32.96", \
-            "23.05, 23.92, 25.43, 28.64, 35.58"\
+            "18.11, 19.06, 20.73, 24.33, 32.27", \
+            "20.56, 21.2, 22.44, 25.53, 32.97", \
+            "23.06, 23.94, 25.44, 28.65, 35.59"\
           );
         }
         cell_fall (delay_template) {
@@ -305,10 +305,10 @@ library (zocal_ss) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-26.37, -55.91, -105.1, -203.4, -400.1", \
-            "-26.05, -55.6, -104.8, -203.2, -399.9", \
-            "-25.88, -55.42, -104.6, -203, -399.7", \
-            "-25.93, -55.45, -104.6, -203, -399.7"\
+            "-26.33, -55.87, -105.1, -203.4, -400", \
+            "-26, -55.55, -104.8, -203.2, -399.8", \
+            "-25.83, -55.37, -104.6, -203, -399.7", \
+            "-25.88, -55.4, -104.6, -203, -399.7"\
           );
         }
         fall_power (energy_template) {
@@ -325,18 +325,18 @@ library (zocal_ss) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "8.234, 8.733, 9.65, 11.68, 16.01", \
-            "8.936, 9.435, 10.3, 12.15, 16.24", \
-            "9.044, 9.643, 10.65, 12.68, 16.91", \
-            "9.613, 10.31, 11.45, 13.63, 17.85"\
+            "8.308, 8.813, 9.733, 11.76, 16.1", \
+            "9.161, 9.654, 10.51, 12.36, 16.46", \
+            "9.557, 10.16, 11.16, 13.19, 17.39", \
+            "10.62, 11.32, 12.46, 14.65, 18.87"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "14.38, 15.58, 17.61, 21.83, 30.6", \
-            "14.72, 16.03, 18.11, 22.31, 30.92", \
-            "17.52, 18.41, 20.06, 23.75, 31.82", \
-            "23.09, 23.94, 25.46, 28.71, 35.56"\
+            "14.44, 15.63, 17.66, 21.86, 30.63", \
+            "14.75, 16.04, 18.12, 22.32, 30.92", \
+            "17.39, 18.32, 19.99, 23.73, 31.82", \
+            "23.09, 23.94, 25.47, 28.72, 35.51"\
           );
         }
         cell_fall (delay_template) {
@@ -360,10 +360,10 @@ library (zocal_ss) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "-19.12, -48.68, -97.9, -196.3, -392.9", \
-            "-19.17, -48.69, -97.88, -196.2, -392.9", \
-            "-19.43, -48.9, -98.03, -196.3, -392.9", \
-            "-19.52, -48.99, -98.13, -196.4, -393"\
+            "-19.34, -48.9, -98.13, -196.5, -393.2", \
+            "-19.38, -48.9, -98.1, -196.5, -393.1", \
+            "-19.64, -49.11, -98.25, -196.5, -393.2", \
+            "-19.74, -49.22, -98.35, -196.6, -393.2"\
           );
         }
         fall_power (energy_template) {

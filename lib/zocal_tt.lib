@@ -169,18 +169,18 @@ library (zocal_tt) {
         }
         cell_fall (delay_template) {
           values ( \
-            "7.727, 8.632, 10.06, 12.43, 16.76", \
-            "8.087, 8.667, 9.621, 11.66, 16.31", \
-            "8.937, 9.574, 10.57, 12.48, 16.13", \
-            "8.989, 9.744, 10.94, 13.14, 17.17"\
+            "7.75, 8.652, 10.08, 12.45, 16.78", \
+            "8.084, 8.664, 9.621, 11.67, 16.31", \
+            "8.901, 9.541, 10.54, 12.45, 16.1", \
+            "8.892, 9.648, 10.84, 13.04, 17.08"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.19, 11.54, 13.77, 18.28, 27.04", \
-            "8.457, 10.07, 12.47, 17.11, 26.08", \
-            "8.105, 9.022, 10.6, 14.97, 24.49", \
-            "11.18, 12.09, 13.66, 16.9, 23.62"\
+            "10.19, 11.54, 13.77, 18.29, 27.04", \
+            "8.451, 10.07, 12.47, 17.11, 26.08", \
+            "8.091, 9.007, 10.58, 14.95, 24.48", \
+            "11.15, 12.06, 13.63, 16.87, 23.61"\
           );
         }
       }
@@ -196,10 +196,10 @@ library (zocal_tt) {
         }
         fall_power (energy_template) {
           values ( \
-            "-26.8, -59.56, -114.1, -223.1, -441.1", \
-            "-26.59, -59.33, -113.9, -222.9, -440.9", \
-            "-26.43, -59.17, -113.7, -222.8, -440.7", \
-            "-26.52, -59.23, -113.8, -222.8, -440.7"\
+            "-26.89, -59.65, -114.2, -223.2, -441.2", \
+            "-26.67, -59.42, -114, -223, -441", \
+            "-26.5, -59.25, -113.8, -222.8, -440.8", \
+            "-26.59, -59.31, -113.8, -222.8, -440.8"\
           );
         }
       }
@@ -224,18 +224,18 @@ library (zocal_tt) {
         }
         cell_fall (delay_template) {
           values ( \
-            "4.747, 5.347, 6.526, 9.093, 13.48", \
-            "5.74, 6.263, 7.133, 8.853, 13.19", \
-            "6.71, 7.275, 8.196, 10, 13.63", \
-            "7.523, 8.162, 9.2, 11.19, 14.99"\
+            "4.901, 5.528, 6.79, 9.337, 13.7", \
+            "6.023, 6.565, 7.437, 9.171, 13.59", \
+            "7.307, 7.864, 8.787, 10.61, 14.23", \
+            "8.713, 9.355, 10.4, 12.39, 16.2"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.69, 11.94, 14.1, 18.47, 27.24", \
-            "9.729, 11.29, 13.51, 17.87, 26.51", \
-            "11.05, 11.85, 13.25, 17.26, 26.04", \
-            "16.71, 17.36, 18.53, 21.16, 27.19"\
+            "10.75, 12.01, 14.15, 18.53, 27.3", \
+            "10.09, 11.46, 13.65, 17.97, 26.57", \
+            "11.09, 11.86, 13.27, 17.54, 26.17", \
+            "16.74, 17.39, 18.56, 21.18, 27.21"\
           );
         }
       }
@@ -251,10 +251,10 @@ library (zocal_tt) {
         }
         fall_power (energy_template) {
           values ( \
-            "-21.03, -53.79, -108.4, -217.4, -435.3", \
-            "-21.23, -53.93, -108.4, -217.4, -435.3", \
-            "-21.52, -54.18, -108.6, -217.5, -435.3", \
-            "-21.61, -54.27, -108.7, -217.6, -435.4"\
+            "-21.33, -54.09, -108.7, -217.7, -435.6", \
+            "-21.52, -54.21, -108.7, -217.7, -435.6", \
+            "-21.81, -54.47, -108.9, -217.8, -435.6", \
+            "-21.91, -54.57, -109, -217.9, -435.7"\
           );
         }
       }
@@ -270,18 +270,18 @@ library (zocal_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "8.098, 8.403, 9.123, 10.93, 14.97", \
-            "8.574, 8.868, 9.582, 11.31, 15.11", \
-            "8.073, 8.541, 9.416, 11.32, 15.32", \
-            "7.583, 8.222, 9.277, 11.36, 15.43"\
+            "8.094, 8.397, 9.115, 10.92, 14.96", \
+            "8.561, 8.85, 9.562, 11.29, 15.09", \
+            "8.033, 8.498, 9.369, 11.27, 15.26", \
+            "7.483, 8.118, 9.17, 11.25, 15.32"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "14.54, 15.53, 17.2, 20.79, 28.37", \
-            "15.18, 16.08, 17.67, 21.11, 28.61", \
-            "17.06, 17.79, 19.03, 21.91, 28.99", \
-            "18.57, 19.39, 20.83, 23.97, 30.88"\
+            "14.56, 15.55, 17.21, 20.8, 28.39", \
+            "15.19, 16.09, 17.69, 21.13, 28.62", \
+            "17.09, 17.83, 19.06, 21.94, 29.01", \
+            "18.61, 19.44, 20.87, 23.99, 30.9"\
           );
         }
         cell_fall (delay_template) {
@@ -305,10 +305,10 @@ library (zocal_tt) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-26.8, -59.56, -114.1, -223.1, -441.1", \
-            "-26.59, -59.33, -113.9, -222.9, -440.9", \
-            "-26.43, -59.17, -113.7, -222.8, -440.7", \
-            "-26.52, -59.23, -113.8, -222.8, -440.7"\
+            "-26.89, -59.65, -114.2, -223.2, -441.2", \
+            "-26.67, -59.42, -114, -223, -441", \
+            "-26.5, -59.25, -113.8, -222.8, -440.8", \
+            "-26.59, -59.31, -113.8, -222.8, -440.8"\
           );
         }
         fall_power (energy_template) {
@@ -325,18 +325,18 @@ library (zocal_tt) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "6.91, 7.353, 8.179, 10.03, 14.02", \
-            "7.32, 7.838, 8.717, 10.47, 14.24", \
-            "7.391, 7.936, 8.851, 10.73, 14.64", \
-            "7.833, 8.467, 9.493, 11.47, 15.31"\
+            "7.004, 7.445, 8.278, 10.14, 14.13", \
+            "7.629, 8.135, 8.993, 10.72, 14.51", \
+            "8.004, 8.555, 9.474, 11.35, 15.24", \
+            "9.045, 9.681, 10.71, 12.69, 16.54"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.48, 13.6, 15.49, 19.43, 27.5", \
-            "12.63, 13.82, 15.8, 19.72, 27.77", \
-            "14.88, 15.92, 17.44, 20.81, 28.38", \
-            "18.82, 19.64, 21.09, 24.24, 31.15"\
+            "12.56, 13.65, 15.53, 19.45, 27.52", \
+            "12.59, 13.82, 15.81, 19.74, 27.78", \
+            "14.86, 15.83, 17.35, 20.79, 28.37", \
+            "18.82, 19.65, 21.11, 24.27, 31.11"\
           );
         }
         cell_fall (delay_template) {
@@ -360,10 +360,10 @@ library (zocal_tt) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "-21.03, -53.79, -108.4, -217.4, -435.3", \
-            "-21.23, -53.93, -108.4, -217.4, -435.3", \
-            "-21.52, -54.18, -108.6, -217.5, -435.3", \
-            "-21.61, -54.27, -108.7, -217.6, -435.4"\
+            "-21.33, -54.09, -108.7, -217.7, -435.6", \
+            "-21.52, -54.21, -108.7, -217.7, -435.6", \
+            "-21.81, -54.47, -108.9, -217.8, -435.6", \
+            "-21.91, -54.57, -109, -217.9, -435.7"\
           );
         }
         fall_power (energy_template) {

@@ -205,13 +205,6 @@ def test_boundary_outside_the_window_fails():
         measure.boundary(lambda offset: False, (-60, 60), 0.1, "never")
 
 
-def test_rise_and_fall_sequences_join():
-    rise = config.sequence("CK=1 D=0; D=1")
-    joined, events = measure._joined(rise, config.sequence("CK=1 D=1; D=0"))
-    assert joined == [{"CK": 1, "D": 0}, {"D": 1}, {"D": 0}] and events == [1, 2]
-    assert measure._joined(rise, config.sequence("CK=0 D=1; D=0")) == (None, None)
-
-
 # ngspice runner
 
 def test_runner_without_ngspice_fails(tmp_path, monkeypatch):

@@ -112,6 +112,14 @@ def test_rppd_block_overhang(layout, w, l):
     assert (left, right) == pytest.approx((-overhang, w + overhang), abs=1e-9)
 
 
+@pytest.mark.parametrize("device, head, w, l", [("rppd", pcells.RPPD_HEAD, 1.2, 1.12), ("rsil", pcells.RSIL_HEAD, 0.5, 0.5)])
+def test_head_block_end(layout, device, head, w, l):
+    cell = getattr(draw, device)(layout, w, l)
+    assert bounds(cell, "GatPoly")[1::2] == pytest.approx((-head, l + head), abs=1e-9)
+    assert bounds(cell, "EXTBlock")[1::2] == pytest.approx((-head - pcells.HEAD_BLOCK_END,
+                                                            l + head + pcells.HEAD_BLOCK_END), abs=1e-9)
+
+
 # named rule values against the kit
 
 def test_via_values():

@@ -7,7 +7,7 @@ def test_grid_points():
     found = sweep.points()
     kinds = [primitive for primitive, _ in found]
     assert kinds.count("DiffPair") == 6
-    assert kinds.count("LoadPair") == 9 + 4
+    assert kinds.count("LoadPair") == 9 + 4 + 4 + 2
     assert kinds.count("TailSource") == 6
     assert kinds.count("TapStrip") == 6
 
@@ -16,6 +16,15 @@ def test_pair_spacings_follow_the_rings():
     spacings = {(params["nx"], params["spacing"]) for primitive, params in sweep.points() if primitive == "DiffPair"}
     assert (1, 5.8) in spacings and (1, 6.91) in spacings
     assert (4, pytest.approx(11.35)) in [(nx, spacing) for nx, spacing in spacings]
+
+
+def test_least_load_pitch_is_swept():
+    least = [(params["device"], params["l"], params["spacing"]) for primitive, params in sweep.points()
+             if primitive == "LoadPair" and params["spacing"] < 5.8]
+    # l + 2 * (head + 0.18) + 0.31 by hand
+    assert ("rppd", 0.5, pytest.approx(2.03)) in least
+    assert ("rppd", 4.0, pytest.approx(5.53)) in least
+    assert ("rsil", 0.5, pytest.approx(1.87)) in least
 
 
 def test_every_point_is_legal():
@@ -68,3 +77,8 @@ def test_cli_grid_not_utf8(tmp_path, capsys):
     assert sweep.main([str(tmp_path / "gds"), str(tmp_path / "cdl"), str(path)]) == 2
     assert capsys.readouterr().err.strip() == f"error: {path}: not UTF-8 text (byte 7 is 0xe8)"
     assert not (tmp_path / "gds").exists()
+
+
+def test_cli_without_folders_fails():
+    assert sweep.main([]) == 2
+    assert sweep.main(["only_one"]) == 2

@@ -11,9 +11,9 @@ module zc_latch_x1 (D, D_N, CK, CK_N, Q, Q_N, VBIAS);
 
   specify
     (posedge CK => (Q +: D)) = (9.658, 9.621);
-    (D => Q) = (8.989, 7.133);
-    (posedge CK => (Q_N -: D)) = (9.582, 9.69);
-    (D => Q_N) = (8.717, 7.437);
+    (D => Q) = (8.989, 7.437);
+    (posedge CK => (Q_N -: D)) = (9.562, 9.69);
+    (D => Q_N) = (8.993, 7.437);
     $setuphold(negedge CK, D, 3.598, -3.14);
   endspecify
 endmodule

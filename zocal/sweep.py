@@ -34,6 +34,8 @@ def points(path=GRID):
                     nx = params["nx"]
                     params["spacing"] = round(pcells.shared_pitch(nx) if params["spacing"] == "shared" else
                                               pcells.ring_width(nx) + pcells.RING_GAP, 3)
+                if primitive == "LoadPair" and params["spacing"] == "least":
+                    params["spacing"] = pcells.least_load_spacing(params["device"], params["w"], params["l"])
                 found.append((primitive, params))
     return found
 
@@ -85,6 +87,9 @@ def build(grid=GRID):
 
 def main(argv=None):
     argv = argv if argv is not None else sys.argv[1:]
+    if len(argv) not in (2, 3):
+        print("usage: python -m zocal.sweep GDS_FOLDER CDL_FOLDER [GRID_TOML]", file=sys.stderr)
+        return 2
     out_gds, out_cdl = Path(argv[0]), Path(argv[1])
     try:
         layout, top, text = build(Path(argv[2]) if len(argv) > 2 else GRID)

@@ -17,6 +17,19 @@ w = [0.5, 1.0]
 l = [0.5, 2.0]
 spacing = [5.8]
 
+# the least pitch, where the facing heads' EXTBlock lies EXTB.b apart
+[[LoadPair]]
+device = ["rppd"]
+w = [0.5, 2.4]
+l = [0.5, 4.0]
+spacing = ["least"]
+
+[[LoadPair]]
+device = ["rsil"]
+w = [0.5, 1.0]
+l = [0.5]
+spacing = ["least"]
+
 [[TailSource]]
 nx = [1, 2, 4]
 w = [1.1, 2.4]

@@ -13,16 +13,6 @@ def _timed(steps, settle_ps):
     return [(index * settle_ps, step) for index, step in enumerate(steps)]
 
 
-def _joined(rise, fall):
-    """One stimulus for both directions where the fall sequence starts from the rise's final state."""
-    state = {}
-    for step in rise:
-        state.update(step)
-    if all(state.get(pin) == value for pin, value in fall[0].items()):
-        return rise + fall[1:], [len(rise) - 1, len(rise) + len(fall) - 2]
-    return None, None
-
-
 def _power(cell, corner, waves):
     """Power that VCC and the bias sources deliver, in W, at each time point."""
     total = -corner.vdd * waves["i(vvcc)"]
@@ -40,10 +30,11 @@ def delay_tables(cell, corner, setup, runner, netlist):
     """Delay, slew and energy of every arc at every grid point, for every output that moves."""
     jobs = []
     for arc in cell.liberty.get("arc", []):
+        # each direction starts from the operating point of its own first state, because the HBTs'
+        # self-heating takes nanoseconds to settle and a run that goes on from the other edge is not there yet
         rise = sequence(arc["rise"])
         fall = sequence(arc["fall"])
-        joined, events = _joined(rise, fall)
-        runs = [(joined, events)] if joined else [(rise, [len(rise) - 1]), (fall, [len(fall) - 1])]
+        runs = [(rise, [len(rise) - 1]), (fall, [len(fall) - 1])]
         for slew, load in itertools.product(setup.slews_ps, setup.loads_ff):
             for steps, events_at in runs:
                 jobs.append((arc, steps, events_at, slew, load))

@@ -28,6 +28,9 @@ COLLECTOR_PIN_BOTTOM = 1.01
 RPPD_HEAD = 0.43
 RPPD_HEAD_METAL = 0.30
 RPPD_HEAD_METAL_INSET = 0.02
+# the kit's rsil heads are shorter, and both resistors draw EXTBlock 0.18 past the GatPoly of each head
+RSIL_HEAD = 0.35
+HEAD_BLOCK_END = 0.18
 
 # npnG2.d2, SalBlock to TRANS; the kit's tech file does not carry it
 NPNG2_D2_SPACE = 0.90
@@ -37,8 +40,7 @@ STRAP_WIDTH = 0.4
 STRAP_REACH = 0.5
 # least gap between the rings of a pair drawn apart
 RING_GAP = 0.61
-# gaps between the GatPoly heads of the two loads, and of the emitter resistor's units
-LOAD_HEAD_GAP = 0.4
+# gap between the GatPoly heads of the emitter resistor's units, whose EXTBlock then overlaps
 SERIES_HEAD_GAP = 0.3
 # right edge of the tail resistor's riser, a Metal1 gap left of the npn13G2 base pin
 TAIL_RISER_TO_BASE_PIN = 0.225
@@ -71,6 +73,12 @@ def block_overhang():
 def rppd_length(w, l):
     """Head-to-head length of an rppd unit, GatPoly included."""
     return l + 2 * RPPD_HEAD
+
+
+def least_load_spacing(device, w, l):
+    """Least pitch of a load pair, where the EXTBlock of the two units' facing heads lies EXTB.b apart."""
+    head = RPPD_HEAD if device == "rppd" else RSIL_HEAD
+    return round(l + 2 * (head + HEAD_BLOCK_END) + pdk.rule("EXTB_b"), 6)
 
 
 class DiffPair(db.PCellDeclarationHelper):
@@ -127,7 +135,7 @@ class LoadPair(db.PCellDeclarationHelper):
         require(w_min - 1e-9 <= w <= w_max + 1e-9, f"{device} load w {w} um is outside {w_min} to {w_max} um")
         require(l_min - 1e-9 <= l <= l_max + 1e-9, f"{device} load l {l} um is outside {l_min} to {l_max} um")
         require(template.on_grid(w) and template.on_grid(l), "load w and l must lie on the 5 nm grid")
-        least = rppd_length(w, l) + LOAD_HEAD_GAP
+        least = least_load_spacing(device, w, l)
         require(spacing >= least - 1e-9, f"load spacing {spacing} um is below {least:.3f} um")
         require(template.on_grid(spacing), f"load spacing {spacing} um is off the 5 nm grid")
 
