@@ -27,11 +27,11 @@ D latch, transparent while CK is high; Q follows D while CK is high and holds wh
 | CK to Q delay, a latch of the same kind as load | ps | 9.518 | 11.98 | 7.825 |
 | top toggle rate of D, Q at 80% of its swing | Gb/s | 36.04 | 30.59 | 42.7 |
 | supply current, static | mA | 0.9982 | 0.9171 | 1.082 |
-| CK to Q delay, Liberty at 10 ps and 10 fF, slower edge | ps | 9.658 | 12.14 | 8.055 |
+| CK to Q delay, Liberty at 10 ps and 10 fF, slower edge | ps | 9.658 | 12.1 | 8.055 |
 
 ## Source of the figures
 
-The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit be72da7, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
+The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit 775b97d, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
 
 Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits are rows of the same sign-off run and are not repeated on this page.
 
