@@ -1,10 +1,9 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from zocal import pdk
-from zocal.checks.rails import first_line
+from zocal.checks.rails import read_gds
 
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 
@@ -14,20 +13,7 @@ class NetInputError(ValueError):
 
 
 def _layout(gds, cell_name):
-    path = Path(gds)
-    if not path.is_file():
-        raise NetInputError(f"{path}: file not found")
-    if path.stat().st_size == 0:
-        raise NetInputError(f"{path}: empty file, not a GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise NetInputError(f"{path}: not a readable GDS ({first_line(error)})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise NetInputError(f"{path}: no cell {cell_name}")
-    return layout, cell
+    return read_gds(gds, cell_name, NetInputError)
 
 
 def connectivity(gds, cell_name):

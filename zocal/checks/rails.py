@@ -183,16 +183,7 @@ def count_rail_vias(gds, cell_name, stack, slice_path=SLICE):
     data = _read(slice_path)
     height = _number(slice_path, "slice.height", _get(slice_path, data, "slice.height"))
     band = _number(slice_path, "rails.strap_width", _get(slice_path, data, "rails.strap_width"))
-    if path.stat().st_size == 0:
-        raise RailInputError(f"{path}: empty file, not a GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RailInputError(f"{path}: not a readable GDS ({first_line(error)})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise RailInputError(f"{path}: no cell {cell_name}")
+    layout, cell = read_gds(path, cell_name, RailInputError)
     levels = sorted(_level(layer) for layer in stack)
     counts = {}
     for cut in (f"Via{n}" for n in range(levels[0], levels[-1])):
@@ -207,6 +198,26 @@ def count_rail_vias(gds, cell_name, stack, slice_path=SLICE):
         top = sum(1 for point in centres if height - band <= point.y <= height)
         counts[cut] = min(bottom, top)
     return counts
+
+
+def read_gds(path, cell_name, error_class):
+    """A GDS and its cell, or one line naming the file and what is wrong with it."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise error_class(f"{path}: file not found")
+    if path.stat().st_size == 0:
+        raise error_class(f"{path}: empty file, not a GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise error_class(f"{path}: not a readable GDS ({first_line(error)})") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise error_class(f"{path}: no cell {cell_name}")
+    return layout, cell
 
 
 def first_line(error):
