@@ -358,8 +358,9 @@ followed found cases 32 to 36.
        ``statement:rule:clock_follower_current``
    * - 33
      - The fixed VBIAS source holds V_RE only at each corner's own
-       temperature. At ff and 125 °C V_RE reaches 0.731 V, so no sign-off row
-       sees the hot tail V_CE at the window's bottom.
+       temperature. At ff and 125 °C V_RE reaches 0.731 V (node xdut.ne in
+       the waveforms of bench latch_hbt, ``signoff run signoff/zocal.toml``),
+       so no sign-off row sees the hot tail V_CE at the window's bottom.
      - serious, held
      - zc_bias holds V_RE over temperature. Until then ``make hbt-study``
        forces V_RE to 0.56 and 0.50 V at 3.465 V and 125 °C.
@@ -375,9 +376,9 @@ followed found cases 32 to 36.
    * - 35
      - The load pair accepted a 0.4 µm gap between the two units' GatPoly
        heads. The kit draws EXTBlock and pSD 0.18 µm past each head, so they
-       lie 0.04 µm apart. The kit's DRC deck, run with its extra rules on one
-       such pair (w 1.2 µm, l 1.12 µm, pitch 2.38 µm), reports EXTB.b and
-       pSD.b.
+       lie 0.04 µm apart. The kit's ``run_drc.py`` with its extra rules, run
+       once on a GDS of one such pair (w 1.2 µm, l 1.12 µm, pitch 2.38 µm)
+       that is not kept in the project, reports EXTB.b and pSD.b.
      - serious
      - The least pitch is l + 2 (head + 0.18 µm) + EXTB.b, from the kit's
        rule value and its rppd and rsil heads.
@@ -387,7 +388,8 @@ followed found cases 32 to 36.
        signoff/arrays.toml``
    * - 36
      - Characterised delays differed from signoff's re-simulation by up to
-       1.7 ps (18%). The output's starting level was read while the input
+       1.7 ps (18%) in the arcs check of ``signoff run signoff/zocal.toml`` on
+       commit 3b7def9. The output's starting level was read while the input
        edge was already under way, and a run that went on from the opposite
        edge had not reached the thermal state of its operating point.
      - minor
