@@ -9,13 +9,14 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := zc_latch_x1 zc_slice_empty
-TAIL_CELLS := zc_latch_x1
-LIBERTY_CELLS := zc_latch_x1
+CELLS := zc_latch_x1 zc_dff_x1 zc_slice_empty zc_buf_x1 zc_div2_x1
+ARRAY_SLICES := zc_latch_x1 zc_dff_x1 zc_div2_x1 zc_buf_x1 zc_slice_empty
+TAIL_CELLS := zc_latch_x1 zc_dff_x1 zc_buf_x1 zc_div2_x1
+LIBERTY_CELLS := zc_latch_x1 zc_buf_x1 zc_dff_x1 zc_div2_x1
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup gds lef arrays views extract characterise lib verilog datasheets rails nets signoff swing \
-	commit-views test pytest clean
+.PHONY: all setup gds lef arrays array-benches views extract characterise lib verilog datasheets rails nets signoff swing \
+	commit-views test pytest coupling clean
 
 all: signoff
 
@@ -43,9 +44,14 @@ lef: gds
 	  grep -q '^ *PIN ' build/lef/$$cell.lef || { echo "the LEF of $$cell has no PIN"; exit 1; }; \
 	done
 
+# arrays of slices that are not in CELLS yet are reported and skipped
 arrays: gds
-	$(PY) -m zocal.arrays build/gds cdl build/gds build/cdl
+	$(PY) -m zocal.arrays build/gds cdl build/gds build/cdl --unbuilt $(filter-out $(CELLS),$(ARRAY_SLICES))
 	$(PY) -m zocal.sweep build/gds build/cdl
+
+# the array decks are generated and committed
+array-benches: setup
+	$(PY) -m zocal.array_benches
 
 views: gds lef arrays
 
@@ -64,7 +70,7 @@ verilog: setup
 	$(PY) -m zocal.characterise.verilog $(LIBERTY_CELLS) --lib lib/zocal_tt.lib --out build/verilog
 
 # committed views are refreshed from the build only on request
-commit-views: views lib verilog
+commit-views: views lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	$(PY) -m zocal.characterise.verilog $(LIBERTY_CELLS) --lib lib/zocal_tt.lib --out verilog
@@ -94,16 +100,25 @@ rails: gds
 	  $(PY) -m zocal.checks.rails --current-ma 10 --vias-required 35 --gds build/gds/$$cell.gds --cell $$cell || exit 1; \
 	done
 
-# the empty slice has no device for lvs, so its nets are traced here: no short, guards on VEE
-nets: gds
+# the empty slice and the empty-beside-empty array have no device for lvs, so their nets are traced here:
+# no short, guards on VEE
+nets: gds arrays
 	$(PY) -m zocal.checks.nets build/gds/zc_slice_empty.gds zc_slice_empty --guards
+	$(PY) -m zocal.checks.nets build/gds/zc_array_empty_empty.gds zc_array_empty_empty --guards
 
 # the project's swing check reads the figures of the sign-off run just made
 swing: signoff
 	$(PY) -m zocal.checks.swing $(TAIL_CELLS)
 
+# the project's coupling check on every cell whose case table has a [coupling] table: clock and switching wires
+# against both wires of each pair on the extracted netlist, and output pairs traced for neighbours in the GDS
+coupling: gds
+	cells=$$($(PY) -m zocal.checks.coupling --list) || exit 2; \
+	[ -n "$$cells" ] || { echo "no case table has a [coupling] table"; exit 2; }; \
+	signoff extract signoff/zocal.toml $$cells && $(PY) -m zocal.checks.coupling $$cells --pending signoff/pending
+
 # the tests, then every view rebuilt and judged whole, then what is still open and the two verdicts
-test: pytest rails nets signoff swing hbt-study divider-study
+test: pytest rails nets coupling signoff swing hbt-study divider-study div2-study
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@echo "verdicts (signed off only where both read SIGNOFF PASS):"
@@ -113,10 +128,17 @@ test: pytest rails nets signoff swing hbt-study divider-study
 clean:
 	rm -rf build
 
-# the latch's toggle rate against two extracted latches wired as a divider, at tt
+# the divider's top frequency from the sign-off run against a longer run at that frequency and 1 GHz above
+.PHONY: div2-study
+div2-study: signoff
+	signoff extract signoff/zocal.toml zc_buf_x1 zc_div2_x1
+	$(PY) studies/div2_speed/run.py --agreement
+
+# two extracted latches wired as a divider: top input frequency at tt and ss with 200 mV on Q, and the
+# comparison with the latch's toggle rate
 .PHONY: divider-study
 divider-study: signoff
-	$(PY) studies/latch_divider/run.py --corner tt
+	$(PY) studies/latch_divider/run.py
 
 # the HBT check on the extracted latch with V_RE forced to 0.50 V, where it must flag V_CE, and to 0.56 V
 .PHONY: hbt-study

@@ -5,7 +5,16 @@ XDUT D D_N CK CK_N Q Q_N VBIAS VCC VEE zc_latch_x1
 XLOAD Q Q_N CK CK_N QL QL_N VBIAS VCC VEE zc_latch_x1
 VSUP VCC 0 {vdd}
 VGND VEE 0 0
-VB VBIAS 0 {vbias}
+* VBIAS from a replica tail whose V_RE an ideal amplifier holds at v_re at every temperature,
+* so each row runs at the edges of the V_RE window that the bias reference must hold
+.param v_re=0.60
+XQR VBIAS VBIAS NRE VEE npn13G2 Nx=2
+XRR1 NRE NRM VEE rppd w=1.2u l=1.12u m=1 b=0
+XRR2 NRM VEE VEE rppd w=1.2u l=1.12u m=1 b=0
+VREF NREF 0 {v_re}
+EAMP NAMP 0 NREF NRE 1000
+RAMP NAMP VBIAS 1k
+CAMP VBIAS 0 10p
 
 * clock followers as the library draws them, so the L1 levels move with V_BE at every temperature
 XFP VCC CKB CK VEE npn13G2 Nx=1

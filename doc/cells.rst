@@ -31,17 +31,19 @@ slice.
      - master-slave flip-flop, rising edge
      - D (L0), CK (L1)
      - Q (L0)
-     - not drawn
+     - drawn on two latch cores and characterised, with Liberty, Verilog
+       and a datasheet
    * - zc_div2_x1
      - divide-by-2, flip-flop with Q_N fed to D
      - CK on T1 (L1)
      - Q on T1 (L1)
-     - not drawn
+     - drawn on two latch cores and two followers and characterised, with
+       Liberty, Verilog and a datasheet
    * - zc_buf_x1
      - CML buffer with a common-base pair and follower outputs
      - A on the clock pair (L1)
      - Y on T1 (L1)
-     - not drawn
+     - drawn and characterised, with Liberty, Verilog and a datasheet
    * - zc_bias
      - bias reference with start-up
      - none
@@ -65,12 +67,32 @@ slice.
 
 The open items of each cell are listed in ``signoff/pending``.
 
+Track use at the edges
+----------------------
+
+A slice that drives a track draws nothing on that track at its left edge, so
+the wire of the left neighbour stops at the boundary. zc_buf_x1 drives Y on
+right T1 and leaves left T1 empty. zc_div2_x1 shifts the divider bus by one
+pair: CK enters on left T1 and leaves again on right T2, TAP_IN enters on
+left T2 and leaves on right T3, Q leaves on right T1, and left T3 is empty.
+Inside zc_div2_x1 each bus wire runs on its own track with a free track on
+both sides, because a bus pair on neighbouring tracks across the cell put
+11.9 fF between CK and CK_N and held the top input frequency at ss to
+24.5 GHz.
+
+Emitter followers
+-----------------
+
+Every follower that drives an L1 pin is an Nx=1 npn13G2 with a 3.2 kΩ rppd
+pull-down (w 0.9 µm, l 10.95 µm). It carries 0.57 to 0.79 mA over the
+corners at -40, 27 and 125 °C (rows ``buf_follower_current`` and
+``div2_follower_current``), so a lower pair that it drives keeps its tail's
+forward V_BC under 0.40 V at the clock crossing. A 1.0 mA follower, which the
+plan's 0.5 to 1.0 mA range allows, put that V_BC at 0.413 V at ss and
+-40 °C.
+
 Rules for cells not yet drawn
 -----------------------------
-
-A slice that drives a track breaks the incoming wire of that track inside
-itself. zc_buf_x1 and zc_lsf_x1 drive T1, so their left T1 ends inside them,
-and zc_div2_x1 shifts the divider bus by one pair.
 
 zc_bias must bring V_RE above 0.56 V before VCC passes 2.45 V on a ramp to
 3.465 V at 125 °C with hbt_bcs, or the tail collectors of the row must be

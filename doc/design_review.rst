@@ -399,3 +399,103 @@ followed found cases 32 to 36.
        ``tests/test_characterise.py`` with an output that moves during the
        input edge
 
+
+Review of the second landing
+----------------------------
+
+The second landing added the emitter follower and end cap, redrew the latch
+to the plan's two speed layout rules and drew zc_buf_x1, zc_dff_x1 and
+zc_div2_x1 with every abutment array. The cases below were found while
+that work was simulated and checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 31 26
+
+   * - no.
+     - case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 37
+     - The drawn latch divided only to 47.5 GHz at tt and 35 GHz at ss
+       (extracted, ideal sine clock, 200 mV on Q). Q and Q_N ran on
+       neighbouring tracks and lanes (4.12 fF between them), and the CK lane
+       ran beside the D_N lane only (2.71 fF against 0.05 fF to D).
+     - serious
+     - The latch was redrawn on a shared latch core. Q runs above the upper
+       HBT row and Q_N below it, and the clock lanes rise beside the middle
+       tap column. Q to Q_N fell to 0.59 fF and CK to D and D_N to 0.085 and
+       0.100 fF, and the divider reached 65 GHz at tt and 47.5 GHz at ss.
+     - ``make coupling`` (``zocal/checks/coupling.py``, with
+       ``tests/test_coupling.py`` just past 20% and 0.5 fF in both orders),
+       and ``make divider-study`` at tt and ss
+   * - 38
+     - The HBT benches drove VBIAS from a fixed source per corner, so at the
+       other temperatures of a row V_RE left its window (0.73 V at ff and
+       125 °C, 0.47 V at ss and -40 °C). The zc_buf_x1 load then carried
+       1.208 mA/µm, and the window's own edges were never run at those
+       temperatures.
+     - serious
+     - The HBT benches take VBIAS from a replica tail whose V_RE an ideal
+       amplifier holds at 0.56 and 0.64 V at every corner and temperature.
+       At ff, 125 °C and 0.64 V the buffer load reads 1.078 mA/µm.
+     - Rows ``*_hbt_*`` and ``*_rppd_density`` of ``signoff run
+       signoff/zocal.toml``, each run at -40, 27 and 125 °C and at V_RE 0.56
+       and 0.64 V
+   * - 39
+     - The plan let a clock follower carry 0.5 to 1.0 mA, but a 1.0 mA follower
+       put the latch tail's forward V_BC at 0.413 V at the crossing (ss,
+       -40 °C), and 0.5 mA at every corner needs about 0.61 mA nominal.
+     - serious
+     - The library's followers have a 3.2 kΩ pull-down (w 0.9 µm, l 10.95 µm)
+       and carry 0.57 to 0.79 mA over every corner and temperature. A latch
+       clocked by zc_buf_x1 reaches 0.397 V at the crossing, 3 mV under the
+       limit.
+     - Rows ``buf_follower_current`` and ``buf_crossing_*`` of ``signoff run
+       signoff/zocal.toml``
+   * - 40
+     - The two latch cores of the flip-flop and the divider made a slice
+       wider than the tap strip PCell's 60 µm length limit.
+     - minor
+     - The limit is 160 µm, and a 160 µm strip is on the sweep sheet.
+     - drc and lvs of ``zc_sweep`` in ``signoff run signoff/arrays.toml``,
+       and ``tests/test_pcells.py`` 5 nm past the limit
+   * - 41
+     - zc_div2_x1 with each bus pair on neighbouring tracks inside the cell
+       reached only 24.5 GHz at ss against the 30 GHz row, because the
+       pairs' own coupling (11.9 fF for CK, 9.6 fF for TAP_IN) loads the
+       buffer twice.
+     - serious
+     - Each bus wire runs alone inside the cell. The divider then reaches
+       31.5 GHz at ss and 44.0 GHz at tt, but the coupling check reports 13
+       misses of the second layout rule (CK_N 2.03 fF to TAP_IN against
+       0.43 fF to TAP_IN_N is the largest).
+     - Row ``div2_top_frequency`` of ``signoff run signoff/zocal.toml``,
+       ``make div2-study``, and ``make coupling`` with the open row
+       ``coupling:zc_div2_x1``
+   * - 42
+     - The HBT check found the tail of a device by following its emitter
+       down, and stopped on an emitter follower, whose emitter reaches no
+       tail.
+     - minor
+     - A device whose collector is on VCC is judged at every point against
+       its own current.
+     - ``tests/test_hbt.py`` with follower cases on both sides of 0.40 V
+   * - 43
+     - The coupling check does not judge the pass-through T tracks of the
+       latch, which have no names in its extraction. Q couples 0.40 fF to
+       T3_N against 0.12 fF for Q_N, and those tracks switch in a divider
+       row.
+     - minor
+     - None yet. Both values lie under 0.5 fF.
+     - Not covered. The arrays' lvs and benches see the joins but not the
+       coupling.
+   * - 44
+     - Internal emitter nodes couple unevenly to a pair: in zc_dff_x1 the
+       slave's data-pair emitter node couples 0.78 fF to Q and 0.32 fF to
+       Q_N. The case tables list only clocks and pairs, so the check does not
+       see it.
+     - minor
+     - None yet.
+     - Not covered.

@@ -312,37 +312,61 @@ intended one.
 Drawing on the template
 -----------------------
 
-zc_latch_x1 is the first cell drawn to the template and is 32.64 µm wide (68
-steps of 0.48 µm). The tail (Nx=2) and the clock pair sit in the lower row, and
-the data pair and the hold pair in the upper row. From left to right the
-columns are a tap column, the data pair, a tap column, the hold pair, a tap
-column and two output lanes. The two devices of each upper pair share one ring
-at the 5.8 µm pitch. The clock devices lie under QD2 and QH1, 7.68 µm apart,
-with separate rings joined by pSD. The tail's last emitter lies under QD1, so
-its second emitter moves every column to the right by one emitter pitch.
+zc_latch_x1 is the first cell drawn to the template and is 32.16 µm wide (67
+steps of 0.48 µm). It is drawn by the latch core (``zocal/cells/latch_core.py``),
+which draws one latch at an x offset and is shared with the flip-flop and the
+divider. The tail (Nx=2) and the clock pair sit in the lower row, and the data
+pair and the hold pair in the upper row. From left to right the columns are a
+tap column, the data pair, a tap column, the hold pair, a tap column and the
+Q_N output lane. The two devices of each upper pair share one ring at the 5.8 µm
+pitch. The clock devices lie under QD2 and QH1, 7.68 µm apart, with separate
+rings joined by pSD. The tail's last emitter lies under QD1, so its second
+emitter moves every column to the right by one emitter pitch.
 
 Metal1 carries the short device connections. The load pair (rppd, 1.2 µm by
 1.12 µm) lies above the upper row, with one head of each load rising to the VCC
 rail and the other dropping to its collector. The emitter resistor, two load
 units in series, lies below the tail, and its free head drops to the VEE rail.
-The hold-pair collectors rise on Metal1 to the local tracks 20 (Q) and 21
-(Q_N).
 
-Metal2 carries the tracks. D and D_N enter on the data tracks at the left edge,
-and Q and Q_N leave on the data tracks at the right edge. CK and CK_N run
-through on the clock tracks and are tapped, VBIAS runs on track 12, and T1 to
-T3 pass through untouched. The emitter straps and the joins from each upper
+Metal2 carries the tracks. Q runs on local track 20 above the upper row, where
+the QD2 load and the QH2 collector rise to it on Metal1. Q_N runs on local track
+15 below the upper row, where the QD1 and QH1 collectors drop to it on lanes and
+the QH2 base drops to it on Metal2. D and D_N enter on the data tracks at the
+left edge, and Q and Q_N leave on the data tracks at the right edge. CK and CK_N
+run through on the clock tracks and are tapped, VBIAS runs on track 12, and T1
+to T3 pass through untouched. The emitter straps and the joins from each upper
 pair to its clock device, and from the clock pair to the tail collector, are
 drawn on Metal2 within the blocked tracks of the rows.
 
 Metal3 carries vertical lanes 0.2 µm wide, each joining a Metal2 track to a
-Via1 pad on a base or collector, 0.96 µm or 1.44 µm beside the device centre.
-Two lanes right of the last tap column bring Q and Q_N from the local tracks to
-the data tracks at the right edge.
+Via1 pad on a base or collector. D_N drops at the left keep-out to local track
+21, which takes it to QD2, and D drops 1.92 µm further in to the QD1 base. The
+clock lanes rise 0.48 µm either side of the middle tap column. The Q lane rises
+1.92 µm right of QH2, and the Q_N lane rises at the right keep-out, so Q and Q_N
+share neighbouring tracks only over the last 1.02 µm before their pins.
 
 The three tap columns run from 2.3 µm to the top of the upper ring, and pSD
 bridges each column to its neighbouring ring. Each column's Metal1 joins the
 VEE rail and, through Via1, both VEE guard tracks.
+
+Output and clock wiring
+-----------------------
+
+Every cell follows the two layout rules of the plan's Speed section. The two
+wires of a differential output never run on neighbouring Metal2 tracks or
+Metal3 lanes inside a cell, and a clock or other switching wire couples to both
+wires of a pair alike (within 20% of the larger) or to each by less than 0.5 fF.
+``make coupling`` checks both on every cell whose case table has a
+``[coupling]`` table. The second rule is judged on the extracted netlist and the
+first in the GDS, because a coupling capacitance does not show which tracks it
+comes from. A stretch of Metal2 shorter than one track pitch counts as a via
+landing, not a run.
+
+The latch as first drawn ran Q and Q_N on tracks 20 and 21 and on output lanes
+0.48 µm apart, and its CK lane ran 0.48 µm beside the D_N lane. Its extracted
+netlist held 4.12 fF between Q and Q_N and 2.71 fF between CK and D_N (0.05 fF
+to D). The redrawn latch holds 0.59 fF between Q and Q_N and at most 0.17 fF
+between any clock or output wire and either wire of another pair.
 
 Changes
 -------

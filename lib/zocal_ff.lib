@@ -53,15 +53,15 @@ library (zocal_ff) {
     index_2 ("5, 20");
   }
   cell (zc_latch_x1) {
-    area : 1357.1712;
+    area : 1337.2128;
     cell_leakage_power : 3749.49;
     leakage_power () {
       when : "!CK & !D";
-      value : 3750.71;
+      value : 3750.6;
     }
     leakage_power () {
       when : "!CK & D";
-      value : 3750.77;
+      value : 3750.88;
     }
     leakage_power () {
       when : "CK & !D";
@@ -87,20 +87,20 @@ library (zocal_ff) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 8.512;
+      capacitance : 7.962;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "3.423, 4.36", \
-            "1.313, 2.544"\
+            "1.43, 2.954", \
+            "-0.4445, 1.02"\
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "3.423, 4.36", \
-            "1.255, 2.485"\
+            "1.43, 2.954", \
+            "-0.5031, 1.02"\
           );
         }
       }
@@ -109,14 +109,14 @@ library (zocal_ff) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "-2.964, -3.902", \
-            "-0.8547, -2.085"\
+            "-0.9719, -2.495", \
+            "0.9031, -0.5617"\
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-2.964, -3.902", \
-            "-0.7961, -2.027"\
+            "-0.9719, -2.495", \
+            "0.9617, -0.5617"\
           );
         }
       }
@@ -125,19 +125,19 @@ library (zocal_ff) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 10.81;
+      capacitance : 8.474;
     }
     pin (CK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 18.65;
+      capacitance : 18.45;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 16.26;
+      capacitance : 17.85;
     }
     pin (VBIAS) {
       direction : input;
@@ -153,34 +153,34 @@ library (zocal_ff) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "6.806, 7.091, 7.736, 9.396, 13.11", \
-            "6.974, 7.314, 8.055, 9.719, 13.24", \
-            "6.42, 6.873, 7.713, 9.503, 13.24", \
-            "5.844, 6.447, 7.432, 9.352, 13.1"\
+            "4.631, 5.211, 6.099, 7.86, 11.6", \
+            "4.662, 5.235, 6.158, 8.017, 11.71", \
+            "4.707, 5.247, 6.146, 7.967, 11.69", \
+            "4.119, 4.794, 5.871, 7.897, 11.7"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.38, 13.27, 14.87, 18.23, 25.29", \
-            "12.73, 13.58, 15.16, 18.45, 25.52", \
-            "14.12, 14.96, 16.35, 19.1, 25.81", \
-            "15.1, 15.89, 17.3, 20.38, 27.13"\
+            "9.674, 10.5, 11.98, 15.34, 22.59", \
+            "10.5, 11.11, 12.37, 15.55, 22.7", \
+            "10.87, 11.68, 13.1, 16.23, 22.96", \
+            "12.28, 13.05, 14.48, 17.54, 24.2"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "5.823, 6.517, 7.829, 10.09, 14.11", \
-            "6.485, 7.024, 7.888, 9.56, 13.68", \
-            "7.067, 7.644, 8.567, 10.34, 13.77", \
-            "7.01, 7.691, 8.763, 10.74, 14.42"\
+            "5.27, 5.724, 6.693, 9.01, 13.04", \
+            "5.871, 6.365, 7.179, 8.784, 12.59", \
+            "6.225, 6.786, 7.7, 9.457, 12.89", \
+            "5.733, 6.47, 7.608, 9.671, 13.41"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "8.711, 9.967, 12.08, 16.29, 24.45", \
-            "6.263, 8.389, 10.81, 15.17, 23.44", \
-            "7.389, 8.281, 9.808, 13.06, 22", \
-            "9.646, 10.52, 12.03, 15.16, 21.63"\
+            "5.983, 7.335, 9.552, 13.81, 22.02", \
+            "4.453, 5.397, 8.056, 12.7, 21.04", \
+            "5.937, 6.809, 8.318, 11.36, 19.63", \
+            "7.959, 8.866, 10.38, 13.45, 19.84"\
           );
         }
       }
@@ -188,18 +188,18 @@ library (zocal_ff) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-27.65, -63.79, -124, -244.2, -484.5", \
-            "-27.6, -63.7, -123.8, -244, -484.3", \
-            "-27.38, -63.49, -123.6, -243.9, -484.2", \
-            "-27.62, -63.67, -123.8, -243.9, -484.2"\
+            "-28.97, -65.12, -125.3, -245.5, -485.8", \
+            "-28.94, -65.04, -125.2, -245.4, -485.7", \
+            "-28.74, -64.85, -125, -245.2, -485.6", \
+            "-28.96, -65.02, -125.1, -245.3, -485.6"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-27.42, -63.56, -123.7, -244, -484.3", \
-            "-27.37, -63.47, -123.6, -243.8, -484.1", \
-            "-27.15, -63.26, -123.4, -243.6, -484", \
-            "-27.38, -63.44, -123.5, -243.7, -484"\
+            "-27.11, -63.24, -123.4, -243.6, -483.9", \
+            "-27.07, -63.16, -123.3, -243.5, -483.8", \
+            "-26.87, -62.98, -123.1, -243.3, -483.7", \
+            "-27.07, -63.13, -123.2, -243.4, -483.7"\
           );
         }
       }
@@ -208,34 +208,34 @@ library (zocal_ff) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "6.03, 6.426, 7.185, 8.895, 12.57", \
-            "6.408, 6.89, 7.736, 9.443, 12.94", \
-            "6.803, 7.32, 8.169, 9.9, 13.53", \
-            "7.809, 8.388, 9.323, 11.13, 14.67"\
+            "4.672, 5.106, 5.886, 7.583, 11.28", \
+            "4.86, 5.359, 6.225, 8.055, 11.65", \
+            "5.467, 5.989, 6.847, 8.592, 12.2", \
+            "6.386, 7.003, 7.99, 9.861, 13.43"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "10.72, 11.81, 13.61, 17.29, 24.77", \
-            "10.83, 11.96, 13.81, 17.5, 24.99", \
-            "12.43, 13.49, 15.17, 18.32, 25.4", \
-            "15.48, 16.27, 17.67, 20.69, 27.33"\
+            "8.524, 9.432, 11.12, 14.73, 22.2", \
+            "9.032, 9.909, 11.52, 15, 22.4", \
+            "10.21, 11.15, 12.77, 16.06, 22.9", \
+            "13.88, 14.55, 15.78, 18.55, 24.93"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.235, 4.747, 5.839, 8.178, 12.21", \
-            "5.194, 5.719, 6.556, 8.199, 12.12", \
-            "6.299, 6.808, 7.666, 9.373, 12.8", \
-            "7.583, 8.165, 9.109, 10.93, 14.43"\
+            "3.622, 4.052, 4.788, 6.882, 10.96", \
+            "4.365, 4.858, 5.67, 7.277, 10.86", \
+            "5.247, 5.778, 6.649, 8.35, 11.75", \
+            "6.27, 6.894, 7.894, 9.782, 13.33"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.309, 10.46, 12.46, 16.49, 24.56", \
-            "8.151, 9.8, 11.91, 15.97, 23.95", \
-            "9.682, 10.47, 11.84, 15.22, 23.47", \
-            "14.03, 14.68, 15.85, 18.45, 24.35"\
+            "6.209, 7.538, 9.676, 13.8, 21.91", \
+            "5.815, 6.555, 8.95, 13.29, 21.35", \
+            "8.172, 8.861, 10.17, 13, 20.9", \
+            "12.78, 13.35, 14.37, 16.76, 22.43"\
           );
         }
       }
@@ -243,18 +243,18 @@ library (zocal_ff) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "-23.44, -59.55, -119.7, -239.9, -480.2", \
-            "-23.71, -59.75, -119.8, -240, -480.2", \
-            "-24.01, -60.01, -120, -240.1, -480.2", \
-            "-24.1, -60.11, -120.1, -240.2, -480.3"\
+            "-24.21, -60.32, -120.5, -240.7, -480.9", \
+            "-24.45, -60.5, -120.6, -240.7, -480.9", \
+            "-24.72, -60.73, -120.8, -240.8, -481", \
+            "-24.81, -60.82, -120.8, -240.9, -481"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-23.49, -59.61, -119.8, -240, -480.2", \
-            "-23.77, -59.81, -119.9, -240, -480.2", \
-            "-24.08, -60.08, -120.1, -240.2, -480.3", \
-            "-24.17, -60.18, -120.2, -240.2, -480.4"\
+            "-22.77, -58.88, -119, -239.2, -479.5", \
+            "-23.04, -59.08, -119.1, -239.3, -479.5", \
+            "-23.36, -59.36, -119.4, -239.4, -479.6", \
+            "-23.46, -59.47, -119.5, -239.5, -479.6"\
           );
         }
       }
@@ -270,34 +270,34 @@ library (zocal_ff) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "6.732, 7.01, 7.646, 9.304, 13.02", \
-            "6.888, 7.218, 7.946, 9.618, 13.15", \
-            "6.424, 6.87, 7.698, 9.469, 13.16", \
-            "5.885, 6.484, 7.463, 9.372, 13.1"\
+            "5.331, 5.765, 6.546, 8.269, 12", \
+            "5.286, 5.782, 6.649, 8.453, 12.1", \
+            "5.185, 5.689, 6.568, 8.373, 12.08", \
+            "4.527, 5.187, 6.248, 8.252, 12.04"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.45, 13.35, 14.92, 18.28, 25.37", \
-            "12.77, 13.62, 15.17, 18.45, 25.53", \
-            "14.05, 14.87, 16.26, 19.03, 25.75", \
-            "15.12, 15.91, 17.31, 20.36, 27.04"\
+            "10.15, 11.01, 12.54, 15.9, 23.14", \
+            "10.83, 11.48, 12.87, 16.1, 23.27", \
+            "11.3, 12.12, 13.59, 16.71, 23.49", \
+            "12.41, 13.27, 14.73, 17.89, 24.66"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "5.912, 6.595, 7.946, 10.19, 14.21", \
-            "6.539, 7.081, 7.959, 9.645, 13.78", \
-            "7.102, 7.679, 8.608, 10.39, 13.85", \
-            "7.048, 7.727, 8.799, 10.78, 14.47"\
+            "5.32, 5.79, 6.755, 9.032, 13.04", \
+            "5.925, 6.418, 7.219, 8.804, 12.6", \
+            "6.294, 6.843, 7.743, 9.486, 12.9", \
+            "5.801, 6.53, 7.66, 9.711, 13.44"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "8.821, 10.07, 12.18, 16.38, 24.52", \
-            "6.471, 8.59, 10.97, 15.31, 23.57", \
-            "7.512, 8.413, 9.961, 13.28, 22.23", \
-            "9.718, 10.6, 12.13, 15.28, 21.81"\
+            "6.173, 7.515, 9.735, 13.99, 22.22", \
+            "4.687, 5.683, 8.3, 12.88, 21.22", \
+            "6.088, 6.973, 8.476, 11.52, 19.78", \
+            "8.13, 9.041, 10.56, 13.64, 20.03"\
           );
         }
       }
@@ -305,18 +305,18 @@ library (zocal_ff) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-27.42, -63.56, -123.7, -244, -484.3", \
-            "-27.37, -63.47, -123.6, -243.8, -484.1", \
-            "-27.15, -63.26, -123.4, -243.6, -484", \
-            "-27.38, -63.44, -123.5, -243.7, -484"\
+            "-27.11, -63.24, -123.4, -243.6, -483.9", \
+            "-27.07, -63.16, -123.3, -243.5, -483.8", \
+            "-26.87, -62.98, -123.1, -243.3, -483.7", \
+            "-27.07, -63.13, -123.2, -243.4, -483.7"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-27.65, -63.79, -124, -244.2, -484.5", \
-            "-27.6, -63.7, -123.8, -244, -484.3", \
-            "-27.38, -63.49, -123.6, -243.9, -484.2", \
-            "-27.62, -63.67, -123.8, -243.9, -484.2"\
+            "-28.97, -65.12, -125.3, -245.5, -485.8", \
+            "-28.94, -65.04, -125.2, -245.4, -485.7", \
+            "-28.74, -64.85, -125, -245.2, -485.6", \
+            "-28.96, -65.02, -125.1, -245.3, -485.6"\
           );
         }
       }
@@ -325,34 +325,34 @@ library (zocal_ff) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "6.037, 6.432, 7.192, 8.903, 12.58", \
-            "6.417, 6.898, 7.741, 9.446, 12.95", \
-            "6.817, 7.334, 8.182, 9.91, 13.53", \
-            "7.823, 8.402, 9.337, 11.14, 14.68"\
+            "4.837, 5.259, 6.037, 7.738, 11.44", \
+            "5.079, 5.574, 6.416, 8.195, 11.78", \
+            "5.699, 6.216, 7.063, 8.776, 12.36", \
+            "6.635, 7.242, 8.214, 10.06, 13.61"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "10.77, 11.86, 13.66, 17.35, 24.83", \
-            "10.87, 12, 13.85, 17.55, 25.04", \
-            "12.44, 13.5, 15.19, 18.35, 25.44", \
-            "15.5, 16.3, 17.69, 20.72, 27.36"\
+            "8.967, 9.934, 11.66, 15.28, 22.79", \
+            "9.306, 10.25, 11.93, 15.49, 22.91", \
+            "10.5, 11.45, 13.09, 16.39, 23.35", \
+            "14.11, 14.8, 16.08, 18.9, 25.28"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.234, 4.744, 5.832, 8.169, 12.19", \
-            "5.198, 5.721, 6.555, 8.194, 12.11", \
-            "6.307, 6.814, 7.67, 9.373, 12.79", \
-            "7.594, 8.174, 9.117, 10.93, 14.44"\
+            "3.724, 4.129, 4.858, 6.957, 11.01", \
+            "4.523, 4.987, 5.778, 7.355, 10.91", \
+            "5.445, 5.961, 6.801, 8.472, 11.82", \
+            "6.505, 7.115, 8.094, 9.95, 13.46"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.306, 10.46, 12.46, 16.49, 24.55", \
-            "8.148, 9.796, 11.9, 15.97, 23.94", \
-            "9.678, 10.47, 11.84, 15.21, 23.46", \
-            "14.02, 14.67, 15.85, 18.44, 24.34"\
+            "6.535, 7.846, 9.951, 14.07, 22.17", \
+            "5.971, 6.755, 9.261, 13.54, 21.6", \
+            "8.303, 9.026, 10.33, 13.17, 21.13", \
+            "12.85, 13.45, 14.51, 16.93, 22.61"\
           );
         }
       }
@@ -360,18 +360,571 @@ library (zocal_ff) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "-23.49, -59.61, -119.8, -240, -480.2", \
-            "-23.77, -59.81, -119.9, -240, -480.2", \
-            "-24.08, -60.08, -120.1, -240.2, -480.3", \
-            "-24.17, -60.18, -120.2, -240.2, -480.4"\
+            "-22.77, -58.88, -119, -239.2, -479.5", \
+            "-23.04, -59.08, -119.1, -239.3, -479.5", \
+            "-23.36, -59.36, -119.4, -239.4, -479.6", \
+            "-23.46, -59.47, -119.5, -239.5, -479.6"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-23.44, -59.55, -119.7, -239.9, -480.2", \
-            "-23.71, -59.75, -119.8, -240, -480.2", \
-            "-24.01, -60.01, -120, -240.1, -480.2", \
-            "-24.1, -60.11, -120.1, -240.2, -480.3"\
+            "-24.21, -60.32, -120.5, -240.7, -480.9", \
+            "-24.45, -60.5, -120.6, -240.7, -480.9", \
+            "-24.72, -60.73, -120.8, -240.8, -481", \
+            "-24.81, -60.82, -120.8, -240.9, -481"\
+          );
+        }
+      }
+    }
+  }
+  cell (zc_buf_x1) {
+    area : 1816.2144;
+    cell_leakage_power : 9576.92;
+    leakage_power () {
+      when : "!A";
+      value : 9576.92;
+    }
+    leakage_power () {
+      when : "A";
+      value : 9576.92;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 21.15;
+    }
+    pin (A_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 20.96;
+    }
+    pin (VBIAS) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "A";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (delay_template) {
+          values ( \
+            "2.956, 3.117, 3.386, 3.885, 4.772", \
+            "3.708, 3.893, 4.181, 4.654, 5.458", \
+            "4.275, 4.447, 4.731, 5.257, 6.162", \
+            "4.868, 5.027, 5.286, 5.787, 6.725"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "5.687, 5.63, 5.578, 5.568, 5.915", \
+            "6.234, 6.324, 6.469, 6.661, 6.985", \
+            "7.323, 7.269, 7.247, 7.312, 7.733", \
+            "11.87, 11.81, 11.75, 11.7, 11.75"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "4.654, 4.961, 5.558, 7.053, 10.37", \
+            "5.212, 5.527, 6.087, 7.454, 10.61", \
+            "5.512, 5.814, 6.375, 7.625, 10.6", \
+            "5.281, 5.559, 6.05, 7.159, 9.733"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "1.882, 2.315, 3.197, 5.421, 9.909", \
+            "2.297, 2.603, 3.339, 5.255, 9.784", \
+            "3.33, 3.495, 3.982, 5.474, 9.566", \
+            "7.288, 7.194, 7.106, 7.543, 10.11"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "-29.83, -66.02, -126.2, -246.3, -486", \
+            "-29.83, -65.8, -125.7, -245.6, -485.3", \
+            "-30.11, -66.2, -126.3, -246.1, -485.5", \
+            "-30.17, -66.27, -126.4, -246.6, -486.6"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-20.7, -56.87, -117, -237.1, -476.7", \
+            "-20.33, -56.36, -116.4, -236.3, -476", \
+            "-20.7, -56.78, -116.9, -236.8, -476.1", \
+            "-20.73, -56.83, -117, -237.2, -477.2"\
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "!A";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_template) {
+          values ( \
+            "3.148, 3.31, 3.563, 4.044, 4.899", \
+            "3.957, 4.126, 4.376, 4.809, 5.578", \
+            "4.491, 4.66, 4.933, 5.43, 6.295", \
+            "4.986, 5.149, 5.413, 5.914, 6.843"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "5.581, 5.561, 5.554, 5.609, 6.013", \
+            "6.342, 6.457, 6.568, 6.721, 7.053", \
+            "7.047, 7.077, 7.14, 7.263, 7.786", \
+            "11.62, 11.58, 11.53, 11.51, 11.65"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "5.099, 5.46, 6.158, 7.743, 11.08", \
+            "5.652, 5.993, 6.637, 8.073, 11.32", \
+            "5.936, 6.275, 6.868, 8.217, 11.28", \
+            "5.625, 5.928, 6.472, 7.64, 10.33"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "2.567, 3.14, 4.21, 6.469, 10.94", \
+            "2.772, 3.252, 4.143, 6.276, 10.83", \
+            "3.562, 3.898, 4.556, 6.342, 10.55", \
+            "7.049, 7.006, 7.137, 7.911, 10.92"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "-20.7, -56.87, -117, -237.1, -476.7", \
+            "-20.33, -56.36, -116.4, -236.3, -476", \
+            "-20.7, -56.78, -116.9, -236.8, -476.1", \
+            "-20.73, -56.83, -117, -237.2, -477.2"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-29.83, -66.02, -126.2, -246.3, -486", \
+            "-29.83, -65.8, -125.7, -245.6, -485.3", \
+            "-30.11, -66.2, -126.3, -246.1, -485.5", \
+            "-30.17, -66.27, -126.4, -246.6, -486.6"\
+          );
+        }
+      }
+    }
+  }
+  cell (zc_dff_x1) {
+    area : 2574.6336;
+    cell_leakage_power : 7501.11;
+    leakage_power () {
+      when : "!CK & !D";
+      value : 7499.65;
+    }
+    leakage_power () {
+      when : "!CK & D";
+      value : 7499.64;
+    }
+    leakage_power () {
+      when : "CK & !D";
+      value : 7502.57;
+    }
+    leakage_power () {
+      when : "CK & D";
+      value : 7502.57;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 7.921;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "3.013, 4.126", \
+            "0.7273, 2.075"\
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "3.13, 4.126", \
+            "0.7859, 2.075"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "-2.554, -3.667", \
+            "-0.2687, -1.616"\
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "-2.671, -3.667", \
+            "-0.3273, -1.616"\
+          );
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 8.524;
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 36.26;
+    }
+    pin (CK_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 34.85;
+    }
+    pin (VBIAS) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQ";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "5.74, 6.137, 6.904, 8.571, 12.24", \
+            "5.967, 6.488, 7.369, 9.143, 12.63", \
+            "6.293, 6.804, 7.689, 9.484, 13.15", \
+            "6.49, 7.127, 8.162, 10.15, 13.93"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "10.76, 11.46, 12.81, 15.98, 23.08", \
+            "11.04, 11.66, 12.96, 16.12, 23.23", \
+            "11.68, 12.47, 13.87, 16.78, 23.46", \
+            "12.69, 13.49, 14.91, 18, 24.71"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "5.818, 6.322, 7.197, 9.178, 13.16", \
+            "6.552, 6.984, 7.717, 9.177, 12.89", \
+            "7.282, 7.789, 8.636, 10.29, 13.61", \
+            "7.564, 8.268, 9.363, 11.38, 15.06"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "5.438, 6.879, 9.148, 13.49, 21.82", \
+            "4.186, 5.167, 7.589, 12.46, 21", \
+            "5.608, 6.458, 7.93, 10.99, 19.75", \
+            "7.776, 8.685, 10.2, 13.3, 19.78"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-19.73, -55.89, -116.1, -236.4, -476.7", \
+            "-19.97, -56.05, -116.2, -236.4, -476.7", \
+            "-20.47, -56.56, -116.7, -236.9, -477.1", \
+            "-20.74, -56.82, -116.9, -237.1, -477.4"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-20.01, -56.17, -116.4, -236.7, -477", \
+            "-20.26, -56.35, -116.5, -236.7, -477", \
+            "-20.77, -56.85, -117, -237.2, -477.5", \
+            "-21.04, -57.12, -117.2, -237.4, -477.7"\
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQN";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "5.38, 5.868, 6.683, 8.382, 12.05", \
+            "5.547, 6.143, 7.089, 8.927, 12.45", \
+            "6.003, 6.547, 7.453, 9.274, 12.96", \
+            "6.291, 6.934, 7.977, 9.973, 13.77"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "10.53, 11.24, 12.6, 15.82, 22.93", \
+            "10.99, 11.53, 12.85, 15.98, 23.07", \
+            "11.6, 12.39, 13.77, 16.7, 23.3", \
+            "12.75, 13.54, 14.95, 17.97, 24.6"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "5.926, 6.41, 7.289, 9.248, 13.24", \
+            "6.637, 7.062, 7.796, 9.253, 12.96", \
+            "7.371, 7.876, 8.717, 10.37, 13.68", \
+            "7.671, 8.37, 9.463, 11.47, 15.14"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "5.441, 6.885, 9.193, 13.57, 21.91", \
+            "4.158, 5.139, 7.611, 12.55, 21.12", \
+            "5.618, 6.466, 7.945, 11.02, 19.89", \
+            "7.826, 8.727, 10.24, 13.34, 19.85"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-20.01, -56.17, -116.4, -236.7, -477", \
+            "-20.26, -56.35, -116.5, -236.7, -477", \
+            "-20.77, -56.85, -117, -237.2, -477.5", \
+            "-21.04, -57.12, -117.2, -237.4, -477.7"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-19.73, -55.89, -116.1, -236.4, -476.7", \
+            "-19.97, -56.05, -116.2, -236.4, -476.7", \
+            "-20.47, -56.56, -116.7, -236.9, -477.1", \
+            "-20.74, -56.82, -116.9, -237.1, -477.4"\
+          );
+        }
+      }
+    }
+  }
+  cell (zc_div2_x1) {
+    area : 3891.8880;
+    cell_leakage_power : 13327.9;
+    leakage_power () {
+      when : "!CK & !TAP_IN";
+      value : 13327.1;
+    }
+    leakage_power () {
+      when : "CK & !TAP_IN";
+      value : 13328.7;
+    }
+    leakage_power () {
+      when : "CK & TAP_IN";
+      value : 13328.6;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "IQN";
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 30.12;
+    }
+    pin (CK_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 29.15;
+    }
+    pin (TAP_IN) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 9.468;
+    }
+    pin (TAP_IN_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 12.6;
+    }
+    pin (VBIAS) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQ";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "7.768, 7.919, 8.161, 8.632, 9.576", \
+            "8.48, 8.615, 8.847, 9.331, 10.28", \
+            "9.016, 9.166, 9.412, 9.903, 10.87", \
+            "9.977, 10.14, 10.4, 10.89, 11.83"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "14.02, 14, 14, 14.04, 14.18", \
+            "13.98, 14, 14.05, 14.22, 14.54", \
+            "15.21, 15.22, 15.24, 15.3, 15.52", \
+            "16.3, 16.31, 16.32, 16.37, 16.56"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "8.476, 8.755, 9.336, 10.63, 13.68", \
+            "8.777, 9.05, 9.578, 10.8, 13.84", \
+            "9.759, 10, 10.46, 11.49, 14.04", \
+            "10.51, 10.72, 11.08, 11.92, 13.96"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "10.15, 10.08, 9.998, 10.08, 12.02", \
+            "8.766, 8.697, 8.649, 9.073, 11.69", \
+            "8.377, 8.377, 8.43, 8.856, 11.23", \
+            "11.35, 11.33, 11.35, 11.53, 12.84"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-26.47, -62.66, -122.9, -243.2, -483.4", \
+            "-26.32, -62.36, -122.4, -242.6, -482.6", \
+            "-26.87, -62.93, -123, -243, -482.8", \
+            "-27.04, -63.11, -123.2, -243.4, -483.4"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-24.46, -60.65, -120.9, -241.2, -481.3", \
+            "-24.35, -60.39, -120.5, -240.6, -480.6", \
+            "-24.9, -60.96, -121, -241.1, -480.9", \
+            "-25.1, -61.16, -121.3, -241.4, -481.5"\
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQN";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "7.761, 7.916, 8.156, 8.612, 9.528", \
+            "8.356, 8.503, 8.741, 9.221, 10.16", \
+            "8.725, 8.88, 9.143, 9.644, 10.61", \
+            "9.539, 9.701, 9.964, 10.47, 11.41"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "13.59, 13.58, 13.59, 13.65, 13.85", \
+            "13.61, 13.64, 13.7, 13.86, 14.22", \
+            "14.63, 14.62, 14.65, 14.74, 14.97", \
+            "15.43, 15.44, 15.46, 15.54, 15.79"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "10.14, 10.4, 10.91, 12.14, 15.1", \
+            "10.08, 10.38, 10.93, 12.26, 15.38", \
+            "11.09, 11.36, 11.83, 12.97, 15.75", \
+            "11.86, 12.07, 12.48, 13.43, 15.77"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "10.34, 10.27, 10.18, 10.25, 12.14", \
+            "9.348, 9.283, 9.198, 9.468, 11.87", \
+            "8.105, 8.087, 8.11, 8.588, 11.3", \
+            "10.56, 10.54, 10.53, 10.73, 12.27"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-24.46, -60.65, -120.9, -241.2, -481.3", \
+            "-24.35, -60.39, -120.5, -240.6, -480.6", \
+            "-24.9, -60.96, -121, -241.1, -480.9", \
+            "-25.1, -61.16, -121.3, -241.4, -481.5"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-26.47, -62.66, -122.9, -243.2, -483.4", \
+            "-26.32, -62.36, -122.4, -242.6, -482.6", \
+            "-26.87, -62.93, -123, -243, -482.8", \
+            "-27.04, -63.11, -123.2, -243.4, -483.4"\
           );
         }
       }

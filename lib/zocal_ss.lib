@@ -53,15 +53,15 @@ library (zocal_ss) {
     index_2 ("5, 20");
   }
   cell (zc_latch_x1) {
-    area : 1357.1712;
+    area : 1337.2128;
     cell_leakage_power : 2875.23;
     leakage_power () {
       when : "!CK & !D";
-      value : 2882.49;
+      value : 2882.35;
     }
     leakage_power () {
       when : "!CK & D";
-      value : 2882.56;
+      value : 2882.7;
     }
     leakage_power () {
       when : "CK & !D";
@@ -87,20 +87,20 @@ library (zocal_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 10.27;
+      capacitance : 9.719;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "3.774, 4.653", \
-            "1.079, 2.134"\
+            "1.958, 3.071", \
+            "-0.7961, 0.493"\
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "3.774, 4.653", \
-            "1.079, 2.134"\
+            "2.016, 3.013", \
+            "-0.7961, 0.3172"\
           );
         }
       }
@@ -109,14 +109,14 @@ library (zocal_ss) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "-3.316, -4.195", \
-            "-0.6203, -1.675"\
+            "-1.499, -2.612", \
+            "1.255, -0.03437"\
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-3.316, -4.195", \
-            "-0.6203, -1.675"\
+            "-1.558, -2.554", \
+            "1.255, 0.1414"\
           );
         }
       }
@@ -125,19 +125,19 @@ library (zocal_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 12.5;
+      capacitance : 10.16;
     }
     pin (CK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 20.71;
+      capacitance : 20.53;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 18.45;
+      capacitance : 20.1;
     }
     pin (VBIAS) {
       direction : input;
@@ -153,34 +153,34 @@ library (zocal_ss) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "10, 10.37, 11.2, 13.2, 17.59", \
-            "10.65, 10.96, 11.7, 13.53, 17.68", \
-            "10.14, 10.65, 11.6, 13.69, 18.05", \
-            "9.512, 10.2, 11.34, 13.62, 18.12"\
+            "7.071, 7.96, 9.186, 11.41, 15.87", \
+            "7.134, 8.042, 9.331, 11.6, 15.93", \
+            "7.739, 8.411, 9.525, 11.74, 16.18", \
+            "7.366, 8.123, 9.363, 11.77, 16.38"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "17.03, 18.06, 19.83, 23.64, 31.82", \
-            "18, 18.95, 20.63, 24.25, 32.19", \
-            "20.52, 21.16, 22.4, 25.5, 32.94", \
-            "23.04, 23.93, 25.44, 28.68, 35.62"\
+            "13.69, 14.62, 16.36, 20.19, 28.51", \
+            "15.2, 15.91, 17.35, 20.86, 28.86", \
+            "17.47, 18.14, 19.39, 22.3, 29.66", \
+            "19.72, 20.58, 22.07, 25.29, 32.41"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "10.58, 11.51, 12.94, 15.5, 20.2", \
-            "10.31, 10.95, 12.1, 14.66, 19.67", \
-            "11.27, 11.95, 13.04, 15.09, 19.05", \
-            "11.28, 12.11, 13.43, 15.88, 20.33"\
+            "9.531, 10.33, 11.64, 14.2, 18.92", \
+            "9.648, 10.24, 11.21, 13.43, 18.39", \
+            "10.4, 11.07, 12.14, 14.17, 18.06", \
+            "9.877, 10.75, 12.12, 14.65, 19.18"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "11.97, 13.38, 15.75, 20.57, 29.92", \
-            "10.56, 12.08, 14.57, 19.51, 29.17", \
-            "9.013, 9.996, 11.91, 17.47, 27.46", \
-            "13.14, 14.09, 15.7, 19.02, 26.04"\
+            "9.131, 10.61, 13.05, 17.85, 27.22", \
+            "6.886, 8.883, 11.66, 16.7, 26.38", \
+            "7.621, 8.531, 10.1, 14.51, 24.69", \
+            "11.35, 12.32, 13.96, 17.26, 24.12"\
           );
         }
       }
@@ -188,18 +188,18 @@ library (zocal_ss) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-26.56, -56.1, -105.3, -203.6, -400.2", \
-            "-26.23, -55.78, -105, -203.4, -400", \
-            "-26.06, -55.6, -104.8, -203.2, -399.9", \
-            "-26.11, -55.63, -104.8, -203.2, -399.9"\
+            "-27.8, -57.34, -106.5, -204.9, -401.5", \
+            "-27.48, -57.03, -106.3, -204.6, -401.3", \
+            "-27.32, -56.86, -106.1, -204.5, -401.2", \
+            "-27.37, -56.89, -106.1, -204.5, -401.1"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-26.33, -55.87, -105.1, -203.4, -400", \
-            "-26, -55.55, -104.8, -203.2, -399.8", \
-            "-25.83, -55.37, -104.6, -203, -399.7", \
-            "-25.88, -55.4, -104.6, -203, -399.7"\
+            "-26.01, -55.55, -104.7, -203.1, -399.7", \
+            "-25.7, -55.25, -104.5, -202.8, -399.5", \
+            "-25.55, -55.08, -104.3, -202.7, -399.4", \
+            "-25.59, -55.1, -104.3, -202.7, -399.3"\
           );
         }
       }
@@ -208,34 +208,34 @@ library (zocal_ss) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "8.294, 8.798, 9.718, 11.75, 16.08", \
-            "9.153, 9.646, 10.5, 12.35, 16.45", \
-            "9.543, 10.14, 11.15, 13.19, 17.39", \
-            "10.61, 11.31, 12.44, 14.63, 18.86"\
+            "6.759, 7.275, 8.208, 10.23, 14.56", \
+            "7.226, 7.836, 8.834, 10.81, 14.94", \
+            "7.877, 8.506, 9.538, 11.6, 15.83", \
+            "8.875, 9.614, 10.81, 13.07, 17.38"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "14.37, 15.55, 17.58, 21.78, 30.55", \
-            "14.69, 15.99, 18.06, 22.25, 30.85", \
-            "17.37, 18.29, 19.95, 23.68, 31.76", \
-            "23.06, 23.92, 25.44, 28.7, 35.48"\
+            "11.62, 12.73, 14.7, 18.85, 27.54", \
+            "12.58, 13.59, 15.43, 19.4, 27.87", \
+            "15.44, 16.37, 17.84, 21.16, 28.94", \
+            "21.3, 22.05, 23.39, 26.37, 33.06"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "6.049, 6.741, 8.17, 10.87, 15.6", \
-            "7.116, 7.69, 8.586, 10.56, 15.45", \
-            "8.607, 9.224, 10.23, 12.17, 16.01", \
-            "10.15, 10.86, 12.01, 14.21, 18.37"\
+            "5.24, 5.752, 6.785, 9.343, 14.16", \
+            "6.231, 6.794, 7.692, 9.44, 13.98", \
+            "7.403, 8.044, 9.075, 11.04, 14.86", \
+            "8.605, 9.354, 10.56, 12.85, 17.09"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "12.69, 14.03, 16.35, 21.09, 30.55", \
-            "12.3, 13.65, 15.9, 20.51, 29.77", \
-            "12.86, 13.65, 15.35, 20.46, 29.53", \
-            "20.19, 20.85, 22.03, 24.67, 31.05"\
+            "9.218, 10.69, 13.11, 17.91, 27.42", \
+            "7.789, 9.791, 12.62, 17.4, 26.71", \
+            "11.38, 12.09, 13.4, 17.31, 26.58", \
+            "18.89, 19.48, 20.54, 22.97, 28.81"\
           );
         }
       }
@@ -243,18 +243,18 @@ library (zocal_ss) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "-19.31, -48.87, -98.09, -196.5, -393.1", \
-            "-19.35, -48.87, -98.06, -196.4, -393.1", \
-            "-19.6, -49.07, -98.21, -196.5, -393.1", \
-            "-19.7, -49.17, -98.31, -196.6, -393.2"\
+            "-19.98, -49.53, -98.75, -197.1, -393.8", \
+            "-19.99, -49.51, -98.71, -197.1, -393.7", \
+            "-20.22, -49.7, -98.84, -197.1, -393.7", \
+            "-20.31, -49.79, -98.93, -197.2, -393.8"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-19.34, -48.9, -98.13, -196.5, -393.2", \
-            "-19.38, -48.9, -98.1, -196.5, -393.1", \
-            "-19.64, -49.11, -98.25, -196.5, -393.2", \
-            "-19.74, -49.22, -98.35, -196.6, -393.2"\
+            "-18.72, -48.27, -97.5, -195.9, -392.5", \
+            "-18.75, -48.27, -97.46, -195.8, -392.5", \
+            "-19.01, -48.48, -97.62, -195.9, -392.5", \
+            "-19.11, -48.59, -97.72, -196, -392.6"\
           );
         }
       }
@@ -270,34 +270,34 @@ library (zocal_ss) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "9.939, 10.3, 11.13, 13.13, 17.52", \
-            "10.56, 10.88, 11.63, 13.46, 17.61", \
-            "10.13, 10.62, 11.56, 13.63, 17.97", \
-            "9.544, 10.22, 11.36, 13.63, 18.1"\
+            "8.115, 8.759, 9.805, 11.93, 16.36", \
+            "8.208, 8.915, 10.01, 12.14, 16.41", \
+            "8.411, 9.034, 10.1, 12.27, 16.67", \
+            "7.891, 8.636, 9.859, 12.24, 16.82"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "17.18, 18.19, 19.96, 23.76, 31.92", \
-            "18.11, 19.06, 20.73, 24.33, 32.27", \
-            "20.56, 21.2, 22.44, 25.53, 32.97", \
-            "23.06, 23.94, 25.44, 28.65, 35.59"\
+            "14.25, 15.24, 16.99, 20.81, 29.13", \
+            "15.53, 16.35, 17.89, 21.44, 29.45", \
+            "17.76, 18.47, 19.73, 22.71, 30.18", \
+            "19.82, 20.72, 22.27, 25.56, 32.78"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "10.65, 11.59, 13.03, 15.58, 20.29", \
-            "10.37, 11.02, 12.18, 14.75, 19.77", \
-            "11.33, 12.02, 13.11, 15.18, 19.14", \
-            "11.34, 12.17, 13.49, 15.94, 20.41"\
+            "9.635, 10.43, 11.74, 14.27, 18.97", \
+            "9.729, 10.32, 11.29, 13.51, 18.43", \
+            "10.49, 11.15, 12.21, 14.23, 18.1", \
+            "9.97, 10.83, 12.2, 14.71, 19.23"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "12.06, 13.47, 15.85, 20.66, 30", \
-            "10.7, 12.2, 14.69, 19.62, 29.28", \
-            "9.135, 10.11, 12.09, 17.65, 27.61", \
-            "13.23, 14.18, 15.8, 19.15, 26.2"\
+            "9.303, 10.8, 13.25, 18.06, 27.45", \
+            "7.223, 9.132, 11.87, 16.9, 26.59", \
+            "7.818, 8.733, 10.31, 14.78, 24.9", \
+            "11.51, 12.49, 14.14, 17.46, 24.34"\
           );
         }
       }
@@ -305,18 +305,18 @@ library (zocal_ss) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-26.33, -55.87, -105.1, -203.4, -400", \
-            "-26, -55.55, -104.8, -203.2, -399.8", \
-            "-25.83, -55.37, -104.6, -203, -399.7", \
-            "-25.88, -55.4, -104.6, -203, -399.7"\
+            "-26.01, -55.55, -104.7, -203.1, -399.7", \
+            "-25.7, -55.25, -104.5, -202.8, -399.5", \
+            "-25.55, -55.08, -104.3, -202.7, -399.4", \
+            "-25.59, -55.1, -104.3, -202.7, -399.3"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-26.56, -56.1, -105.3, -203.6, -400.2", \
-            "-26.23, -55.78, -105, -203.4, -400", \
-            "-26.06, -55.6, -104.8, -203.2, -399.9", \
-            "-26.11, -55.63, -104.8, -203.2, -399.9"\
+            "-27.8, -57.34, -106.5, -204.9, -401.5", \
+            "-27.48, -57.03, -106.3, -204.6, -401.3", \
+            "-27.32, -56.86, -106.1, -204.5, -401.2", \
+            "-27.37, -56.89, -106.1, -204.5, -401.1"\
           );
         }
       }
@@ -325,34 +325,34 @@ library (zocal_ss) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "8.308, 8.813, 9.733, 11.76, 16.1", \
-            "9.161, 9.654, 10.51, 12.36, 16.46", \
-            "9.557, 10.16, 11.16, 13.19, 17.39", \
-            "10.62, 11.32, 12.46, 14.65, 18.87"\
+            "6.989, 7.491, 8.415, 10.44, 14.76", \
+            "7.464, 8.039, 9.01, 10.98, 15.11", \
+            "8.131, 8.741, 9.755, 11.79, 15.98", \
+            "9.144, 9.875, 11.05, 13.3, 17.57"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "14.44, 15.63, 17.66, 21.86, 30.63", \
-            "14.75, 16.04, 18.12, 22.32, 30.92", \
-            "17.39, 18.32, 19.99, 23.73, 31.82", \
-            "23.09, 23.94, 25.47, 28.72, 35.51"\
+            "12.19, 13.36, 15.35, 19.54, 28.25", \
+            "13, 14.07, 15.98, 20, 28.51", \
+            "15.68, 16.63, 18.17, 21.62, 29.49", \
+            "21.52, 22.3, 23.69, 26.7, 33.43"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "6.051, 6.74, 8.165, 10.86, 15.59", \
-            "7.12, 7.692, 8.585, 10.56, 15.44", \
-            "8.616, 9.231, 10.23, 12.17, 16", \
-            "10.16, 10.87, 12.02, 14.21, 18.37"\
+            "5.355, 5.885, 6.913, 9.433, 14.21", \
+            "6.391, 6.927, 7.8, 9.525, 14.06", \
+            "7.618, 8.241, 9.246, 11.18, 14.95", \
+            "8.865, 9.601, 10.79, 13.04, 17.24"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "12.68, 14.02, 16.35, 21.08, 30.54", \
-            "12.3, 13.65, 15.9, 20.5, 29.75", \
-            "12.86, 13.65, 15.35, 20.46, 29.52", \
-            "20.18, 20.84, 22.03, 24.66, 31.04"\
+            "9.552, 11.02, 13.43, 18.22, 27.74", \
+            "8.295, 10.25, 12.96, 17.72, 27.02", \
+            "11.53, 12.25, 13.57, 17.64, 26.88", \
+            "18.98, 19.59, 20.68, 23.15, 29"\
           );
         }
       }
@@ -360,18 +360,571 @@ library (zocal_ss) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "-19.34, -48.9, -98.13, -196.5, -393.2", \
-            "-19.38, -48.9, -98.1, -196.5, -393.1", \
-            "-19.64, -49.11, -98.25, -196.5, -393.2", \
-            "-19.74, -49.22, -98.35, -196.6, -393.2"\
+            "-18.72, -48.27, -97.5, -195.9, -392.5", \
+            "-18.75, -48.27, -97.46, -195.8, -392.5", \
+            "-19.01, -48.48, -97.62, -195.9, -392.5", \
+            "-19.11, -48.59, -97.72, -196, -392.6"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-19.31, -48.87, -98.09, -196.5, -393.1", \
-            "-19.35, -48.87, -98.06, -196.4, -393.1", \
-            "-19.6, -49.07, -98.21, -196.5, -393.1", \
-            "-19.7, -49.17, -98.31, -196.6, -393.2"\
+            "-19.98, -49.53, -98.75, -197.1, -393.8", \
+            "-19.99, -49.51, -98.71, -197.1, -393.7", \
+            "-20.22, -49.7, -98.84, -197.1, -393.7", \
+            "-20.31, -49.79, -98.93, -197.2, -393.8"\
+          );
+        }
+      }
+    }
+  }
+  cell (zc_buf_x1) {
+    area : 1816.2144;
+    cell_leakage_power : 6744.47;
+    leakage_power () {
+      when : "!A";
+      value : 6744.47;
+    }
+    leakage_power () {
+      when : "A";
+      value : 6744.47;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 23.23;
+    }
+    pin (A_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 23.23;
+    }
+    pin (VBIAS) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "A";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (delay_template) {
+          values ( \
+            "5.113, 5.458, 6.007, 6.967, 8.548", \
+            "5.799, 6.099, 6.567, 7.442, 8.976", \
+            "6.701, 7.02, 7.52, 8.415, 9.937", \
+            "7.291, 7.597, 8.091, 9.033, 10.74"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "6.976, 6.92, 6.994, 7.399, 8.534", \
+            "10.22, 10.1, 10.03, 10.08, 10.71", \
+            "12.64, 12.66, 12.76, 13.04, 13.68", \
+            "19.28, 19.2, 19.15, 19.16, 19.6"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "7.325, 7.801, 8.642, 10.6, 14.94", \
+            "7.937, 8.402, 9.187, 10.92, 15.12", \
+            "8.243, 8.733, 9.564, 11.27, 15.04", \
+            "7.74, 8.169, 8.973, 10.66, 14.18"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "3.138, 3.751, 4.993, 7.881, 14", \
+            "3.457, 3.931, 4.874, 7.542, 13.78", \
+            "5.43, 5.705, 6.392, 8.269, 13.4", \
+            "12.01, 11.93, 11.99, 12.75, 15.94"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "-24.01, -53.48, -102.5, -200.5, -396.3", \
+            "-24.19, -53.71, -102.9, -201, -397", \
+            "-24.33, -53.81, -102.9, -201, -397.1", \
+            "-24.44, -53.94, -103.1, -201.4, -397.6"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-15.73, -45.2, -94.26, -192.3, -388.1", \
+            "-16.01, -45.54, -94.68, -192.8, -388.8", \
+            "-16.03, -45.52, -94.65, -192.8, -388.9", \
+            "-16.2, -45.69, -94.84, -193.1, -389.4"\
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "!A";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_template) {
+          values ( \
+            "5.613, 5.936, 6.429, 7.315, 8.811", \
+            "6.2, 6.473, 6.915, 7.747, 9.223", \
+            "7.124, 7.419, 7.886, 8.723, 10.18", \
+            "7.605, 7.909, 8.4, 9.328, 11"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "6.906, 6.955, 7.149, 7.625, 8.771", \
+            "10.02, 9.997, 9.996, 10.15, 10.86", \
+            "12.49, 12.58, 12.73, 13.06, 13.76", \
+            "18.97, 18.93, 18.92, 19.02, 19.58"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "8.03, 8.53, 9.455, 11.51, 15.89", \
+            "8.585, 9.055, 9.88, 11.73, 16.07", \
+            "8.931, 9.429, 10.27, 12.01, 15.86", \
+            "8.315, 8.805, 9.643, 11.36, 14.92"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "4.113, 4.875, 6.263, 9.25, 15.43", \
+            "4.195, 4.801, 5.99, 8.941, 15.25", \
+            "5.847, 6.285, 7.123, 9.261, 14.79", \
+            "11.81, 11.87, 12.14, 13.25, 16.83"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "-15.73, -45.2, -94.26, -192.3, -388.1", \
+            "-16.01, -45.54, -94.68, -192.8, -388.8", \
+            "-16.03, -45.52, -94.65, -192.8, -388.9", \
+            "-16.2, -45.69, -94.84, -193.1, -389.4"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-24.01, -53.48, -102.5, -200.5, -396.3", \
+            "-24.19, -53.71, -102.9, -201, -397", \
+            "-24.33, -53.81, -102.9, -201, -397.1", \
+            "-24.44, -53.94, -103.1, -201.4, -397.6"\
+          );
+        }
+      }
+    }
+  }
+  cell (zc_dff_x1) {
+    area : 2574.6336;
+    cell_leakage_power : 5759.38;
+    leakage_power () {
+      when : "!CK & !D";
+      value : 5751.78;
+    }
+    leakage_power () {
+      when : "!CK & D";
+      value : 5751.79;
+    }
+    leakage_power () {
+      when : "CK & !D";
+      value : 5766.97;
+    }
+    leakage_power () {
+      when : "CK & D";
+      value : 5766.97;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 9.714;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "3.891, 4.829", \
+            "0.9031, 2.016"\
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "3.95, 4.77", \
+            "0.9617, 1.899"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "-3.433, -4.37", \
+            "-0.4445, -1.558"\
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "-3.491, -4.312", \
+            "-0.5031, -1.441"\
+          );
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 10.18;
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 40.44;
+    }
+    pin (CK_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 39.38;
+    }
+    pin (VBIAS) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQ";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "8.143, 8.882, 10.05, 12.29, 16.7", \
+            "8.922, 9.688, 10.81, 12.87, 17.05", \
+            "9.54, 10.21, 11.32, 13.52, 17.87", \
+            "9.94, 10.66, 11.84, 14.16, 18.68"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "15.26, 16.05, 17.56, 21.08, 29.19", \
+            "16.6, 17.25, 18.55, 21.81, 29.59", \
+            "18.59, 19.16, 20.22, 23.02, 30.3", \
+            "20.48, 21.33, 22.8, 25.99, 32.91"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "10.77, 11.46, 12.55, 14.74, 19.21", \
+            "10.75, 11.35, 12.31, 14.35, 18.83", \
+            "11.74, 12.35, 13.33, 15.18, 18.86", \
+            "11.8, 12.61, 13.9, 16.3, 20.71"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "8.206, 9.607, 12.01, 16.9, 26.49", \
+            "6.772, 8.227, 10.83, 16.02, 25.93", \
+            "7.142, 7.946, 9.484, 13.89, 24.44", \
+            "10.79, 11.75, 13.36, 16.66, 23.62"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-14.11, -43.66, -92.88, -191.2, -387.9", \
+            "-13.65, -43.2, -92.43, -190.8, -387.5", \
+            "-14, -43.53, -92.72, -191.1, -387.8", \
+            "-14.42, -43.94, -93.14, -191.5, -388.2"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-14.4, -43.95, -93.17, -191.5, -388.1", \
+            "-13.93, -43.48, -92.71, -191.1, -387.8", \
+            "-14.28, -43.81, -93.01, -191.4, -388", \
+            "-14.71, -44.23, -93.43, -191.8, -388.5"\
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQN";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "7.512, 8.364, 9.637, 11.96, 16.44", \
+            "8.055, 9.033, 10.35, 12.56, 16.79", \
+            "9.022, 9.742, 10.91, 13.19, 17.61", \
+            "9.627, 10.35, 11.55, 13.9, 18.44"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "15.01, 15.81, 17.35, 20.92, 29.04", \
+            "16.47, 17.09, 18.37, 21.65, 29.45", \
+            "18.64, 19.17, 20.21, 22.99, 30.2", \
+            "20.6, 21.44, 22.92, 26.07, 32.94"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "10.91, 11.58, 12.66, 14.85, 19.32", \
+            "10.88, 11.48, 12.44, 14.46, 18.94", \
+            "11.86, 12.47, 13.44, 15.29, 18.96", \
+            "11.94, 12.75, 14.03, 16.43, 20.83"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "8.184, 9.594, 12.02, 16.95, 26.59", \
+            "6.784, 8.235, 10.85, 16.09, 26.05", \
+            "7.095, 7.914, 9.451, 13.92, 24.57", \
+            "10.81, 11.75, 13.37, 16.68, 23.65"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-14.4, -43.95, -93.17, -191.5, -388.1", \
+            "-13.93, -43.48, -92.71, -191.1, -387.8", \
+            "-14.28, -43.81, -93.01, -191.4, -388", \
+            "-14.71, -44.23, -93.43, -191.8, -388.5"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-14.11, -43.66, -92.88, -191.2, -387.9", \
+            "-13.65, -43.2, -92.43, -190.8, -387.5", \
+            "-14, -43.53, -92.72, -191.1, -387.8", \
+            "-14.42, -43.94, -93.14, -191.5, -388.2"\
+          );
+        }
+      }
+    }
+  }
+  cell (zc_div2_x1) {
+    area : 3891.8880;
+    cell_leakage_power : 9626.64;
+    leakage_power () {
+      when : "!CK & !TAP_IN";
+      value : 9624.41;
+    }
+    leakage_power () {
+      when : "CK & !TAP_IN";
+      value : 9628.89;
+    }
+    leakage_power () {
+      when : "CK & TAP_IN";
+      value : 9628.85;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "IQN";
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 34.3;
+    }
+    pin (CK_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 33.67;
+    }
+    pin (TAP_IN) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 9.468;
+    }
+    pin (TAP_IN_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 12.6;
+    }
+    pin (VBIAS) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQ";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "11.6, 11.88, 12.36, 13.31, 15.11", \
+            "12.59, 12.85, 13.28, 14.14, 15.81", \
+            "13.4, 13.67, 14.14, 15.05, 16.8", \
+            "14.44, 14.73, 15.21, 16.11, 17.8"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "19.46, 19.43, 19.43, 19.55, 20.15", \
+            "20.12, 20.16, 20.24, 20.44, 21.05", \
+            "21.45, 21.49, 21.62, 21.88, 22.47", \
+            "24.52, 24.54, 24.59, 24.76, 25.24"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "15.3, 15.79, 16.69, 18.68, 22.88", \
+            "14.86, 15.4, 16.35, 18.38, 22.67", \
+            "15.63, 16.09, 16.89, 18.65, 22.56", \
+            "16.41, 16.81, 17.52, 19.06, 22.44"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "13.97, 13.92, 13.95, 14.72, 18.25", \
+            "13.31, 13.27, 13.37, 14.32, 18.06", \
+            "11.13, 11.25, 11.66, 13.1, 17.42", \
+            "15.24, 15.27, 15.41, 16.07, 18.7"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-20.35, -49.85, -98.98, -197.1, -393.2", \
+            "-20.03, -49.55, -98.72, -197, -393.1", \
+            "-20.24, -49.71, -98.81, -197, -393.1", \
+            "-20.51, -50, -99.12, -197.3, -393.5"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-20.28, -49.78, -98.91, -197.1, -393.1", \
+            "-19.94, -49.46, -98.63, -196.9, -393", \
+            "-20.16, -49.63, -98.73, -196.9, -393", \
+            "-20.47, -49.95, -99.07, -197.3, -393.4"\
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQN";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "11.51, 11.79, 12.26, 13.2, 15", \
+            "12.44, 12.69, 13.12, 13.98, 15.65", \
+            "13.14, 13.42, 13.88, 14.79, 16.54", \
+            "14.09, 14.39, 14.86, 15.77, 17.44"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "19.21, 19.19, 19.22, 19.38, 20.01", \
+            "19.87, 19.9, 20.01, 20.24, 20.87", \
+            "21.28, 21.32, 21.44, 21.69, 22.28", \
+            "24.16, 24.18, 24.24, 24.42, 24.92"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "16.22, 16.7, 17.62, 19.61, 23.85", \
+            "15.81, 16.35, 17.3, 19.34, 23.65", \
+            "16.43, 16.9, 17.74, 19.55, 23.6", \
+            "17.3, 17.71, 18.44, 20.03, 23.52"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "14.2, 14.14, 14.17, 14.93, 18.45", \
+            "13.74, 13.69, 13.77, 14.66, 18.33", \
+            "11.5, 11.57, 11.95, 13.4, 17.71", \
+            "15.08, 15.11, 15.24, 15.9, 18.61"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-20.28, -49.78, -98.91, -197.1, -393.1", \
+            "-19.94, -49.46, -98.63, -196.9, -393", \
+            "-20.16, -49.63, -98.73, -196.9, -393", \
+            "-20.47, -49.95, -99.07, -197.3, -393.4"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-20.35, -49.85, -98.98, -197.1, -393.2", \
+            "-20.03, -49.55, -98.72, -197, -393.1", \
+            "-20.24, -49.71, -98.81, -197, -393.1", \
+            "-20.51, -50, -99.12, -197.3, -393.5"\
           );
         }
       }

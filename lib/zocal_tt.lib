@@ -53,15 +53,15 @@ library (zocal_tt) {
     index_2 ("5, 20");
   }
   cell (zc_latch_x1) {
-    area : 1357.1712;
+    area : 1337.2128;
     cell_leakage_power : 3294.13;
     leakage_power () {
       when : "!CK & !D";
-      value : 3297.27;
+      value : 3297.14;
     }
     leakage_power () {
       when : "!CK & D";
-      value : 3297.33;
+      value : 3297.44;
     }
     leakage_power () {
       when : "CK & !D";
@@ -87,20 +87,20 @@ library (zocal_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 9.302;
+      capacitance : 8.751;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "3.598, 4.595", \
-            "1.196, 2.368"\
+            "1.723, 3.071", \
+            "-0.6789, 0.7859"\
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "3.598, 4.595", \
-            "1.137, 2.309"\
+            "1.723, 3.013", \
+            "-0.7375, 0.7273"\
           );
         }
       }
@@ -109,14 +109,14 @@ library (zocal_tt) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "-3.14, -4.136", \
-            "-0.7375, -1.909"\
+            "-1.265, -2.612", \
+            "1.137, -0.3273"\
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-3.14, -4.136", \
-            "-0.6789, -1.851"\
+            "-1.265, -2.554", \
+            "1.196, -0.2687"\
           );
         }
       }
@@ -125,19 +125,19 @@ library (zocal_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 11.58;
+      capacitance : 9.243;
     }
     pin (CK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 19.62;
+      capacitance : 19.42;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 17.25;
+      capacitance : 18.91;
     }
     pin (VBIAS) {
       direction : input;
@@ -153,34 +153,34 @@ library (zocal_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "8.163, 8.473, 9.196, 11, 15.05", \
-            "8.663, 8.952, 9.658, 11.37, 15.17", \
-            "8.034, 8.506, 9.389, 11.31, 15.35", \
-            "7.444, 8.083, 9.141, 11.23, 15.32"\
+            "5.611, 6.356, 7.396, 9.354, 13.43", \
+            "5.687, 6.406, 7.511, 9.558, 13.54", \
+            "6.034, 6.62, 7.606, 9.595, 13.64", \
+            "5.531, 6.24, 7.392, 9.598, 13.77"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "14.46, 15.45, 17.12, 20.72, 28.3", \
-            "15.1, 16.03, 17.63, 21.09, 28.59", \
-            "17.14, 17.87, 19.1, 21.97, 29.03", \
-            "18.6, 19.43, 20.87, 24.02, 30.98"\
+            "11.43, 12.3, 13.95, 17.55, 25.3", \
+            "12.7, 13.31, 14.65, 17.96, 25.5", \
+            "13.73, 14.52, 15.93, 18.94, 25.96", \
+            "15.47, 16.3, 17.75, 20.9, 27.82"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "7.75, 8.652, 10.08, 12.45, 16.78", \
-            "8.084, 8.664, 9.621, 11.67, 16.31", \
-            "8.901, 9.541, 10.54, 12.45, 16.1", \
-            "8.892, 9.648, 10.84, 13.04, 17.08"\
+            "6.986, 7.594, 8.842, 11.27, 15.61", \
+            "7.513, 8.028, 8.886, 10.68, 15.14", \
+            "8.05, 8.669, 9.658, 11.54, 15.2", \
+            "7.559, 8.363, 9.614, 11.9, 16.01"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.19, 11.54, 13.77, 18.29, 27.04", \
-            "8.451, 10.07, 12.47, 17.11, 26.08", \
-            "8.091, 9.007, 10.58, 14.95, 24.48", \
-            "11.15, 12.06, 13.63, 16.87, 23.61"\
+            "7.427, 8.851, 11.17, 15.69, 24.46", \
+            "5.054, 6.722, 9.672, 14.48, 23.47", \
+            "6.661, 7.568, 9.1, 12.39, 21.92", \
+            "9.381, 10.34, 11.92, 15.12, 21.78"\
           );
         }
       }
@@ -188,18 +188,18 @@ library (zocal_tt) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-27.12, -59.88, -114.4, -223.5, -441.4", \
-            "-26.9, -59.64, -114.2, -223.2, -441.2", \
-            "-26.72, -59.47, -114, -223.1, -441.1", \
-            "-26.82, -59.54, -114.1, -223.1, -441"\
+            "-28.39, -61.15, -115.7, -224.7, -442.7", \
+            "-28.18, -60.93, -115.5, -224.5, -442.5", \
+            "-28.03, -60.77, -115.3, -224.4, -442.3", \
+            "-28.12, -60.83, -115.4, -224.4, -442.3"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-26.89, -59.65, -114.2, -223.2, -441.2", \
-            "-26.67, -59.42, -114, -223, -441", \
-            "-26.5, -59.25, -113.8, -222.8, -440.8", \
-            "-26.59, -59.31, -113.8, -222.8, -440.8"\
+            "-26.58, -59.34, -113.9, -222.9, -440.8", \
+            "-26.38, -59.12, -113.7, -222.7, -440.7", \
+            "-26.23, -58.97, -113.5, -222.6, -440.5", \
+            "-26.3, -59.01, -113.5, -222.5, -440.5"\
           );
         }
       }
@@ -208,34 +208,34 @@ library (zocal_tt) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "6.994, 7.435, 8.268, 10.13, 14.12", \
-            "7.621, 8.13, 8.989, 10.72, 14.5", \
-            "7.989, 8.541, 9.461, 11.34, 15.24", \
-            "9.03, 9.666, 10.7, 12.68, 16.53"\
+            "5.57, 6.031, 6.866, 8.709, 12.71", \
+            "5.858, 6.402, 7.349, 9.273, 13.1", \
+            "6.502, 7.072, 8.011, 9.893, 13.79", \
+            "7.463, 8.136, 9.219, 11.28, 15.18"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.49, 13.58, 15.47, 19.38, 27.45", \
-            "12.55, 13.77, 15.76, 19.69, 27.72", \
-            "14.84, 15.81, 17.33, 20.75, 28.32", \
-            "18.79, 19.63, 21.08, 24.24, 31.09"\
+            "9.997, 10.98, 12.79, 16.64, 24.66", \
+            "10.59, 11.57, 13.28, 17.01, 24.93", \
+            "12.5, 13.49, 15.17, 18.34, 25.67", \
+            "17.1, 17.83, 19.11, 22, 28.64"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.901, 5.528, 6.79, 9.337, 13.7", \
-            "6.023, 6.565, 7.437, 9.171, 13.59", \
-            "7.307, 7.864, 8.787, 10.61, 14.23", \
-            "8.713, 9.355, 10.4, 12.39, 16.2"\
+            "4.27, 4.715, 5.577, 7.93, 12.36", \
+            "5.157, 5.692, 6.541, 8.214, 12.24", \
+            "6.182, 6.765, 7.71, 9.536, 13.14", \
+            "7.287, 7.971, 9.069, 11.14, 15.02"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.75, 12.01, 14.15, 18.53, 27.3", \
-            "10.09, 11.46, 13.65, 17.97, 26.57", \
-            "11.09, 11.86, 13.27, 17.54, 26.17", \
-            "16.74, 17.39, 18.56, 21.18, 27.21"\
+            "7.463, 8.873, 11.16, 15.61, 24.42", \
+            "6.461, 7.685, 10.52, 15.08, 23.76", \
+            "9.586, 10.29, 11.58, 14.57, 23.43", \
+            "15.47, 16.03, 17.09, 19.5, 25.26"\
           );
         }
       }
@@ -243,18 +243,18 @@ library (zocal_tt) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "-21.28, -54.04, -108.6, -217.6, -435.5", \
-            "-21.47, -54.16, -108.7, -217.6, -435.5", \
-            "-21.76, -54.41, -108.9, -217.8, -435.6", \
-            "-21.85, -54.52, -109, -217.8, -435.6"\
+            "-22.01, -54.77, -109.3, -218.3, -436.2", \
+            "-22.16, -54.86, -109.4, -218.3, -436.2", \
+            "-22.43, -55.09, -109.5, -218.4, -436.3", \
+            "-22.52, -55.19, -109.6, -218.5, -436.3"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-21.33, -54.09, -108.7, -217.7, -435.6", \
-            "-21.52, -54.21, -108.7, -217.7, -435.6", \
-            "-21.81, -54.47, -108.9, -217.8, -435.6", \
-            "-21.91, -54.57, -109, -217.9, -435.7"\
+            "-20.65, -53.41, -108, -217, -434.9", \
+            "-20.83, -53.53, -108, -217, -434.9", \
+            "-21.13, -53.78, -108.2, -217.1, -434.9", \
+            "-21.24, -53.9, -108.3, -217.2, -435"\
           );
         }
       }
@@ -270,34 +270,34 @@ library (zocal_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "8.094, 8.397, 9.115, 10.92, 14.96", \
-            "8.561, 8.85, 9.562, 11.29, 15.09", \
-            "8.033, 8.498, 9.369, 11.27, 15.26", \
-            "7.483, 8.118, 9.17, 11.25, 15.32"\
+            "6.514, 7.019, 7.92, 9.811, 13.87", \
+            "6.496, 7.102, 8.096, 10.04, 13.97", \
+            "6.59, 7.145, 8.096, 10.05, 14.08", \
+            "5.995, 6.692, 7.826, 10.01, 14.16"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "14.56, 15.55, 17.21, 20.8, 28.39", \
-            "15.19, 16.09, 17.69, 21.13, 28.62", \
-            "17.09, 17.83, 19.06, 21.94, 29.01", \
-            "18.61, 19.44, 20.87, 23.99, 30.9"\
+            "11.97, 12.9, 14.54, 18.14, 25.88", \
+            "13, 13.66, 15.14, 18.52, 26.09", \
+            "14.13, 14.95, 16.38, 19.38, 26.51", \
+            "15.6, 16.47, 17.97, 21.21, 28.26"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "7.852, 8.757, 10.18, 12.54, 16.88", \
-            "8.139, 8.732, 9.69, 11.76, 16.41", \
-            "8.943, 9.584, 10.59, 12.51, 16.2", \
-            "8.936, 9.691, 10.88, 13.09, 17.13"\
+            "7.063, 7.652, 8.906, 11.3, 15.62", \
+            "7.572, 8.076, 8.927, 10.72, 15.15", \
+            "8.126, 8.731, 9.706, 11.58, 15.21", \
+            "7.632, 8.427, 9.668, 11.94, 16.03"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.3, 11.63, 13.87, 18.39, 27.13", \
-            "8.649, 10.22, 12.61, 17.24, 26.19", \
-            "8.215, 9.148, 10.74, 15.2, 24.66", \
-            "11.23, 12.15, 13.72, 17, 23.78"\
+            "7.606, 9.025, 11.36, 15.88, 24.67", \
+            "5.341, 7.026, 9.886, 14.66, 23.65", \
+            "6.848, 7.756, 9.289, 12.61, 22.09", \
+            "9.556, 10.52, 12.11, 15.33, 21.99"\
           );
         }
       }
@@ -305,18 +305,18 @@ library (zocal_tt) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-26.89, -59.65, -114.2, -223.2, -441.2", \
-            "-26.67, -59.42, -114, -223, -441", \
-            "-26.5, -59.25, -113.8, -222.8, -440.8", \
-            "-26.59, -59.31, -113.8, -222.8, -440.8"\
+            "-26.58, -59.34, -113.9, -222.9, -440.8", \
+            "-26.38, -59.12, -113.7, -222.7, -440.7", \
+            "-26.23, -58.97, -113.5, -222.6, -440.5", \
+            "-26.3, -59.01, -113.5, -222.5, -440.5"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-27.12, -59.88, -114.4, -223.5, -441.4", \
-            "-26.9, -59.64, -114.2, -223.2, -441.2", \
-            "-26.72, -59.47, -114, -223.1, -441.1", \
-            "-26.82, -59.54, -114.1, -223.1, -441"\
+            "-28.39, -61.15, -115.7, -224.7, -442.7", \
+            "-28.18, -60.93, -115.5, -224.5, -442.5", \
+            "-28.03, -60.77, -115.3, -224.4, -442.3", \
+            "-28.12, -60.83, -115.4, -224.4, -442.3"\
           );
         }
       }
@@ -325,34 +325,34 @@ library (zocal_tt) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "7.004, 7.445, 8.278, 10.14, 14.13", \
-            "7.629, 8.135, 8.993, 10.72, 14.51", \
-            "8.004, 8.555, 9.474, 11.35, 15.24", \
-            "9.045, 9.681, 10.71, 12.69, 16.54"\
+            "5.76, 6.209, 7.043, 8.891, 12.89", \
+            "6.082, 6.617, 7.536, 9.419, 13.25", \
+            "6.743, 7.305, 8.228, 10.09, 13.95", \
+            "7.723, 8.388, 9.457, 11.49, 15.37"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.56, 13.65, 15.53, 19.45, 27.52", \
-            "12.59, 13.82, 15.81, 19.74, 27.78", \
-            "14.86, 15.83, 17.35, 20.79, 28.37", \
-            "18.82, 19.65, 21.11, 24.27, 31.11"\
+            "10.5, 11.53, 13.38, 17.25, 25.31", \
+            "10.96, 11.98, 13.75, 17.56, 25.5", \
+            "12.77, 13.8, 15.47, 18.75, 26.17", \
+            "17.34, 18.09, 19.41, 22.34, 29"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.902, 5.527, 6.785, 9.329, 13.68", \
-            "6.027, 6.567, 7.437, 9.166, 13.58", \
-            "7.316, 7.872, 8.791, 10.61, 14.23", \
-            "8.725, 9.366, 10.4, 12.4, 16.2"\
+            "4.366, 4.802, 5.658, 8.014, 12.41", \
+            "5.32, 5.826, 6.653, 8.288, 12.3", \
+            "6.39, 6.956, 7.873, 9.661, 13.22", \
+            "7.536, 8.206, 9.284, 11.33, 15.15"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.75, 12, 14.15, 18.53, 27.29", \
-            "10.08, 11.46, 13.65, 17.97, 26.57", \
-            "11.09, 11.86, 13.27, 17.53, 26.17", \
-            "16.73, 17.39, 18.56, 21.17, 27.21"\
+            "7.8, 9.188, 11.45, 15.9, 24.7", \
+            "6.689, 8.055, 10.84, 15.38, 24.04", \
+            "9.719, 10.45, 11.76, 14.85, 23.69", \
+            "15.56, 16.15, 17.22, 19.67, 25.44"\
           );
         }
       }
@@ -360,18 +360,571 @@ library (zocal_tt) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "-21.33, -54.09, -108.7, -217.7, -435.6", \
-            "-21.52, -54.21, -108.7, -217.7, -435.6", \
-            "-21.81, -54.47, -108.9, -217.8, -435.6", \
-            "-21.91, -54.57, -109, -217.9, -435.7"\
+            "-20.65, -53.41, -108, -217, -434.9", \
+            "-20.83, -53.53, -108, -217, -434.9", \
+            "-21.13, -53.78, -108.2, -217.1, -434.9", \
+            "-21.24, -53.9, -108.3, -217.2, -435"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-21.28, -54.04, -108.6, -217.6, -435.5", \
-            "-21.47, -54.16, -108.7, -217.6, -435.5", \
-            "-21.76, -54.41, -108.9, -217.8, -435.6", \
-            "-21.85, -54.52, -109, -217.8, -435.6"\
+            "-22.01, -54.77, -109.3, -218.3, -436.2", \
+            "-22.16, -54.86, -109.4, -218.3, -436.2", \
+            "-22.43, -55.09, -109.5, -218.4, -436.3", \
+            "-22.52, -55.19, -109.6, -218.5, -436.3"\
+          );
+        }
+      }
+    }
+  }
+  cell (zc_buf_x1) {
+    area : 1816.2144;
+    cell_leakage_power : 8022.46;
+    leakage_power () {
+      when : "!A";
+      value : 8022.46;
+    }
+    leakage_power () {
+      when : "A";
+      value : 8022.46;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 22.12;
+    }
+    pin (A_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 22.02;
+    }
+    pin (VBIAS) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "A";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (delay_template) {
+          values ( \
+            "3.744, 3.983, 4.368, 5.077, 6.282", \
+            "4.597, 4.828, 5.182, 5.793, 6.885", \
+            "5.283, 5.519, 5.901, 6.591, 7.755", \
+            "5.855, 6.074, 6.432, 7.117, 8.383"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "6.261, 6.183, 6.128, 6.32, 6.995", \
+            "8.628, 8.56, 8.481, 8.434, 8.741", \
+            "9.466, 9.426, 9.427, 9.643, 10.29", \
+            "15, 14.96, 14.89, 14.85, 15.02"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "5.763, 6.153, 6.852, 8.577, 12.41", \
+            "6.386, 6.764, 7.438, 8.972, 12.66", \
+            "6.673, 7.073, 7.745, 9.204, 12.56", \
+            "6.282, 6.633, 7.261, 8.638, 11.63"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "2.327, 2.793, 3.959, 6.499, 11.76", \
+            "2.803, 3.127, 3.973, 6.242, 11.6", \
+            "4.15, 4.399, 4.985, 6.657, 11.26", \
+            "9.267, 9.165, 9.146, 9.707, 12.56"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "-26.93, -59.67, -114.1, -222.8, -440", \
+            "-27.01, -59.68, -114.1, -222.9, -440.3", \
+            "-27.25, -59.94, -114.4, -223.1, -440.2", \
+            "-27.33, -60.05, -114.6, -223.5, -441.1"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-18.17, -50.88, -105.3, -214, -431.1", \
+            "-18.17, -50.89, -105.4, -214.2, -431.5", \
+            "-18.34, -51.04, -105.5, -214.2, -431.4", \
+            "-18.45, -51.16, -105.7, -214.6, -432.2"\
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "!A";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_template) {
+          values ( \
+            "4.05, 4.282, 4.65, 5.322, 6.468", \
+            "4.907, 5.113, 5.427, 6.006, 7.056", \
+            "5.591, 5.819, 6.175, 6.828, 7.935", \
+            "6.051, 6.274, 6.633, 7.314, 8.56"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "6.138, 6.114, 6.18, 6.403, 7.15", \
+            "8.534, 8.491, 8.454, 8.465, 8.846", \
+            "9.201, 9.239, 9.364, 9.658, 10.34", \
+            "14.74, 14.7, 14.65, 14.67, 14.95"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "6.322, 6.737, 7.545, 9.382, 13.23", \
+            "6.917, 7.321, 8.047, 9.679, 13.49", \
+            "7.227, 7.631, 8.337, 9.863, 13.33", \
+            "6.732, 7.113, 7.797, 9.208, 12.29"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "3.152, 3.848, 5.104, 7.696, 12.99", \
+            "3.342, 3.881, 4.918, 7.459, 12.85", \
+            "4.501, 4.881, 5.639, 7.599, 12.43", \
+            "9.021, 9.029, 9.219, 10.14, 13.41"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "-18.17, -50.88, -105.3, -214, -431.1", \
+            "-18.17, -50.89, -105.4, -214.2, -431.5", \
+            "-18.34, -51.04, -105.5, -214.2, -431.4", \
+            "-18.45, -51.16, -105.7, -214.6, -432.2"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-26.93, -59.67, -114.1, -222.8, -440", \
+            "-27.01, -59.68, -114.1, -222.9, -440.3", \
+            "-27.25, -59.94, -114.4, -223.1, -440.2", \
+            "-27.33, -60.05, -114.6, -223.5, -441.1"\
+          );
+        }
+      }
+    }
+  }
+  cell (zc_dff_x1) {
+    area : 2574.6336;
+    cell_leakage_power : 6592.54;
+    leakage_power () {
+      when : "!CK & !D";
+      value : 6589.12;
+    }
+    leakage_power () {
+      when : "!CK & D";
+      value : 6589.11;
+    }
+    leakage_power () {
+      when : "CK & !D";
+      value : 6595.96;
+    }
+    leakage_power () {
+      when : "CK & D";
+      value : 6595.96;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 8.695;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "3.481, 4.477", \
+            "0.7273, 2.016"\
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "3.54, 4.477", \
+            "0.7859, 2.016"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "-3.023, -4.019", \
+            "-0.2687, -1.558"\
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "-3.081, -4.019", \
+            "-0.3273, -1.558"\
+          );
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 9.312;
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 38.21;
+    }
+    pin (CK_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 36.96;
+    }
+    pin (VBIAS) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQ";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "6.741, 7.283, 8.214, 10.12, 14.12", \
+            "7.167, 7.826, 8.852, 10.73, 14.5", \
+            "7.675, 8.253, 9.225, 11.19, 15.16", \
+            "7.938, 8.61, 9.712, 11.86, 15.98"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "12.66, 13.45, 14.9, 18.25, 25.82", \
+            "13.57, 14.13, 15.38, 18.6, 26.08", \
+            "14.68, 15.45, 16.7, 19.47, 26.49", \
+            "15.97, 16.8, 18.26, 21.41, 28.36"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "7.785, 8.388, 9.385, 11.45, 15.68", \
+            "8.262, 8.735, 9.52, 11.19, 15.36", \
+            "9.153, 9.704, 10.6, 12.34, 15.81", \
+            "9.326, 10.08, 11.27, 13.47, 17.5"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "6.63, 8.059, 10.41, 15.06, 24.01", \
+            "4.909, 6.211, 8.922, 13.98, 23.24", \
+            "6.23, 7.058, 8.535, 11.96, 21.87", \
+            "9.076, 10, 11.59, 14.81, 21.56"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-17.06, -49.84, -104.4, -213.5, -431.4", \
+            "-16.87, -49.61, -104.2, -213.2, -431.2", \
+            "-17.38, -50.11, -104.6, -213.6, -431.6", \
+            "-17.71, -50.44, -105, -214, -431.9"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-17.34, -50.13, -104.7, -213.8, -431.7", \
+            "-17.16, -49.9, -104.5, -213.5, -431.5", \
+            "-17.67, -50.4, -104.9, -213.9, -431.9", \
+            "-18.01, -50.73, -105.3, -214.3, -432.2"\
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQN";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "6.238, 6.903, 7.916, 9.876, 13.9", \
+            "6.569, 7.333, 8.483, 10.48, 14.3", \
+            "7.302, 7.909, 8.919, 10.92, 14.94", \
+            "7.696, 8.374, 9.487, 11.65, 15.79"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "12.43, 13.19, 14.68, 18.09, 25.67", \
+            "13.48, 14, 15.26, 18.45, 25.92", \
+            "14.62, 15.39, 16.65, 19.41, 26.35", \
+            "16.06, 16.89, 18.33, 21.44, 28.29"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "7.915, 8.495, 9.484, 11.53, 15.77", \
+            "8.36, 8.835, 9.615, 11.29, 15.44", \
+            "9.257, 9.801, 10.7, 12.43, 15.9", \
+            "9.445, 10.2, 11.38, 13.58, 17.6"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "6.603, 8.051, 10.44, 15.13, 24.11", \
+            "4.898, 6.183, 8.928, 14.07, 23.37", \
+            "6.204, 7.033, 8.517, 11.99, 22.01", \
+            "9.097, 10.04, 11.62, 14.84, 21.62"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-17.34, -50.13, -104.7, -213.8, -431.7", \
+            "-17.16, -49.9, -104.5, -213.5, -431.5", \
+            "-17.67, -50.4, -104.9, -213.9, -431.9", \
+            "-18.01, -50.73, -105.3, -214.3, -432.2"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-17.06, -49.84, -104.4, -213.5, -431.4", \
+            "-16.87, -49.61, -104.2, -213.2, -431.2", \
+            "-17.38, -50.11, -104.6, -213.6, -431.6", \
+            "-17.71, -50.44, -105, -214, -431.9"\
+          );
+        }
+      }
+    }
+  }
+  cell (zc_div2_x1) {
+    area : 3891.8880;
+    cell_leakage_power : 11319.8;
+    leakage_power () {
+      when : "!CK & !TAP_IN";
+      value : 11318.4;
+    }
+    leakage_power () {
+      when : "CK & !TAP_IN";
+      value : 11321.1;
+    }
+    leakage_power () {
+      when : "CK & TAP_IN";
+      value : 11321.1;
+    }
+    pg_pin (VCC) {
+      voltage_name : VCC;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "IQN";
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 32.08;
+    }
+    pin (CK_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 31.25;
+    }
+    pin (TAP_IN) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 9.468;
+    }
+    pin (TAP_IN_N) {
+      direction : input;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      capacitance : 12.6;
+    }
+    pin (VBIAS) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQ";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "9.357, 9.557, 9.898, 10.57, 11.88", \
+            "10.28, 10.46, 10.77, 11.39, 12.63", \
+            "10.85, 11.06, 11.39, 12.07, 13.37", \
+            "11.89, 12.11, 12.46, 13.12, 14.38"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "16.47, 16.44, 16.43, 16.47, 16.76", \
+            "16.69, 16.7, 16.82, 16.99, 17.42", \
+            "17.94, 17.96, 18.02, 18.18, 18.55", \
+            "19.84, 19.84, 19.88, 19.97, 20.28"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "11.28, 11.64, 12.36, 13.96, 17.51", \
+            "11.14, 11.54, 12.27, 13.88, 17.53", \
+            "12.21, 12.55, 13.16, 14.51, 17.65", \
+            "12.95, 13.24, 13.75, 14.9, 17.55"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "11.87, 11.78, 11.74, 12.09, 14.75", \
+            "10.68, 10.63, 10.64, 11.3, 14.44", \
+            "9.271, 9.293, 9.491, 10.36, 13.82", \
+            "13.07, 13.08, 13.13, 13.5, 15.42"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-23.58, -56.35, -110.9, -219.9, -437.4", \
+            "-23.23, -55.94, -110.5, -219.4, -437", \
+            "-23.67, -56.36, -110.8, -219.6, -437", \
+            "-23.89, -56.59, -111.1, -220, -437.6"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-22.44, -55.21, -109.8, -218.7, -436.2", \
+            "-22.11, -54.82, -109.3, -218.3, -435.9", \
+            "-22.56, -55.24, -109.7, -218.5, -435.9", \
+            "-22.81, -55.51, -110, -218.9, -436.5"\
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VCC;
+      related_ground_pin : VEE;
+      function : "IQN";
+      max_capacitance : 40;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "9.354, 9.553, 9.884, 10.54, 11.82", \
+            "10.17, 10.35, 10.66, 11.28, 12.5", \
+            "10.6, 10.81, 11.15, 11.83, 13.12", \
+            "11.48, 11.7, 12.06, 12.73, 13.98"\
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "16.08, 16.07, 16.07, 16.16, 16.49", \
+            "16.34, 16.36, 16.46, 16.67, 17.13", \
+            "17.56, 17.59, 17.63, 17.78, 18.14", \
+            "19.14, 19.14, 19.18, 19.29, 19.63"\
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "12.64, 13.02, 13.7, 15.28, 18.82", \
+            "12.4, 12.78, 13.55, 15.21, 18.88", \
+            "13.36, 13.71, 14.36, 15.79, 19.11", \
+            "14.14, 14.45, 15, 16.24, 19.1"\
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "11.98, 11.91, 11.85, 12.21, 14.86", \
+            "11.21, 11.14, 11.12, 11.68, 14.67", \
+            "9.132, 9.169, 9.377, 10.38, 14.01", \
+            "12.48, 12.47, 12.51, 12.91, 15.01"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_template) {
+          values ( \
+            "-22.44, -55.21, -109.8, -218.7, -436.2", \
+            "-22.11, -54.82, -109.3, -218.3, -435.9", \
+            "-22.56, -55.24, -109.7, -218.5, -435.9", \
+            "-22.81, -55.51, -110, -218.9, -436.5"\
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-23.58, -56.35, -110.9, -219.9, -437.4", \
+            "-23.23, -55.94, -110.5, -219.4, -437", \
+            "-23.67, -56.36, -110.8, -219.6, -437", \
+            "-23.89, -56.59, -111.1, -220, -437.6"\
           );
         }
       }

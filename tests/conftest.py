@@ -28,6 +28,16 @@ def latch_gds(tmp_path_factory):
     return path
 
 
+@pytest.fixture(scope="session")
+def dff_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    result = run_build("zc_dff_x1", "--out", folder)
+    assert result.returncode == 0, result.stderr
+    path = folder / "zc_dff_x1.gds"
+    assert path.is_file(), f"the build wrote no {path}"
+    return path
+
+
 @pytest.fixture
 def build_cli():
     return run_build

@@ -103,6 +103,24 @@ def test_latch_cell_from_the_configuration():
         config.cell("nokit_cell")
 
 
+
+LATCH_ENTRY = """
+[[cell]]
+name = "zc_latch_x1"
+ports = "D D_N CK CK_N Q Q_N VBIAS VCC VEE"
+levels = { D = ["vdd - 0.3", "vdd"], D_N = ["vdd - 0.3", "vdd"], CK = ["vdd - 1.2", "vdd - 0.9"], CK_N = ["vdd - 1.2", "vdd - 0.9"], Q = ["vdd - 0.25", "vdd - 0.05"], Q_N = ["vdd - 0.25", "vdd - 0.05"] }
+bias = { VBIAS = "vbias" }
+"""
+
+
+def test_cells_and_corners_from_a_list_of_included_files(tmp_path):
+    fragment = tmp_path / "fragment.toml"
+    fragment.write_text(LATCH_ENTRY)
+    path = tmp_path / "zocal.toml"
+    path.write_text(f'include = ["{ROOT / "signoff/zocal.limits.toml"}", "{fragment}"]\n')
+    assert [corner.name for corner in config.corners(path)] == ["tt", "ss", "ff"]
+    assert config.cell("zc_latch_x1", config=path).outputs == ("Q", "Q_N")
+
 # driver edge
 
 def test_straight_ramp_by_hand():

@@ -53,6 +53,14 @@ def test_just_past_the_limit(tmp_path, sign, per_um, ok):
     assert report.worst.time == pytest.approx(1e-12)
 
 
+def test_cell_taken_from_the_deck(tmp_path):
+    folder = write_run(tmp_path, [(1.0, 1.1)], netlist=NETLIST.replace("zc_latch_x1", "zc_dff_x1"))
+    (folder / hbt.DECK).write_text(DECK.format(temp=27).replace("zc_latch_x1", "zc_dff_x1"))
+    assert [row.name for row in density.check_folder(folder).rows] == ["XB", "XA"]
+    with pytest.raises(hbt.HbtInputError, match="no .subckt zc_latch_x1"):
+        density.check_folder(folder, "zc_latch_x1")
+
+
 def test_worst_in_both_orders(tmp_path):
     one = density.check_folder(write_run(tmp_path / "one", [(1.0, 1.1)]))
     other = density.check_folder(write_run(tmp_path / "other", [(1.1, 1.0)]))

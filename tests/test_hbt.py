@@ -239,7 +239,97 @@ def test_deck_without_the_instance(tmp_path, capsys):
 def test_netlist_without_the_tail(tmp_path, capsys):
     write_run(tmp_path, [quiet()], netlist=NETLIST.replace("XQT nc VBIAS ne VEE npn13g2 nx=2\n", ""))
     assert hbt.main([str(tmp_path)]) == 2
-    assert "tail xqt" in capsys.readouterr().err
+    assert "no tail (an HBT whose base is on vbias)" in capsys.readouterr().err
+
+
+def test_named_tail_that_is_missing(tmp_path, capsys):
+    write_run(tmp_path, [quiet()])
+    assert hbt.main([str(tmp_path), "--tail", "xqt9"]) == 2
+    assert "the tail xqt9 is not among the HBTs" in capsys.readouterr().err
+
+
+def test_device_with_no_tail_under_it(tmp_path, capsys):
+    write_run(tmp_path, [quiet()], netlist=NETLIST.replace("XQB Q_N D_N nc", "XQB Q_N D_N ne"))
+    assert hbt.main([str(tmp_path)]) == 2
+    assert "no tail lies under XQB" in capsys.readouterr().err
+
+
+# an emitter follower has no tail under it and is judged at every point
+
+FOLLOWER = """\
+.subckt zc_div2_x1 CK CK_N Q Q_N VBIAS VCC VEE
+XQA s CK nc VEE npn13g2 nx=1
+XQT nc VBIAS ne VEE npn13g2 nx=2
+XQF VCC s Q VEE npn13g2 nx=1
+.ends zc_div2_x1
+"""
+FOLLOWER_DECK = "a divider\nXDUT CK CK_N Q Q_N VBIAS VCC VEE zc_div2_x1\n.end\n"
+
+
+def follower_run(tmp_path, base_over_vcc):
+    """XQF's base base_over_vcc above its collector on VCC, everything else well inside its limits."""
+    row = {"ck": 2.4, "ck_n": 2.1, "q": 2.3, "q_n": 2.3, "vbias": 1.5, "vcc": 3.3, "xdut.s": 3.3 + base_over_vcc,
+           "xdut.nc": 2.0, "xdut.ne": 0.6}
+    for device, current in (("xqa", 1e-3), ("xqt", 1e-3), ("xqf", 0.7e-3)):
+        row[probe(device, "ic")] = current
+        row[probe(device, "ie")] = -current
+    folder = write_run(tmp_path, [row], netlist=FOLLOWER, deck=FOLLOWER_DECK)
+    return hbt.check_folder(folder, cell="zc_div2_x1")
+
+
+@pytest.mark.parametrize("over,ok", [(0.39, True), (0.41, False)])
+def test_follower_forward_vbc_on_both_sides(tmp_path, over, ok):
+    verdict = {item.figure: item for item in follower_run(tmp_path, over).verdicts}["vbc_forward_max_v"]
+    assert (verdict.worst.device, verdict.ok) == ("XQF", ok)
+
+
+def test_follower_is_judged_while_its_pair_is_off(tmp_path):
+    report = follower_run(tmp_path, -0.4)
+    assert report.peaks["XQF"]["vbc_forward_max_v"].value == pytest.approx(-0.4)
+
+
+# two latches in one cell, each device judged against the tail under it
+
+TWO_TAILS = """\
+.subckt zc_dff_x1 D D_N CK CK_N Q Q_N VBIAS VCC VEE
+XQA m D mc VEE npn13g2 nx=1
+XQT1 mc VBIAS me VEE npn13g2 nx=2
+XQB Q m sd VEE npn13g2 nx=1
+XQC3 sd CK sc VEE npn13g2 nx=1
+XQT2 sc VBIAS se VEE npn13g2 nx=2
+.ends zc_dff_x1
+"""
+TWO_TAILS_DECK = "a flip-flop\nXDUT D D_N CK CK_N Q Q_N VBIAS VCC VEE zc_dff_x1\n.end\n"
+
+
+def two_tails(tail_1, tail_2, xqb_ie):
+    """XQB sits on XQT2 through XQC3 and has a forward V_BC of 0.6 V."""
+    row = {"d": 1.5, "ck": 2.2, "q": 1.4, "vbias": 1.5, "xdut.m": 2.0, "xdut.mc": 1.8, "xdut.me": 0.6,
+           "xdut.sd": 1.9, "xdut.sc": 1.2, "xdut.se": 0.6}
+    currents = {"xqa": tail_1, "xqt1": tail_1, "xqb": xqb_ie, "xqc3": tail_2, "xqt2": tail_2}
+    for device, current in currents.items():
+        row[probe(device, "ic")] = current
+        row[probe(device, "ie")] = -current
+    return row
+
+
+@pytest.mark.parametrize("tail_1,tail_2,ok", [(1e-3, 0.1e-3, False), (0.1e-3, 1e-3, True)])
+def test_share_taken_from_the_own_tail(tmp_path, tail_1, tail_2, ok):
+    # XQB carries 0.05 mA, which is over 10% of a 0.1 mA tail and under 10% of a 1 mA one
+    folder = write_run(tmp_path, [two_tails(tail_1, tail_2, 0.05e-3)], netlist=TWO_TAILS, deck=TWO_TAILS_DECK)
+    report = hbt.check_folder(folder)
+    assert [tail.name for tail in hbt.find_tails(report.devices)] == ["XQT1", "XQT2"]
+    assert (report.peaks["XQB"]["vbc_forward_max_v"] is not None) is not ok
+    verdict = {verdict.figure: verdict for verdict in report.verdicts}["vbc_forward_max_v"]
+    assert verdict.ok is ok
+
+
+def test_cell_taken_from_the_deck(tmp_path, capsys):
+    folder = write_run(tmp_path, [two_tails(1e-3, 1e-3, 0.5e-3)], netlist=TWO_TAILS, deck=TWO_TAILS_DECK)
+    assert hbt.main([str(folder)]) == 1
+    assert "vbc_forward_max_v = 0.60000" in capsys.readouterr().out
+    assert hbt.main([str(folder), "--cell", "zc_latch_x1"]) == 2
+    assert "no .subckt zc_latch_x1" in capsys.readouterr().err
 
 
 # the extracted latch

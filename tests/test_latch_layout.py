@@ -2,6 +2,8 @@ import klayout.db as db
 import pytest
 
 from zocal import template
+from zocal.cells.latch_core import CoreError, EdgeData, LatchCore
+from zocal.checks import coupling
 
 NAME = "zc_latch_x1"
 RAILS = ("VCC", "VEE")
@@ -159,3 +161,22 @@ def test_load_named_with_its_device(layout):
 
 def test_plain_cell_names(layout):
     assert [cell.name for cell in layout.each_cell() if "$" in cell.name] == []
+
+
+# speed rules
+
+def test_outputs_share_no_neighbouring_track(latch_gds, t):
+    assert coupling.neighbour_runs(latch_gds, NAME, ("Q", "Q_N"), t) == []
+
+
+@pytest.mark.parametrize("outputs", [(20, 21), (14, 15), (20, 16), (20,)])
+def test_core_refuses_outputs_on_neighbours(outputs):
+    core = LatchCore(template.case(NAME), 0.96)
+    with pytest.raises(CoreError, match="one must lie above"):
+        core.check_outputs(outputs)
+
+
+def test_edge_data_needs_q_n_below():
+    core = LatchCore(template.case(NAME), 0.96)
+    with pytest.raises(CoreError, match="edge data needs Q_N below"):
+        core.draw(None, EdgeData(), outputs=(15, 20))

@@ -46,7 +46,7 @@ ACCEPTED = [
     ("TailSource", {"l": 0.5}),
     ("TailSource", {"l": 4.0}),
     ("TapStrip", {"length": 2.0}),
-    ("TapStrip", {"length": 60.0}),
+    ("TapStrip", {"length": 160.0}),
     ("TapStrip", {"width": 0.78}),
     ("TapStrip", {"width": 2.0}),
 ]
@@ -88,7 +88,7 @@ REJECTED = [
     ("TailSource", {"units": 3}, "not 3"),
     ("TailSource", {"l": 1.1225}, "5 nm grid"),
     ("TapStrip", {"length": 1.995}, "length 1.995"),
-    ("TapStrip", {"length": 60.005}, "length 60.005"),
+    ("TapStrip", {"length": 160.005}, "length 160.005"),
     ("TapStrip", {"width": 0.775}, "width 0.775"),
     ("TapStrip", {"width": 2.005}, "width 2.005"),
     ("TapStrip", {"length": 10.0025}, "5 nm grid"),

@@ -10,10 +10,10 @@ module zc_latch_x1 (D, D_N, CK, CK_N, Q, Q_N, VBIAS);
   assign Q_N = ~IQ;
 
   specify
-    (posedge CK => (Q +: D)) = (9.658, 9.621);
-    (D => Q) = (8.989, 7.437);
-    (posedge CK => (Q_N -: D)) = (9.562, 9.69);
-    (D => Q_N) = (8.993, 7.437);
-    $setuphold(negedge CK, D, 3.598, -3.14);
+    (posedge CK => (Q +: D)) = (7.511, 8.886);
+    (D => Q) = (7.349, 6.541);
+    (posedge CK => (Q_N -: D)) = (8.096, 8.927);
+    (D => Q_N) = (7.536, 6.653);
+    $setuphold(negedge CK, D, 1.723, -1.265);
   endspecify
 endmodule

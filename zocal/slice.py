@@ -4,11 +4,10 @@ import gdsfactory as gf
 import klayout.db as db
 
 from zocal import layout as draw
-from zocal import pcells, template
+from zocal import frame, pcells, template
 
 LANE = 0.2
-# tap columns start just above the VEE Metal1 rail
-TAP_COLUMN_BOTTOM = 2.3
+TAP_COLUMN_BOTTOM = frame.TAP_COLUMN_BOTTOM
 
 
 class Slice:
@@ -38,59 +37,35 @@ class Slice:
     def add(self, primitive, params, x, y, rotation=0):
         cell = pcells.variant(self.layout, primitive, params)
         if cell.name not in self.wrapped:
-            self.wrapped[cell.name] = gf.Component(kcl=self.component.kcl, kdb_cell=cell)
+            kcl = self.component.kcl
+            # a variant that an earlier slice of the same build wrapped is registered already, and cannot be again
+            if cell.cell_index() in kcl.tkcells:
+                self.wrapped[cell.name] = gf.Component(base=kcl[cell.cell_index()].base)
+            else:
+                self.wrapped[cell.name] = gf.Component(kcl=kcl, kdb_cell=cell)
         reference = self.component.add_ref(self.wrapped[cell.name])
         if rotation:
             reference.drotate(rotation)
         reference.dmove((x, y))
         return reference
 
+    def place_tap(self, length, width, vertical, x, y):
+        self.add("TapStrip", {"length": length, "width": width, "vertical": vertical}, x, y)
+
     # rails
 
     def rail_span(self, rail):
-        strap = self.t.strap_width
-        metal1 = self.t.metal1_width
-        if rail == "VEE":
-            return (0.0, metal1), (0.0, strap)
-        return (self.height - metal1, self.height), (self.height - strap, self.height)
+        return frame.rail_span(self.t, rail)
 
     def rails(self):
-        pitch = self.t.rail_via_pitch
-        columns = [pitch / 2 + pitch * index for index in range(int(round(self.width / pitch)))]
-        for rail in ("VEE", "VCC"):
-            (m1_bottom, m1_top), (strap_bottom, strap_top) = self.rail_span(rail)
-            self.paint.rect("Metal1", 0, m1_bottom, self.width, m1_top)
-            for metal in self.t.strap_layers:
-                self.paint.rect(metal, 0, strap_bottom, self.width, strap_top)
-            for lower, upper, (bottom, top) in self.rail_cuts((m1_bottom, m1_top), (strap_bottom, strap_top)):
-                rows = self.t.rail_via_rows
-                step = (top - bottom) / rows
-                for row in range(rows):
-                    y = round(bottom + step * (row + 0.5), 3)
-                    for x in columns:
-                        self.paint.via(lower, upper, x, y, None, None)
-            y = (strap_bottom + strap_top) / 2
-            self.paint.pin(rail, "Metal2", 0, strap_bottom, self.width, strap_top, at=(self.width / 2, y))
-
-    def rail_cuts(self, metal1, strap):
-        metals = ["Metal1", *self.t.strap_layers]
-        for lower, upper in zip(metals, metals[1:]):
-            yield lower, upper, (metal1 if lower == "Metal1" else strap)
+        frame.rails(self.paint, self.t, self.width)
 
     def tap_strip(self):
-        inset = self.t.tap_inset
-        length = round(self.width - 2 * inset, 3)
-        y = self.t.tap_centre - self.t.tap_width / 2
-        self.add("TapStrip", {"length": length, "width": self.t.tap_width, "vertical": False}, inset, y)
+        frame.tap_strip(self.t, self.width, self.place_tap)
 
     def tap_column(self, x, bottom, top):
         """A vertical ptap1 strip from just above the VEE rail; its Metal1 joins the rail."""
-        length = round(top - bottom, 3)
-        width = self.t.tap_column_width
-        self.add("TapStrip", {"length": length, "width": width, "vertical": True}, x, bottom)
-        metal1_top = self.t.metal1_width
-        self.paint.rect("Metal1", x + 0.08, metal1_top - 0.1, x + width - 0.08, bottom + 0.3)
-        return x + width / 2
+        return frame.tap_column(self.paint, self.t, x, bottom, top, self.place_tap)
 
     def pair_tap(self, x, bottom, top, reach, rows):
         """A tap column beside a pair, with its pSD bridged out to the rings' pSD edges in reach (x0, x1)
@@ -123,8 +98,7 @@ class Slice:
 
     def tie_guards(self, x):
         """Join both VEE guard tracks to a tap column's Metal1."""
-        for name in ("VEE_LOW", "VEE_HIGH"):
-            self.paint.via("Metal1", "Metal2", x, self.t.track(name), (draw.PAD, draw.PAD), None)
+        frame.tie_guards(self.paint, self.t, x)
 
     def edge_pin(self, pin, group, side, inner):
         """Bring a differential pair to the slice edge on its tracks, from inner x (P, N); returns the track ys."""

@@ -36,7 +36,22 @@ w = [1.1, 2.4]
 l = [1.12]
 units = [2]
 
+# pull-downs of about 2 and 8 kOhm at 27 C, with l from R = 260 * l / (w + 0.012) + 70 / w
+[[EmitterFollower]]
+nx = [1, 2]
+w = [0.5]
+l = [3.665, 15.48]
+
+[[EmitterFollower]]
+nx = [1, 2]
+w = [1.0]
+l = [7.51, 30.865]
+
 [[TapStrip]]
-length = [2.0, 10.0, 40.0]
+length = [2.0, 10.0, 40.0, 160.0]
 width = [0.78, 1.0]
 vertical = [true]
+
+# both row ends
+[[EndCap]]
+side = ["left", "right"]

@@ -35,3 +35,44 @@ tail_ma = 1.0
 swing_mv = 298.6
 # 260 * 10.95 / 0.912 + 70 / 0.9 = 3199.5 ohm
 follower_ohm = 3199.5
+
+# a toggle flip-flop with no reset; every sequence begins with CK low, where the start net S_N
+# of the [[cell]] entry holds Q at 0
+[liberty]
+outputs = { Q = "IQ", Q_N = "IQN" }
+ff = { clocked_on = "CK", next_state = "IQN" }
+leakage = ["CK=0 TAP_IN=0", "CK=0 TAP_IN=0; CK=1", "CK=0 TAP_IN=0; CK=1; CK=0", "CK=0 TAP_IN=0; CK=1 TAP_IN=1; CK=0; CK=1"]
+
+[[liberty.arc]]
+related = "CK"
+timing_type = "rising_edge"
+rise = "CK=0 TAP_IN=0; CK=1"
+fall = "CK=0 TAP_IN=0; CK=1; CK=0; CK=1"
+
+# datasheet rows: quantity, spec row of the sign-off run, unit
+[datasheet]
+rows = [
+  ["single-ended swing of Q and Q_N", "div2_swing", "mV"],
+  ["tail current, each latch", "div2_tail_current", "mA"],
+  ["CK to Q delay", "div2_ck_q_delay", "ps"],
+  ["top input frequency, Q swing at least 200 mV", { tt = "div2_top_frequency_tt", ss = "div2_top_frequency" }, "GHz"],
+]
+
+# rows of the signoff run that the swing check reads
+[check]
+swing_row = "div2_swing"
+tail_row = "div2_tail_current"
+
+# measured by `signoff sim signoff/zocal.toml div2_dc` at each corner (extracted netlist, VBIAS from the fixed
+# source)
+[measured]
+swing_mv = { tt = 296.69, ss = 291.16, ff = 298.51 }
+tail_ma = { tt = 1.0012, ss = 0.92564, ff = 1.083 }
+
+# the project's coupling check: every clock and bus wire against every pair, and Q traced for neighbours;
+# M and S carry no pin label, so their tracks are kept apart by the generator alone
+[coupling]
+clocks = ["CK", "CK_N"]
+switching = ["TAP_IN", "TAP_IN_N"]
+pairs = [["CK", "CK_N"], ["TAP_IN", "TAP_IN_N"], ["M", "M_N"], ["S", "S_N"], ["Q", "Q_N"]]
+outputs = [["Q", "Q_N"]]

@@ -74,3 +74,9 @@ rows = [
   ["CK to Q delay, a latch of the same kind as load", "latch_ck_q_delay", "ps"],
   ["top toggle rate of D, Q at 80% of its swing", "latch_toggle_rate", "Gb/s"],
 ]
+
+# the project's coupling check: every clock against every pair, and the output pair traced for neighbours
+[coupling]
+clocks = ["CK", "CK_N"]
+pairs = [["D", "D_N"], ["Q", "Q_N"]]
+outputs = [["Q", "Q_N"]]

@@ -68,6 +68,7 @@ class Cell:
     bias: dict
     liberty: dict
     case: dict = field(repr=False)
+    start: dict = field(default_factory=dict)
 
     def level(self, pin, value, corner):
         """Voltage of a logic value on a pin at a corner."""
@@ -122,13 +123,19 @@ def _need(table, key, where, kind):
     return value
 
 
+def _tables(config, key):
+    """Entries of an array of tables in a signoff configuration and in the files that it includes."""
+    data = _read(config)
+    found = list(data.get(key, []))
+    include = data.get("include", [])
+    for path in [include] if isinstance(include, str) else include:
+        found += _read(ROOT / path).get(key, [])
+    return found
+
+
 def corners(config=CELLS_CONFIG):
     """Corners of a signoff configuration and the files it includes."""
-    data = _read(config)
-    found = list(data.get("corner", []))
-    include = data.get("include")
-    if include:
-        found += _read(ROOT / include).get("corner", [])
+    found = _tables(config, "corner")
     if not found:
         raise ConfigError(f"{config}: no [[corner]]")
     result = []
@@ -195,8 +202,7 @@ def waveform(config=CELLS_CONFIG):
 
 
 def cell(name, config=CELLS_CONFIG, cases=template.CASES):
-    data = _read(config)
-    entries = [entry for entry in data.get("cell", []) if entry.get("name") == name]
+    entries = [entry for entry in _tables(config, "cell") if entry.get("name") == name]
     if not entries:
         raise ConfigError(f"{config}: no [[cell]] named {name}")
     entry = entries[0]
@@ -204,11 +210,17 @@ def cell(name, config=CELLS_CONFIG, cases=template.CASES):
     ports = tuple(_need(entry, "ports", where, str).split())
     levels = _need(entry, "levels", where, dict)
     bias = dict(entry.get("bias", {}))
-    case = template.case(name, cases, required={})
+    try:
+        case = template.case(name, cases, required={})
+    except template.TemplateError as error:
+        raise ConfigError(str(error)) from None
     liberty = case.get("liberty")
     if not isinstance(liberty, dict):
         raise ConfigError(f"{cases}/{name}.toml: no [liberty] table")
     outputs = tuple(_need(liberty, "outputs", f"{name} [liberty]", dict))
+    missing = [port for port in outputs if port not in ports]
+    if missing:
+        raise ConfigError(f"{where}: the [liberty] outputs {', '.join(missing)} are no ports")
     supplies = {"VCC", "VEE"}
     inputs = tuple(port for port in ports if port not in outputs and port not in bias and port not in supplies)
     pairs = {}
@@ -222,8 +234,103 @@ def cell(name, config=CELLS_CONFIG, cases=template.CASES):
             raise ConfigError(f"{where}: no levels for {port}")
         if not isinstance(levels[port], list) or len(levels[port]) != 2:
             raise ConfigError(f"{where}: levels of {port} must be [low, high]")
-    return Cell(name=name, ports=ports, inputs=inputs, outputs=outputs, pairs=pairs,
-                levels={key: tuple(value) for key, value in levels.items()}, bias=bias, liberty=liberty, case=case)
+    start = entry.get("start", {})
+    if not isinstance(start, dict) or not all(isinstance(value, (str, int, float)) for value in start.values()):
+        raise ConfigError(f"{where}: start must be a table of nets and volts")
+    result = Cell(name=name, ports=ports, inputs=inputs, outputs=outputs, pairs=pairs,
+                  levels={key: tuple(value) for key, value in levels.items()}, bias=bias, liberty=liberty, case=case,
+                  start=dict(start))
+    check_liberty(result)
+    return result
+
+
+TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
+EDGES = ("rise", "fall")
+
+
+def _steps(cell, text, where):
+    """A sequence that sets inputs only, and every input pair in its first step."""
+    if not isinstance(text, str):
+        raise ConfigError(f"{where}: {text!r} is not a sequence")
+    steps = sequence(text)
+    for step in steps:
+        strangers = [pin for pin in step if pin not in cell.inputs or pin in cell.pairs.values()]
+        if strangers:
+            raise ConfigError(f"{where}: {text!r} sets {', '.join(strangers)}, which is no input or is a complement")
+    unset = [pin for pin in cell.inputs if pin not in cell.pairs.values() and pin not in steps[0]]
+    if unset:
+        raise ConfigError(f"{where}: the first step of {text!r} leaves {', '.join(unset)} unset")
+
+    # the start nets fix the state only while the clock is low, as signoff powers the cell up
+    if cell.start and any(steps[0].values()):
+        raise ConfigError(f"{where}: {text!r} must begin with every input low, because the cell starts from its start nets")
+    return steps
+
+
+def _fields(table, keys, where):
+    if not isinstance(table, dict):
+        raise ConfigError(f"{where} must be a table")
+    for key in keys:
+        value = table.get(key)
+        if not isinstance(value, str) or not value.strip():
+            raise ConfigError(f"{where}: missing {key}")
+    return table
+
+
+def check_liberty(cell):
+    """Reads every entry of the case table's [liberty] table, so that a garbled one stops the run before ngspice."""
+    liberty = cell.liberty
+    where = f"{cell.name} [liberty]"
+    if not cell.outputs:
+        raise ConfigError(f"{where}: no outputs")
+    for pin, function in liberty["outputs"].items():
+        if not isinstance(function, str) or not function.strip():
+            raise ConfigError(f"{where}: output {pin} has no function")
+    storage = [kind for kind in ("latch", "ff") if kind in liberty]
+    if len(storage) > 1:
+        raise ConfigError(f"{where}: a cell is a latch or a flip-flop, not both")
+    if storage == ["latch"]:
+        _fields(liberty["latch"], ("enable", "data_in"), f"{where} latch")
+    if storage == ["ff"]:
+        _fields(liberty["ff"], ("clocked_on", "next_state"), f"{where} ff")
+
+    leakage = liberty.get("leakage")
+    if not isinstance(leakage, list) or not leakage:
+        raise ConfigError(f"{where}: leakage must list one or more states")
+    for text in leakage:
+        _steps(cell, text, f"{where} leakage")
+
+    arcs = liberty.get("arc")
+    if not isinstance(arcs, list) or not arcs:
+        raise ConfigError(f"{where}: no [[liberty.arc]]")
+    for arc in arcs:
+        _fields(arc, ("related", "timing_type", "rise", "fall"), f"{where} arc")
+        there = f"{where} arc from {arc['related']}"
+        if arc["related"] not in cell.inputs or arc["related"] in cell.pairs.values():
+            raise ConfigError(f"{there}: {arc['related']} is no input that a sequence sets")
+        if arc["timing_type"] not in TIMING_TYPES:
+            raise ConfigError(f"{there}: timing_type must be one of {', '.join(TIMING_TYPES)}")
+        if arc["timing_type"] != "combinational" and not storage:
+            raise ConfigError(f"{there}: a {arc['timing_type']} arc needs a latch or ff table")
+        for key in ("rise", "fall"):
+            steps = _steps(cell, arc[key], f"{there} {key}")
+            if len(steps) < 2 or arc["related"] not in steps[-1]:
+                raise ConfigError(f"{there}: the last step of {key} must move {arc['related']}")
+
+    for constraint in liberty.get("constraint", []):
+        _fields(constraint, ("pin", "related", "edge", "open", "output"), f"{where} constraint")
+        there = f"{where} constraint of {constraint['pin']}"
+        for key in ("pin", "related"):
+            if constraint[key] not in cell.inputs or constraint[key] in cell.pairs.values():
+                raise ConfigError(f"{there}: {constraint[key]} is no input that a sequence sets")
+        if constraint["edge"] not in EDGES:
+            raise ConfigError(f"{there}: edge must be rise or fall, not {constraint['edge']!r}")
+        if constraint["output"] not in cell.outputs:
+            raise ConfigError(f"{there}: {constraint['output']} is no output")
+        opened = sequence(constraint["open"])
+        if len(opened) != 1:
+            raise ConfigError(f"{there}: open must be one step")
+        _steps(cell, " ".join([constraint["open"], f"{constraint['pin']}=0"]), f"{there} open")
 
 
 _STEP = re.compile(r"^([A-Za-z]\w*)=([01])$")

@@ -33,7 +33,8 @@ def read_values(path):
 
 
 def pin_classes(cell_name, slice_template):
-    """Level class of every pin that the template's edge table puts on a track group."""
+    """Level class of every pin that the template's edge table puts on a track group, with its track groups
+    and edges; a pin that changes track on its way through (the divider bus) names both."""
     edges = slice_template.edges.get(cell_name)
     if edges is None:
         raise DatasheetError(f"{slice_template.path}: no edges entry for {cell_name}")
@@ -44,9 +45,19 @@ def pin_classes(cell_name, slice_template):
                 continue
             kind = slice_template.classes.get(group, "bias" if group == "VBIAS" else None)
             for name in (pin,) if kind == "bias" else (pin, pin + "_N"):
-                _, _, sides = classes.get(name, (kind, group, []))
-                classes[name] = (kind, group, sides + [side])
-    return {name: (kind, group, " and ".join(sides)) for name, (kind, group, sides) in classes.items()}
+                kinds, places = classes.get(name, (kind, []))
+                if kinds != kind:
+                    raise DatasheetError(f"{slice_template.path}: {name} of {cell_name} lies on tracks of two classes")
+                classes[name] = (kind, places + [(group, side)])
+    result = {}
+    for name, (kind, places) in classes.items():
+        groups = list(dict.fromkeys(group for group, _ in places))
+        if len(groups) == 1:
+            result[name] = (kind, groups[0], " and ".join(side for _, side in places))
+        else:
+            result[name] = (kind, " and ".join(f"{group}, {side}" for group, side in places[:-1]) + f" and {places[-1][0]}",
+                            places[-1][1])
+    return result
 
 
 def commit():
@@ -66,11 +77,26 @@ def _at(timing, table, point):
     return group.values()[point[2][template][0].index(point[0])][point[2][template][1].index(point[1])]
 
 
+def row_shape(item):
+    if not isinstance(item, list) or len(item) != 3:
+        return False
+    quantity, row, unit = item
+    if not (isinstance(quantity, str) and quantity and isinstance(unit, str) and unit):
+        return False
+    if isinstance(row, dict):
+        return bool(row) and all(isinstance(name, str) and name for name in row.values())
+    return isinstance(row, str) and bool(row)
+
+
 def sheet(cell, corners, libraries, values, revision, slice_template, point):
     lines = [f"<!-- written by {GENERATOR}; change the generator or the run, not this page -->", "",
              f"# {cell.name}", "", cell.case["cell"].get("function", "") + ".", ""]
     if not lines[4].strip(". "):
         raise DatasheetError(f"{cell.name}: the case table gives no [cell] function")
+    rows = cell.case.get("datasheet", {}).get("rows")
+    if not isinstance(rows, list) or not rows or not all(row_shape(item) for item in rows):
+        raise DatasheetError(f"{cell.name}: the case table's [datasheet] rows must be [quantity, spec row, unit] lists, "
+                             "the spec row a name or a table of corner names to row names")
 
     # pins
     library = libraries[corners[0].name]
@@ -95,15 +121,20 @@ def sheet(cell, corners, libraries, values, revision, slice_template, point):
     header = "| quantity | unit | " + " | ".join(
         f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} °C, hbt_{corner.hbt}, res_{corner.res})" for corner in corners)
     lines += ["", "## Measured", "", header + " |", "|---|---|" + "---|" * len(corners)]
-    for quantity, row, unit in cell.case["datasheet"]["rows"]:
+    for quantity, row, unit in rows:
         cells = []
         for corner in corners:
-            found = values.get((row, corner.name))
+            # a row judged at fewer corners names its row per corner, and the others read "not run"
+            if isinstance(row, dict) and corner.name not in row:
+                cells.append("not run")
+                continue
+            row_name = row[corner.name] if isinstance(row, dict) else row
+            found = values.get((row_name, corner.name))
             if found is None:
-                raise DatasheetError(f"{cell.name}: the spec table has no {row} at {corner.name}")
+                raise DatasheetError(f"{cell.name}: the spec table has no {row_name} at {corner.name}")
             value, _, netlist = found
             if netlist != "layout":
-                raise DatasheetError(f"{cell.name}: {row} at {corner.name} was not measured after extraction")
+                raise DatasheetError(f"{cell.name}: {row_name} at {corner.name} was not measured after extraction")
             cells.append(f"{value:.4g}")
         lines.append(f"| {quantity} | {unit} | " + " | ".join(cells) + " |")
     supply = []
@@ -111,14 +142,17 @@ def sheet(cell, corners, libraries, values, revision, slice_template, point):
         power = float(libraries[corner.name].one("cell", cell.name).attributes["cell_leakage_power"])
         supply.append(f"{power / 1000 / corner.vdd:.4g}")
     lines.append("| supply current, static | mA | " + " | ".join(supply) + " |")
+    arc = cell.liberty["arc"][0]
+    related, output = arc["related"], cell.outputs[0]
     delay = []
     for corner in corners:
-        timing = [item for item in libraries[corner.name].one("cell", cell.name).one("pin", "Q").find("timing")
-                  if item.attributes.get("timing_type") == "rising_edge"]
+        timing = [item for item in libraries[corner.name].one("cell", cell.name).one("pin", output).find("timing")
+                  if item.attributes.get("related_pin") == related
+                  and item.attributes.get("timing_type", "combinational") == arc["timing_type"]]
         if len(timing) != 1:
-            raise DatasheetError(f"{cell.name}: no single rising_edge arc on Q at {corner.name}")
+            raise DatasheetError(f"{cell.name}: no single {arc['timing_type']} arc from {related} on {output} at {corner.name}")
         delay.append(f"{max(_at(timing[0], 'cell_rise', point), _at(timing[0], 'cell_fall', point)):.4g}")
-    lines.append(f"| CK to Q delay, Liberty at {point[0]:g} ps and {point[1]:g} fF, slower edge | ps | "
+    lines.append(f"| {related} to {output} delay, Liberty at {point[0]:g} ps and {point[1]:g} fF, slower edge | ps | "
                  + " | ".join(delay) + " |")
 
     lines += ["", "## Source of the figures", "",

@@ -86,6 +86,27 @@ def _base(cell, pin):
     return pin
 
 
+def start_lines(cell, corner, netlist):
+    """Initial conditions on the start nets. ngspice passes over an .ic on a net that is not there, so every
+    net must be a port or a word of the netlist."""
+    if not cell.start:
+        return []
+    path = Path(netlist)
+    if not path.is_file():
+        raise DeckError(f"{path}: no netlist to find the start nets in")
+    words = set(path.read_text(errors="replace").lower().split())
+    lines = []
+    for net, value in cell.start.items():
+        if net in cell.ports:
+            node = net
+        elif net.lower() in words:
+            node = f"XDUT.{net}"
+        else:
+            raise DeckError(f"{path}: start names {net}, which is no net of the netlist")
+        lines.append(f".ic v({node})={evaluate(value, corner):g}")
+    return lines
+
+
 def deck(cell, corner, setup, stimulus, netlist, title, kit=None):
     kit = kit or kit_models()
     lines = [f"* {title}", *corner.model_lines(kit), ".option seed=1", f".temp {corner.temp:g}",
@@ -103,6 +124,7 @@ def deck(cell, corner, setup, stimulus, netlist, title, kit=None):
         load = stimulus.load_ff.get(pin, 0.0)
         if load > 0:
             lines.append(f"C{pin} {pin} 0 {load:g}f")
+    lines += start_lines(cell, corner, netlist)
     sources = ["VVCC", "VVEE", *[f"V{port}" for port in cell.bias], *[f"V{pin}" for pin in cell.inputs]]
     probes = [f"v({pin})" for pin in (*cell.inputs, *cell.outputs, *cell.bias)] + [f"i({source})" for source in sources]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

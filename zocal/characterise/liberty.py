@@ -116,11 +116,15 @@ def _cell(result, cell, setup, lef_folder):
                   f"      value : {sum(values) / len(values):.6g};", "    }"]
     lines += ["    pg_pin (VCC) {", "      voltage_name : VCC;", "      pg_type : primary_power;", "    }",
               "    pg_pin (VEE) {", "      voltage_name : VEE;", "      pg_type : primary_ground;", "    }"]
+    internal = list(liberty["outputs"].values())
     latch = liberty.get("latch")
     if latch:
-        internal = list(liberty["outputs"].values())
         lines += [f"    latch ({', '.join(internal)}) {{", f'      enable : "{latch["enable"]}";',
                   f'      data_in : "{latch["data_in"]}";', "    }"]
+    flop = liberty.get("ff")
+    if flop:
+        lines += [f"    ff ({', '.join(internal)}) {{", f'      clocked_on : "{flop["clocked_on"]}";',
+                  f'      next_state : "{flop["next_state"]}";', "    }"]
 
     # inputs
     capacitance = result["capacitance_ff"]

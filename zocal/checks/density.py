@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from zocal.checks.hbt import (CELL, DECK, INSTANCE, NETLIST, WAVES, HbtInputError, logical_lines, read_waves,
+from zocal.checks.hbt import (CELL, DECK, INSTANCE, NETLIST, WAVES, HbtInputError, deck_cell, logical_lines, read_waves,
                               run_folders, spice_number, split_instance, subcircuit)
 
 MODEL = "rppd"
@@ -93,8 +93,9 @@ def judge(units, waves, instance=INSTANCE, temp=None, limit=LIMIT_MA_PER_UM):
     return Report(rows, temp, len(waves.time))
 
 
-def check_folder(folder, cell=CELL, instance=INSTANCE):
+def check_folder(folder, cell=None, instance=INSTANCE):
     folder = Path(folder)
+    cell = cell or deck_cell(folder / DECK, instance.lower())
     units = resistors(folder / NETLIST, cell)
     waves = read_waves(folder / WAVES)
     return judge(units, waves, instance.lower(), deck_temperature(folder / DECK))
@@ -128,13 +129,13 @@ def show(report, heading):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zocal.checks.density")
     parser.add_argument("folders", nargs="*")
-    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--cell", help="default: the cell that the deck places as the instance")
     parser.add_argument("--instance", default=INSTANCE)
     parser.add_argument("--post", action="store_true")
     args = parser.parse_args(argv)
     return run_folders("density", args.folders, args.post,
                        lambda folder: check_folder(folder, args.cell, args.instance),
-                       lambda report, folder: show(report, f"{args.cell} {args.instance} in {folder}"))
+                       lambda report, folder: show(report, f"{args.cell or 'cell'} {args.instance} in {folder}"))
 
 
 if __name__ == "__main__":

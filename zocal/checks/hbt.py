@@ -16,6 +16,10 @@ DECK = "run.sp"
 CELL = "zc_latch_x1"
 INSTANCE = "xdut"
 TAIL = "xqt"
+# a tail source is an HBT whose base sits on this port
+BIAS_PORT = "vbias"
+# an emitter follower is an HBT whose collector sits on this port, with no tail under it
+SUPPLY_PORT = "vcc"
 MODEL = "npn13g2"
 # the VBIC transistor inside the kit's npn13G2 subcircuit
 INNER = "qnpn13g2"
@@ -174,6 +178,15 @@ def hbts(path, cell=CELL):
     return found
 
 
+def deck_cell(deck, instance):
+    """The cell that the deck places as instance."""
+    for line in logical_lines(deck):
+        name, nodes, model, _ = split_instance(line)
+        if name.lower() == instance and nodes:
+            return model
+    raise HbtInputError(f"{deck}: no instance {instance}")
+
+
 def port_map(deck, instance, cell, ports):
     """{port: top-level node} from the deck line that places the cell as instance."""
     for line in logical_lines(deck):
@@ -295,14 +308,50 @@ def device_peaks(device, series, time, tail_current, share, is_tail):
     }
 
 
-def judge(devices, series, time, tail, limits):
-    names = {device.name.lower(): device.name for device in devices}
-    if tail.lower() not in names:
-        raise HbtInputError(f"the tail {tail} is not among the HBTs ({', '.join(names.values())})")
-    tail_name = names[tail.lower()]
-    tail_current = series[tail_name].ic
-    peaks = {device.name: device_peaks(device, series[device.name], time, tail_current, limits[SHARE],
-                                       device.name == tail_name) for device in devices}
+def find_tails(devices, tails=None):
+    """The named tails, or by default every HBT whose base is on the bias port."""
+    names = {device.name.lower(): device for device in devices}
+    if tails is None:
+        found = [device for device in devices if device.base == BIAS_PORT]
+        if not found:
+            raise HbtInputError(f"no tail (an HBT whose base is on {BIAS_PORT}) among the HBTs "
+                                f"({', '.join(names[name].name for name in names)})")
+        return found
+    found = []
+    for tail in tails:
+        if tail.lower() not in names:
+            raise HbtInputError(f"the tail {tail} is not among the HBTs "
+                                f"({', '.join(device.name for device in devices)})")
+        found.append(names[tail.lower()])
+    return found
+
+
+def own_tail(device, devices, tails):
+    """The tail under a device, followed down from its emitter through the collectors of the level below."""
+    node, seen = device.emitter, set()
+    while node not in seen:
+        seen.add(node)
+        for tail in tails:
+            if tail.collector == node:
+                return tail
+        below = [other for other in devices if other.collector == node and other not in tails]
+        if not below:
+            break
+        node = below[0].emitter
+    raise HbtInputError(f"no tail lies under {device.name} (emitter {device.emitter})")
+
+
+def judge(devices, series, time, tails, limits):
+    if isinstance(tails, str):
+        tails = [tails]
+    tails = find_tails(devices, tails)
+    peaks = {}
+    for device in devices:
+        # a tail and an emitter follower are judged at every point, against their own current
+        alone = device in tails or device.collector == SUPPLY_PORT
+        tail = device if alone else own_tail(device, devices, tails)
+        peaks[device.name] = device_peaks(device, series[device.name], time, series[tail.name].ic, limits[SHARE],
+                                          alone)
     verdicts = []
     for figure in FIGURES:
         candidates = [found[figure] for found in peaks.values() if found[figure] is not None]
@@ -314,15 +363,18 @@ def judge(devices, series, time, tail, limits):
     return Report(devices, peaks, verdicts, len(time), (time[0], time[-1]))
 
 
-def check_folder(folder, cell=CELL, instance=INSTANCE, tail=TAIL, limits_path=LIMITS):
+def check_folder(folder, cell=None, instance=INSTANCE, tails=None, limits_path=LIMITS):
+    """Judge one run folder; the cell defaults to the one that the deck places as instance, the tails to every HBT
+    whose base is on the bias port."""
     folder = Path(folder)
     limits = read_limits(limits_path)
     netlist = folder / NETLIST
+    cell = cell or deck_cell(folder / DECK, instance.lower())
     ports, _ = subcircuit(netlist, cell)
     devices = hbts(netlist, cell)
     mapping = port_map(folder / DECK, instance.lower(), cell, ports)
     waves = read_waves(folder / WAVES)
-    return judge(devices, terminals(devices, waves, mapping, instance.lower()), waves.time, tail, limits)
+    return judge(devices, terminals(devices, waves, mapping, instance.lower()), waves.time, tails, limits)
 
 
 # report
@@ -348,15 +400,16 @@ def show(report, heading):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zocal.checks.hbt")
     parser.add_argument("folders", nargs="*")
-    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--cell", help="default: the cell that the deck places as the instance")
     parser.add_argument("--instance", default=INSTANCE)
-    parser.add_argument("--tail", default=TAIL)
+    parser.add_argument("--tail", action="append", help="a tail device, once for each (default: every HBT whose "
+                        "base is on VBIAS)")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--post", action="store_true")
     args = parser.parse_args(argv)
     return run_folders("hbt", args.folders, args.post,
                        lambda folder: check_folder(folder, args.cell, args.instance, args.tail, args.limits),
-                       lambda report, folder: show(report, f"{args.cell} {args.instance} in {folder}"))
+                       lambda report, folder: show(report, f"{args.cell or 'cell'} {args.instance} in {folder}"))
 
 
 def run_folders(prog, folders, post, check, show_report):

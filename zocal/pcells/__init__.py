@@ -35,6 +35,9 @@ HEAD_BLOCK_END = 0.18
 # npnG2.d2, SalBlock to TRANS; the kit's tech file does not carry it
 NPNG2_D2_SPACE = 0.90
 
+# the VEE-edge strip of the widest slice, a flip-flop of two latch cores, is one strip
+TAP_STRIP_LONGEST = 160.0
+
 # Metal2 emitter strap, reaching past the outer emitter centres
 STRAP_WIDTH = 0.4
 STRAP_REACH = 0.5
@@ -235,7 +238,7 @@ class TapStrip(db.PCellDeclarationHelper):
         self.param("vertical", self.TypeBoolean, "Runs along y", default=True)
 
     def check_params(self, length, width, vertical):
-        require(2.0 - 1e-9 <= length <= 60.0 + 1e-9, f"tap strip length {length} um is outside 2 to 60 um")
+        require(2.0 - 1e-9 <= length <= TAP_STRIP_LONGEST + 1e-9, f"tap strip length {length} um is outside 2 to {TAP_STRIP_LONGEST:g} um")
         require(0.78 - 1e-9 <= width <= 2.0 + 1e-9, f"tap strip width {width} um is outside 0.78 to 2.0 um")
         require(template.on_grid(length) and template.on_grid(width), "tap strip length and width must lie on the 5 nm grid")
 
@@ -256,6 +259,10 @@ class ZocalLibrary(db.Library):
         self.layout().register_pcell("LoadPair", LoadPair())
         self.layout().register_pcell("TailSource", TailSource())
         self.layout().register_pcell("TapStrip", TapStrip())
+        from zocal.pcells.follower import EmitterFollower
+        self.layout().register_pcell("EmitterFollower", EmitterFollower())
+        from zocal.pcells.end_cap import EndCap
+        self.layout().register_pcell("EndCap", EndCap())
         self.register(LIBRARY)
 
 

@@ -1,0 +1,249 @@
+import klayout.db as db
+import pytest
+
+from conftest import run_build
+from zocal import pdk, template
+
+NAME = "zc_buf_x1"
+RAILS = ("VCC", "VEE")
+PINS = {"A", "A_N", "Y", "Y_N", "VBIAS", "VCC", "VEE"}
+# Metal2 text and Metal2 pin
+METAL2_TEXT = [(10, 25), (10, 2)]
+LANE_PITCH = 0.48
+# Y and Y_N meet the neighbouring T1 tracks only over the stretch from the Y_N lane to the right edge
+EDGE_STRETCH = 1.2
+EPSILON = 1e-6
+
+
+@pytest.fixture(scope="module")
+def buf_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    result = run_build(NAME, "--out", folder)
+    assert result.returncode == 0, result.stderr
+    path = folder / f"{NAME}.gds"
+    assert path.is_file(), f"the build wrote no {path}"
+    return path
+
+
+@pytest.fixture(scope="module")
+def layout(buf_gds):
+    loaded = db.Layout()
+    loaded.read(str(buf_gds))
+    return loaded
+
+
+@pytest.fixture(scope="module")
+def top(layout):
+    cell = layout.cell(NAME)
+    assert cell is not None, f"no cell {NAME} in the GDS"
+    return cell
+
+
+@pytest.fixture(scope="module")
+def t():
+    return template.load()
+
+
+def nm(layout, value):
+    return int(round(value / layout.dbu))
+
+
+@pytest.fixture(scope="module")
+def outline(layout, top):
+    index = layout.find_layer(189, 4)
+    assert index is not None, "no prBoundary (189/4) layer in the GDS"
+    boxes = [shape.bbox() for shape in top.shapes(index).each()]
+    assert len(boxes) == 1, f"{len(boxes)} boundary shapes in {NAME}"
+    return boxes[0]
+
+
+@pytest.fixture(scope="module")
+def labels(layout, top):
+    found = set()
+    for number, datatype in METAL2_TEXT:
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            found |= {(shape.text.string, shape.text.x, shape.text.y)
+                      for shape in top.shapes(index).each() if shape.is_text()}
+    assert found, f"no Metal2 text labels in {NAME}"
+    return sorted(found)
+
+
+def positions(labels, name):
+    return [(x, y) for label, x, y in labels if label == name]
+
+
+# outline
+
+def test_single_top_cell(layout):
+    assert [cell.name for cell in layout.top_cells()] == [NAME]
+
+
+def test_height(layout, outline, t):
+    assert outline.bottom == 0
+    assert outline.height() == nm(layout, t.height) == 41580
+
+
+def test_rails_span_the_height(layout, top, t):
+    assert top.bbox().bottom == 0
+    assert top.bbox().top == nm(layout, t.height)
+
+
+def test_width_on_step(layout, outline, t):
+    assert outline.left == 0
+    assert outline.width() > 0
+    assert outline.width() % nm(layout, t.width_step) == 0
+
+
+# pins
+
+def test_pin_names(labels):
+    assert {name for name, _, _ in labels} == PINS
+
+
+def test_labels_at_edges_or_rails(layout, outline, labels, t):
+    edges = {nm(layout, 0.2), outline.width() - nm(layout, 0.2)}
+    strap = nm(layout, t.strap_width)
+    rail_band = {"VEE": (0, strap), "VCC": (outline.top - strap, outline.top)}
+    for name, x, y in labels:
+        if name in RAILS:
+            assert rail_band[name][0] <= y <= rail_band[name][1], (name, x, y)
+        else:
+            assert x in edges, (name, x, y)
+
+
+def test_signal_labels_on_tracks(layout, labels, t):
+    for name, x, y in labels:
+        if name not in RAILS:
+            assert (y - nm(layout, t.first_centre)) % nm(layout, t.pitch) == 0, (name, x, y)
+
+
+@pytest.mark.parametrize("name, sides", [
+    ("A", {"left", "right"}), ("A_N", {"left", "right"}),
+    ("Y", {"right"}), ("Y_N", {"right"}),
+    ("VBIAS", {"left", "right"}),
+])
+def test_pin_sides(layout, outline, labels, name, sides):
+    side = {nm(layout, 0.2): "left", outline.width() - nm(layout, 0.2): "right"}
+    found = positions(labels, name)
+    assert sorted(side.get(x, x) for x, _ in found) == sorted(sides)
+
+
+@pytest.mark.parametrize("name, track", [
+    ("A", "clock"), ("A_N", "clock_N"),
+    ("Y", "T1"), ("Y_N", "T1_N"),
+    ("VBIAS", "VBIAS"),
+])
+def test_pins_on_template_tracks(layout, labels, t, name, track):
+    found = positions(labels, name)
+    assert found
+    assert {y for _, y in found} == {nm(layout, t.track(track))}
+
+
+# tracks at the edges
+
+def metal2_at(layout, top, x, y):
+    region = db.Region(top.begin_shapes_rec(layout.layer(*pdk.layer("Metal2"))))
+    return not region.interacting(db.Region(db.Box(nm(layout, x) - 1, nm(layout, y) - 1,
+                                                   nm(layout, x) + 1, nm(layout, y) + 1))).is_empty()
+
+
+@pytest.mark.parametrize("group", ["T1", "T1_N"])
+def test_left_t1_ends(layout, top, t, group):
+    assert not metal2_at(layout, top, 0.1, t.track(group))
+
+
+@pytest.mark.parametrize("group", ["data", "data_N", "T2", "T2_N", "T3", "T3_N"])
+def test_pass_tracks_reach_both_edges(layout, top, outline, t, group):
+    width = outline.width() * layout.dbu
+    assert metal2_at(layout, top, 0.1, t.track(group))
+    assert metal2_at(layout, top, width - 0.1, t.track(group))
+
+
+# outputs on neighbouring tracks and lanes
+
+@pytest.fixture(scope="module")
+def nets(layout, top):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    names = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+    layers = {name: l2n.make_layer(layout.layer(*pdk.layer(name)), name) for name in names}
+    for name in names:
+        l2n.connect(layers[name])
+    for lower, upper in zip(names, names[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def net_wires(nets, layout, x, y):
+    """Horizontal Metal2 boxes and vertical Metal3 boxes of the net through a Metal2 point, in um."""
+    l2n, layers = nets
+    net = l2n.probe_net(layers["Metal2"], db.DPoint(x, y))
+    assert net is not None, f"no net on Metal2 at ({x}, {y})"
+    found = {}
+    for name in ("Metal2", "Metal3"):
+        region = l2n.shapes_of_net(net, layers[name], True)
+        found[name] = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()]
+    return net, found
+
+
+def overlap(first, second):
+    return min(first[1], second[1]) - max(first[0], second[0])
+
+
+def neighbouring_runs(positive, negative, t):
+    """Lengths over which the two nets run on neighbouring tracks or neighbouring lanes."""
+    runs = []
+    for p in positive["Metal2"]:
+        for n in negative["Metal2"]:
+            if abs(abs(p.center().y - n.center().y) - t.pitch) < EPSILON and p.height() <= t.track_width + EPSILON:
+                runs.append(("track", overlap((p.left, p.right), (n.left, n.right)), max(p.left, n.left)))
+    for p in positive["Metal3"]:
+        for n in negative["Metal3"]:
+            if abs(p.center().x - n.center().x) < LANE_PITCH + EPSILON:
+                runs.append(("lane", overlap((p.bottom, p.top), (n.bottom, n.top)), None))
+    return [run for run in runs if run[1] > EPSILON]
+
+
+def test_outputs_apart(nets, layout, outline, t):
+    width = outline.width() * layout.dbu
+    y_net, y_wires = net_wires(nets, layout, width - 0.1, t.track("T1"))
+    yn_net, yn_wires = net_wires(nets, layout, width - 0.1, t.track("T1_N"))
+    assert y_net.cluster_id != yn_net.cluster_id
+    runs = neighbouring_runs(y_wires, yn_wires, t)
+    # the stretch at the edge pins is the one neighbouring run, and finding it shows that the trace sees runs
+    assert len(runs) == 1
+    kind, length, start = runs[0]
+    assert kind == "track" and start >= width - EDGE_STRETCH, (kind, length, start)
+
+
+def test_load_nodes_apart(nets, layout, top, t):
+    region = db.Region(top.begin_shapes_rec(layout.layer(*pdk.layer("Metal2"))))
+    track = t.track_y(20)
+    band = db.Region(db.Box(0, nm(layout, track) - 1, top.bbox().right, nm(layout, track) + 1))
+    pieces = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.interacting(band).merged().each()]
+    assert len(pieces) == 2, pieces
+    (first, first_wires), (second, second_wires) = [net_wires(nets, layout, piece.center().x, track)
+                                                    for piece in pieces]
+    assert first.cluster_id != second.cluster_id
+    assert neighbouring_runs(first_wires, second_wires, t) == []
+
+
+# hierarchy
+
+@pytest.mark.parametrize("name", ["npn13G2_nx1", "npn13G2_nx2"])
+def test_hbt_placed_as_instance(layout, top, name):
+    cell = layout.cell(name)
+    assert cell is not None, f"no cell {name}"
+    assert cell.cell_index() in top.called_cells()
+
+
+def test_followers_from_the_case(layout):
+    case = template.case(NAME, required={"follower.w": float, "follower.l": float})
+    follower = case["follower"]
+    names = [cell.name for cell in layout.each_cell() if cell.name.startswith("zc_emitterfollower_")]
+    assert names == [f"zc_emitterfollower_nx1_w{follower['w']:g}_l{follower['l']:g}".replace(".", "p")]
+
+
+def test_plain_cell_names(layout):
+    assert [cell.name for cell in layout.each_cell() if "$" in cell.name] == []

@@ -1,0 +1,243 @@
+import klayout.db as db
+import pytest
+
+from zocal import pdk, template
+from zocal.cells import zc_dff_x1
+from zocal.cells.latch_core import LatchCore
+from zocal.checks import nets
+from zocal.slice import LANE
+
+NAME = "zc_dff_x1"
+RAILS = ("VCC", "VEE")
+# Metal2 text and Metal2 pin
+METAL2_TEXT = [(10, 25), (10, 2)]
+
+
+@pytest.fixture(scope="module")
+def layout(dff_gds):
+    loaded = db.Layout()
+    loaded.read(str(dff_gds))
+    return loaded
+
+
+@pytest.fixture(scope="module")
+def top(layout):
+    cell = layout.cell(NAME)
+    assert cell is not None, f"no cell {NAME} in the GDS"
+    return cell
+
+
+@pytest.fixture(scope="module")
+def t():
+    return template.load()
+
+
+def nm(layout, value):
+    return int(round(value / layout.dbu))
+
+
+@pytest.fixture(scope="module")
+def outline(layout, top):
+    index = layout.find_layer(189, 4)
+    assert index is not None, "no prBoundary (189/4) layer in the GDS"
+    boxes = [shape.bbox() for shape in top.shapes(index).each()]
+    assert len(boxes) == 1, f"{len(boxes)} boundary shapes in {NAME}"
+    return boxes[0]
+
+
+@pytest.fixture(scope="module")
+def labels(layout, top):
+    """Metal2 text labels of the top cell as (name, x, y) in dbu, from the text and pin purposes."""
+    found = set()
+    for number, datatype in METAL2_TEXT:
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            found |= {(shape.text.string, shape.text.x, shape.text.y)
+                      for shape in top.shapes(index).each() if shape.is_text()}
+    assert found, f"no Metal2 text labels in {NAME}"
+    return sorted(found)
+
+
+def positions(labels, name):
+    return [(x, y) for label, x, y in labels if label == name]
+
+
+# outline
+
+def test_single_top_cell(layout):
+    assert [cell.name for cell in layout.top_cells()] == [NAME]
+
+
+def test_height(layout, outline, t):
+    assert outline.bottom == 0
+    assert outline.height() == nm(layout, t.height) == 41580
+
+
+def test_rails_span_the_height(layout, top, t):
+    assert top.bbox().bottom == 0
+    assert top.bbox().top == nm(layout, t.height)
+
+
+def test_width_on_step(layout, outline, t):
+    assert outline.left == 0
+    assert outline.width() > 0
+    assert outline.width() % nm(layout, t.width_step) == 0
+
+
+# pins
+
+def test_labels_at_edges_or_rails(layout, outline, labels, t):
+    edges = {nm(layout, 0.2), outline.width() - nm(layout, 0.2)}
+    strap = nm(layout, t.strap_width)
+    rail_band = {"VEE": (0, strap), "VCC": (outline.top - strap, outline.top)}
+    for name, x, y in labels:
+        if name in RAILS:
+            assert rail_band[name][0] <= y <= rail_band[name][1], (name, x, y)
+            assert 0 <= x <= outline.width(), (name, x, y)
+        else:
+            assert x in edges, (name, x, y)
+
+
+def test_signal_labels_on_tracks(layout, labels):
+    for name, x, y in labels:
+        if name not in RAILS:
+            assert (y - nm(layout, 0.42)) % nm(layout, 0.84) == 0, (name, x, y)
+
+
+@pytest.mark.parametrize("name, sides", [
+    ("D", {"left"}), ("D_N", {"left"}),
+    ("Q", {"right"}), ("Q_N", {"right"}),
+    ("CK", {"left", "right"}), ("CK_N", {"left", "right"}),
+    ("VBIAS", {"left", "right"}),
+])
+def test_pin_sides(layout, outline, labels, name, sides):
+    side = {nm(layout, 0.2): "left", outline.width() - nm(layout, 0.2): "right"}
+    found = positions(labels, name)
+    assert sorted(side.get(x, x) for x, _ in found) == sorted(sides)
+
+
+@pytest.mark.parametrize("name", RAILS)
+def test_rail_labels(labels, name):
+    assert len(positions(labels, name)) == 1
+
+
+@pytest.mark.parametrize("name, track", [
+    ("D", "data"), ("D_N", "data_N"),
+    ("Q", "data"), ("Q_N", "data_N"),
+    ("CK", "clock"), ("CK_N", "clock_N"),
+    ("VBIAS", "VBIAS"),
+])
+def test_pins_on_template_tracks(layout, labels, t, name, track):
+    found = positions(labels, name)
+    assert found
+    assert {y for _, y in found} == {nm(layout, t.track(track))}
+
+
+# hierarchy
+
+@pytest.mark.parametrize("name", ["npn13G2_nx1", "npn13G2_nx2"])
+def test_hbt_cell_present(layout, name):
+    cell = layout.cell(name)
+    assert cell is not None, f"no cell {name}"
+    assert not cell.is_empty()
+
+
+@pytest.mark.parametrize("name", ["npn13G2_nx1", "npn13G2_nx2"])
+def test_hbt_placed_as_instance(layout, top, name):
+    cell = layout.cell(name)
+    assert cell is not None, f"no cell {name}"
+    assert cell.parent_cells() > 0
+    assert cell.cell_index() in top.called_cells()
+
+
+def test_two_tails_of_nx2(layout, top):
+    tails = [cell for cell in layout.each_cell() if cell.name.startswith("zc_tailsource_")]
+    assert [cell.name for cell in tails] == ["zc_tailsource_nx2_w1p2_l1p12_units2"]
+    children = {layout.cell(index).name for index in tails[0].each_child_cell()}
+    assert "npn13G2_nx2" in children
+    placed = [instance for instance in top.each_inst() if instance.cell.name == tails[0].name]
+    assert len(placed) == 2
+
+
+def test_load_named_with_its_device(layout):
+    assert layout.cell("zc_loadpair_devicerppd_w1p2_l1p12_spacing5p8") is not None
+
+
+def test_plain_cell_names(layout):
+    assert [cell.name for cell in layout.each_cell() if "$" in cell.name] == []
+
+
+# the two speed layout rules
+
+@pytest.fixture(scope="module")
+def cores(t):
+    case = template.case(NAME)
+    master = LatchCore(case, t.keepout + zc_dff_x1.FIRST_TAP_INSET)
+    slave = LatchCore(case, master.right + pdk.rule("pSD_b") + 2 * zc_dff_x1.TAP_PSD_OVERHANG)
+    return master, slave
+
+
+@pytest.fixture(scope="module")
+def traced(dff_gds):
+    return nets.connectivity(dff_gds, NAME)
+
+
+def net_of(traced, name, x, y):
+    l2n, layers, _ = traced
+    net = l2n.probe_net(layers["Metal2"], db.DPoint(x, y))
+    assert net is not None, f"no Metal2 at ({x}, {y}) for {name}"
+    return net
+
+
+def neighbour_runs(traced, first, second, t, allowed=lambda box: False):
+    """Stretches of one pitch or more where no third wire fits between the two nets on Metal2 or Metal3."""
+    l2n, layers, _ = traced
+    dbu = 0.001
+    runs = []
+    for metal, wire in (("Metal2", t.track_width), ("Metal3", LANE)):
+        gap = int(round((2 * pdk.rule("Mn_b") + wire) / dbu))
+        one = l2n.shapes_of_net(first, layers[metal], True)
+        other = l2n.shapes_of_net(second, layers[metal], True)
+        for edges in one.separation_check(other, gap, False, db.Metrics.Projection, None, None).each():
+            length = min(edges.first.length(), edges.second.length()) * dbu
+            box = edges.bbox().to_dtype(dbu)
+            if length >= t.pitch - 1e-6 and not allowed(box):
+                runs.append((metal, round(length, 3), round(box.center().x, 3), round(box.center().y, 3)))
+    return runs
+
+
+def test_master_outputs_reach_the_slave(traced, cores, t):
+    master, slave = cores
+    between = (master.right + slave.left) / 2
+    for track, lane in zip(zc_dff_x1.MASTER_TRACKS, (slave.c0, slave.c1)):
+        y = t.track_y(track)
+        assert net_of(traced, "M", between, y).cluster_id == net_of(traced, "M", master.middle, y).cluster_id
+        assert net_of(traced, "M", lane - 1.0, y).cluster_id == net_of(traced, "M", between, y).cluster_id
+
+
+def test_master_outputs_never_neighbours(traced, cores, t):
+    master, slave = cores
+    between = (master.right + slave.left) / 2
+    m, m_n = (net_of(traced, name, between, t.track_y(track))
+              for name, track in zip(("M", "M_N"), zc_dff_x1.MASTER_TRACKS))
+    assert m.cluster_id != m_n.cluster_id
+    assert neighbour_runs(traced, m, m_n, t) == []
+
+
+def test_outputs_neighbours_only_at_the_edge(traced, layout, outline, t):
+    l2n, layers, labels = traced
+    found = {}
+    for name in ("Q", "Q_N"):
+        spots = [(x, y) for label, metal, x, y in labels if label == name and metal == "Metal2"]
+        assert spots, f"no Metal2 pin label {name}"
+        found[name] = l2n.probe_net(layers["Metal2"], db.DPoint(*spots[0]))
+    width = outline.width() * layout.dbu
+    window = t.keepout + LANE / 2 + t.track_width / 2
+    assert neighbour_runs(traced, found["Q"], found["Q_N"], t, lambda box: box.left >= width - window - 1e-6) == []
+
+
+
+def test_tracer_flags_the_clock_pair(traced, labels, t):
+    l2n, layers, _ = traced
+    ck, ck_n = (l2n.probe_net(layers["Metal2"], db.DPoint(0.2, t.track(track))) for track in ("clock", "clock_N"))
+    assert neighbour_runs(traced, ck, ck_n, t)

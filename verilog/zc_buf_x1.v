@@ -1,0 +1,14 @@
+// written by python -m zocal.characterise.verilog from lib/zocal_tt.lib; delays are its table values at 10 ps and 10 fF
+`timescale 1ps/1fs
+module zc_buf_x1 (A, A_N, Y, Y_N, VBIAS);
+  input A, A_N, VBIAS;
+  output Y, Y_N;
+
+  assign Y = A;
+  assign Y_N = ~A;
+
+  specify
+    (A => Y) = (5.182, 7.438);
+    (A => Y_N) = (5.427, 8.047);
+  endspecify
+endmodule

@@ -1,0 +1,17 @@
+// written by python -m zocal.characterise.verilog from lib/zocal_tt.lib; delays are its table values at 10 ps and 10 fF
+`timescale 1ps/1fs
+module zc_div2_x1 (CK, CK_N, Q, Q_N, TAP_IN, TAP_IN_N, VBIAS);
+  input CK, CK_N, TAP_IN, TAP_IN_N, VBIAS;
+  output Q, Q_N;
+  reg IQ;
+  initial IQ = 1'b0;
+
+  always @(posedge CK) IQ <= ~IQ;
+  assign Q = IQ;
+  assign Q_N = ~IQ;
+
+  specify
+    (posedge CK => (Q +: ~IQ)) = (10.77, 12.27);
+    (posedge CK => (Q_N -: ~IQ)) = (10.66, 13.55);
+  endspecify
+endmodule

@@ -1,6 +1,6 @@
 # Zocal
 
-Zocal is a library of current-mode logic (CML) slices for IHP SG13G2, drawn on the kit's npn13G2 HBTs and rppd resistors. Every slice has the same height, rails and Metal2 track grid, so slices abut into a row. The first cell is `zc_latch_x1`. The divide-by-2/4/8 prescaler and the other cells of the plan follow.
+Zocal is a library of current-mode logic (CML) slices for IHP SG13G2, drawn on the kit's npn13G2 HBTs and rppd resistors. Every slice has the same height, rails and Metal2 track grid, so slices abut into a row. The cells drawn so far are the D latch `zc_latch_x1`, the flip-flop `zc_dff_x1`, the divide-by-2 `zc_div2_x1`, the buffer `zc_buf_x1` and the empty slice `zc_slice_empty`, with the primitives they are built from. The bias reference, the divide-by-2/4/8 prescaler and the other cells of the plan follow.
 
 ## Set-up
 
@@ -25,15 +25,18 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `tech/metal.toml` | the kit's metal sheet resistances and current limits used by the rail check |
 | `zocal/pdk.py` | finds the kit, loads its SG13_dev PCells, reads its layer map |
 | `zocal/pcells/` | the `Zocal` PCell library (`klayout.db.PCellDeclarationHelper`) |
-| `zocal/slice.py` | the slice routines: rails, tap strip and columns, tracks, edge pins, Metal3 lanes |
-| `zocal/cells/` | one generator per cell, assembled with gdsfactory |
+| `zocal/frame.py` | the rails, the VEE tap strip and tap columns and the guard ties, shared by slices and the end cap |
+| `zocal/slice.py` | the slice routines: tracks, edge pins, Metal3 lanes, and the frame drawn through `zocal/frame.py` |
+| `zocal/cells/` | one generator per cell, assembled with gdsfactory, and the latch core that the latch, flip-flop and divider share |
 | `zocal/arrays.py` | abutment arrays and their schematics, composed from `tests/cases/junctions.toml` |
+| `zocal/array_benches.py` | writes the array testbenches `benches/array_*.sp` from one table |
 | `zocal/sweep.py` | the sweep sheet `zc_sweep` with every grid point of `tests/cases/sweep.toml`, and its schematic |
 | `zocal/checks/rails.py` | the rail check: current share and density per layer, vias per rail |
 | `zocal/checks/swing.py` | measured swing against tail current times the hand-computed load, within 10% |
 | `zocal/checks/nets.py` | traces the metal of a slice for its VEE guard tracks, which signoff does not judge |
 | `zocal/checks/hbt.py` | the HBT-limit check: every HBT's terminal voltages and currents from a bench run against `tech/hbt_limits.toml` |
 | `zocal/checks/density.py` | the rppd current-density check, 1.2 mA/µm of drawn width |
+| `zocal/checks/coupling.py` | the coupling check: clock and switching wires against both wires of each pair on the extracted netlist, and output pairs traced for neighbouring tracks in the GDS |
 | `zocal/characterise/` | the characteriser (ngspice on the netlist from `signoff extract`), and the Liberty, Verilog and datasheet writers |
 | `tech/characterise.toml` | thresholds, table grids and search settings of the characteriser |
 | `lib/` | Liberty at tt, ss and ff, written by the characteriser, committed and compared with each rebuild |
@@ -53,7 +56,8 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 |---|---|
 | `gds` | writes `build/gds/CELL.gds` for every cell |
 | `lef` | writes `build/lef/CELL.lef` with Magic's `lef write` |
-| `arrays` | writes the abutment arrays, the sweep sheet and their schematics to `build/` |
+| `arrays` | writes the abutment arrays, the sweep sheet and their schematics to `build/`, and names the arrays that wait for a slice |
+| `array-benches` | regenerates the committed array testbenches `benches/array_*.sp` |
 | `views` | all of the above |
 | `extract` | `signoff extract` of every characterised cell into `build/extracted/` |
 | `characterise` | the ngspice runs of the characteriser, `JOBS` at a time (default: the number of cores) |
@@ -66,7 +70,9 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `signoff` | `signoff run` on `signoff/zocal.toml` and `signoff/arrays.toml`, whole, then both verdicts |
 | `swing` | the swing check on the figures of that run |
 | `hbt-study` | the HBT-limit check on the extracted latch with V_RE forced to 0.56 V (passes) and 0.50 V (must be flagged) |
-| `divider-study` | two extracted latches as a divider at tt, whose top clock must agree with the latch's toggle rate within a factor of 1.5 |
+| `coupling` | the coupling check on every cell whose case table has a `[coupling]` table; a cell's misses are held open only by a row `coupling:CELL` in `signoff/pending` |
+| `divider-study` | two extracted latches as a divider: top input frequency at tt and ss with at least 200 mV on Q, and a top clock that must agree with the latch's toggle rate within a factor of 1.5 |
+| `div2-study` | zc_div2_x1 driven by zc_buf_x1 at the top frequency of the sign-off run and 1 GHz above it, judged over 20 output periods: it must divide at the top and fail above it |
 | `pytest` | the unit tests alone |
 
 GDS, extracted netlists and simulation output stay in `build/` and are never committed. The committed LEF and Liberty files are rebuilt by every run and compared by `signoff` (`[[rebuilt]]`), and a test compares `verilog/` with the generator's output on the committed Liberty.
