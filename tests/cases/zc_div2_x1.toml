@@ -52,7 +52,8 @@ fall = "CK=0 TAP_IN=0; CK=1; CK=0; CK=1"
 # datasheet rows: quantity, spec row of the sign-off run, unit
 [datasheet]
 rows = [
-  ["single-ended swing of Q and Q_N", "div2_swing", "mV"],
+  ["single-ended swing of Q and Q_N", "div2_q_swing", "mV"],
+  ["single-ended swing of the slave outputs S and S_N", "div2_swing", "mV"],
   ["tail current, each latch", "div2_tail_current", "mA"],
   ["CK to Q delay", "div2_ck_q_delay", "ps"],
   ["top input frequency, Q swing at least 200 mV", { tt = "div2_top_frequency_tt", ss = "div2_top_frequency" }, "GHz"],

@@ -8,10 +8,10 @@ D latch, transparent while CK is high; Q follows D while CK is high and holds wh
 
 | pin | direction | level class | track, edge | capacitance at tt (fF) |
 |---|---|---|---|---|
-| D | input | L0 | data, left | 9.302 |
-| D_N | input | L0 | data, left | 11.58 |
-| CK | input | L1 | clock, left and right | 19.62 |
-| CK_N | input | L1 | clock, left and right | 17.25 |
+| D | input | L0 | data, left | 8.751 |
+| D_N | input | L0 | data, left | 9.243 |
+| CK | input | L1 | clock, left and right | 19.42 |
+| CK_N | input | L1 | clock, left and right | 18.91 |
 | Q | output | L0 | data, right |  |
 | Q_N | output | L0 | data, right |  |
 | VBIAS | input | bias | VBIAS, left and right |  |
@@ -24,14 +24,14 @@ D latch, transparent while CK is high; Q follows D while CK is high and holds wh
 |---|---|---|---|---|
 | single-ended swing of Q and Q_N | mV | 297.1 | 292.8 | 298.6 |
 | tail current | mA | 1.001 | 0.9256 | 1.083 |
-| CK to Q delay, a latch of the same kind as load | ps | 9.518 | 11.98 | 7.825 |
-| top toggle rate of D, Q at 80% of its swing | Gb/s | 36.04 | 30.59 | 42.7 |
+| CK to Q delay, a latch of the same kind as load | ps | 7.795 | 10.02 | 6.195 |
+| top toggle rate of D, Q at 80% of its swing | Gb/s | 45.72 | 36.64 | 55.41 |
 | supply current, static | mA | 0.9982 | 0.9171 | 1.082 |
-| CK to Q delay, Liberty at 10 ps and 10 fF, slower edge | ps | 9.658 | 12.1 | 8.055 |
+| CK to Q delay, Liberty at 10 ps and 10 fF, slower edge | ps | 8.886 | 11.21 | 7.179 |
 
 ## Source of the figures
 
-The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit 775b97d, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
+The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit 77222eb-dirty, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
 
 Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits are rows of the same sign-off run and are not repeated on this page.
 
