@@ -418,15 +418,19 @@ that work was simulated and checked.
      - fix or reason for none
      - test or run that covers it
    * - 37
-     - The drawn latch divided only to 47.5 GHz at tt and 35 GHz at ss
-       (extracted, ideal sine clock, 200 mV on Q). Q and Q_N ran on
-       neighbouring tracks and lanes (4.12 fF between them), and the CK lane
-       ran beside the D_N lane only (2.71 fF against 0.05 fF to D).
+     - The drawn latch divided only to 47.5 GHz at tt and 35 GHz at ss in the
+       plan's speed study (extracted, ideal sine clock, 200 mV on Q). Q and
+       Q_N ran on neighbouring tracks and lanes (4.12 fF between them), and
+       the CK lane ran beside the D_N lane only (2.71 fF against 0.05 fF to
+       D). ``studies/latch_divider/run.py`` on that layout, in a working copy
+       of commit 7485cc0 whose output is not kept, gave 50 and 37.5 GHz on its
+       2.5 GHz grid.
      - serious
      - The latch was redrawn on a shared latch core. Q runs above the upper
        HBT row and Q_N below it, and the clock lanes rise beside the middle
        tap column. Q to Q_N fell to 0.59 fF and CK to D and D_N to 0.085 and
-       0.100 fF, and the divider reached 65 GHz at tt and 47.5 GHz at ss.
+       0.100 fF (``make coupling`` on commit 77222eb), and the divider reached
+       65 GHz at tt and 47.5 GHz at ss (``studies/latch_divider/results.md``).
      - ``make coupling`` (``zocal/checks/coupling.py``, with
        ``tests/test_coupling.py`` just past 20% and 0.5 fF in both orders),
        and ``make divider-study`` at tt and ss
@@ -467,13 +471,13 @@ that work was simulated and checked.
        pairs' own coupling (11.9 fF for CK, 9.6 fF for TAP_IN) loads the
        buffer twice.
      - serious
-     - Each bus wire runs alone inside the cell. The divider then reaches
-       31.5 GHz at ss and 44.0 GHz at tt, but the coupling check reports 13
-       misses of the second layout rule (CK_N 2.03 fF to TAP_IN against
-       0.43 fF to TAP_IN_N is the largest).
+     - Inside the cell CK and CK_N run on tracks 30 and 26, TAP_IN and
+       TAP_IN_N on the outermost local tracks 44 and 5, and a VEE track
+       lies between TAP_IN and the feedback. The coupling check passes in
+       every item, and the divider reaches 31.5 GHz at ss and 43.5 GHz at
+       tt.
      - Row ``div2_top_frequency`` of ``signoff run signoff/zocal.toml``,
-       ``make div2-study``, and ``make coupling`` with the open row
-       ``coupling:zc_div2_x1``
+       ``make div2-study`` and ``make coupling``
    * - 42
      - The HBT check found the tail of a device by following its emitter
        down, and stopped on an emitter follower, whose emitter reaches no

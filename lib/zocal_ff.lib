@@ -782,25 +782,25 @@ library (zocal_ff) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 30.12;
+      capacitance : 29.07;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 29.15;
+      capacitance : 27.82;
     }
     pin (TAP_IN) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 9.468;
+      capacitance : 13.65;
     }
     pin (TAP_IN_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 12.6;
+      capacitance : 12.54;
     }
     pin (VBIAS) {
       direction : input;
@@ -816,34 +816,34 @@ library (zocal_ff) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "7.768, 7.919, 8.161, 8.632, 9.576", \
-            "8.48, 8.615, 8.847, 9.331, 10.28", \
-            "9.016, 9.166, 9.412, 9.903, 10.87", \
-            "9.977, 10.14, 10.4, 10.89, 11.83"\
+            "7.967, 8.11, 8.338, 8.79, 9.708", \
+            "8.803, 8.924, 9.124, 9.559, 10.47", \
+            "9.266, 9.407, 9.635, 10.11, 11.06", \
+            "10.21, 10.37, 10.63, 11.11, 12.03"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "14.02, 14, 14, 14.04, 14.18", \
-            "13.98, 14, 14.05, 14.22, 14.54", \
-            "15.21, 15.22, 15.24, 15.3, 15.52", \
-            "16.3, 16.31, 16.32, 16.37, 16.56"\
+            "14.49, 14.47, 14.48, 14.53, 14.69", \
+            "14.39, 14.42, 14.48, 14.66, 15.03", \
+            "15.69, 15.69, 15.71, 15.8, 16.02", \
+            "16.77, 16.77, 16.79, 16.85, 17.04"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "8.476, 8.755, 9.336, 10.63, 13.68", \
-            "8.777, 9.05, 9.578, 10.8, 13.84", \
-            "9.759, 10, 10.46, 11.49, 14.04", \
-            "10.51, 10.72, 11.08, 11.92, 13.96"\
+            "8.564, 8.861, 9.436, 10.76, 13.86", \
+            "8.823, 9.105, 9.64, 10.9, 14.01", \
+            "9.827, 10.08, 10.53, 11.59, 14.19", \
+            "10.62, 10.83, 11.19, 12.04, 14.1"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.15, 10.08, 9.998, 10.08, 12.02", \
-            "8.766, 8.697, 8.649, 9.073, 11.69", \
-            "8.377, 8.377, 8.43, 8.856, 11.23", \
-            "11.35, 11.33, 11.35, 11.53, 12.84"\
+            "10.44, 10.35, 10.24, 10.28, 12.16", \
+            "9.08, 9, 8.908, 9.26, 11.84", \
+            "8.471, 8.461, 8.501, 8.913, 11.33", \
+            "11.49, 11.48, 11.49, 11.67, 12.96"\
           );
         }
       }
@@ -851,18 +851,18 @@ library (zocal_ff) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-26.47, -62.66, -122.9, -243.2, -483.4", \
-            "-26.32, -62.36, -122.4, -242.6, -482.6", \
-            "-26.87, -62.93, -123, -243, -482.8", \
-            "-27.04, -63.11, -123.2, -243.4, -483.4"\
+            "-27.05, -63.25, -123.5, -243.9, -484", \
+            "-26.92, -62.96, -123, -243.2, -483.2", \
+            "-27.47, -63.54, -123.6, -243.7, -483.5", \
+            "-27.63, -63.7, -123.8, -244, -484"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-24.46, -60.65, -120.9, -241.2, -481.3", \
-            "-24.35, -60.39, -120.5, -240.6, -480.6", \
-            "-24.9, -60.96, -121, -241.1, -480.9", \
-            "-25.1, -61.16, -121.3, -241.4, -481.5"\
+            "-22.95, -59.14, -119.4, -239.7, -479.8", \
+            "-22.83, -58.87, -118.9, -239, -479", \
+            "-23.38, -59.44, -119.5, -239.6, -479.4", \
+            "-23.57, -59.64, -119.7, -239.9, -480"\
           );
         }
       }
@@ -878,34 +878,34 @@ library (zocal_ff) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "7.761, 7.916, 8.156, 8.612, 9.528", \
-            "8.356, 8.503, 8.741, 9.221, 10.16", \
-            "8.725, 8.88, 9.143, 9.644, 10.61", \
-            "9.539, 9.701, 9.964, 10.47, 11.41"\
+            "8.078, 8.236, 8.472, 8.921, 9.805", \
+            "8.818, 8.959, 9.175, 9.608, 10.49", \
+            "9.048, 9.204, 9.453, 9.934, 10.88", \
+            "9.808, 9.969, 10.23, 10.73, 11.66"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "13.59, 13.58, 13.59, 13.65, 13.85", \
-            "13.61, 13.64, 13.7, 13.86, 14.22", \
-            "14.63, 14.62, 14.65, 14.74, 14.97", \
-            "15.43, 15.44, 15.46, 15.54, 15.79"\
+            "14.11, 14.1, 14.1, 14.19, 14.38", \
+            "14.08, 14.09, 14.15, 14.34, 14.71", \
+            "15.22, 15.21, 15.23, 15.31, 15.53", \
+            "15.89, 15.89, 15.92, 16.01, 16.25"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "10.14, 10.4, 10.91, 12.14, 15.1", \
-            "10.08, 10.38, 10.93, 12.26, 15.38", \
-            "11.09, 11.36, 11.83, 12.97, 15.75", \
-            "11.86, 12.07, 12.48, 13.43, 15.77"\
+            "10.18, 10.42, 10.92, 12.13, 15.1", \
+            "10.06, 10.36, 10.89, 12.23, 15.38", \
+            "11.11, 11.36, 11.82, 12.96, 15.77", \
+            "11.93, 12.14, 12.54, 13.47, 15.81"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "10.34, 10.27, 10.18, 10.25, 12.14", \
-            "9.348, 9.283, 9.198, 9.468, 11.87", \
-            "8.105, 8.087, 8.11, 8.588, 11.3", \
-            "10.56, 10.54, 10.53, 10.73, 12.27"\
+            "10.64, 10.57, 10.47, 10.46, 12.17", \
+            "9.708, 9.634, 9.515, 9.658, 11.89", \
+            "8.235, 8.202, 8.201, 8.608, 11.26", \
+            "10.77, 10.75, 10.72, 10.86, 12.3"\
           );
         }
       }
@@ -913,18 +913,18 @@ library (zocal_ff) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-24.46, -60.65, -120.9, -241.2, -481.3", \
-            "-24.35, -60.39, -120.5, -240.6, -480.6", \
-            "-24.9, -60.96, -121, -241.1, -480.9", \
-            "-25.1, -61.16, -121.3, -241.4, -481.5"\
+            "-22.95, -59.14, -119.4, -239.7, -479.8", \
+            "-22.83, -58.87, -118.9, -239, -479", \
+            "-23.38, -59.44, -119.5, -239.6, -479.4", \
+            "-23.57, -59.64, -119.7, -239.9, -480"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-26.47, -62.66, -122.9, -243.2, -483.4", \
-            "-26.32, -62.36, -122.4, -242.6, -482.6", \
-            "-26.87, -62.93, -123, -243, -482.8", \
-            "-27.04, -63.11, -123.2, -243.4, -483.4"\
+            "-27.05, -63.25, -123.5, -243.9, -484", \
+            "-26.92, -62.96, -123, -243.2, -483.2", \
+            "-27.47, -63.54, -123.6, -243.7, -483.5", \
+            "-27.63, -63.7, -123.8, -244, -484"\
           );
         }
       }

@@ -760,11 +760,11 @@ library (zocal_ss) {
     }
     leakage_power () {
       when : "CK & !TAP_IN";
-      value : 9628.89;
+      value : 9628.9;
     }
     leakage_power () {
       when : "CK & TAP_IN";
-      value : 9628.85;
+      value : 9628.86;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -782,25 +782,25 @@ library (zocal_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 34.3;
+      capacitance : 33.25;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 33.67;
+      capacitance : 32.33;
     }
     pin (TAP_IN) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 9.468;
+      capacitance : 13.65;
     }
     pin (TAP_IN_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 12.6;
+      capacitance : 12.54;
     }
     pin (VBIAS) {
       direction : input;
@@ -816,34 +816,34 @@ library (zocal_ss) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "11.6, 11.88, 12.36, 13.31, 15.11", \
-            "12.59, 12.85, 13.28, 14.14, 15.81", \
-            "13.4, 13.67, 14.14, 15.05, 16.8", \
-            "14.44, 14.73, 15.21, 16.11, 17.8"\
+            "11.84, 12.11, 12.56, 13.48, 15.26", \
+            "12.93, 13.16, 13.56, 14.38, 16.01", \
+            "13.78, 14.04, 14.47, 15.35, 17.06", \
+            "14.77, 15.06, 15.53, 16.41, 18.07"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "19.46, 19.43, 19.43, 19.55, 20.15", \
-            "20.12, 20.16, 20.24, 20.44, 21.05", \
-            "21.45, 21.49, 21.62, 21.88, 22.47", \
-            "24.52, 24.54, 24.59, 24.76, 25.24"\
+            "20.1, 20.08, 20.09, 20.23, 20.8", \
+            "20.71, 20.74, 20.84, 21.08, 21.68", \
+            "21.94, 21.99, 22.14, 22.44, 23.05", \
+            "25.09, 25.1, 25.17, 25.34, 25.82"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "15.3, 15.79, 16.69, 18.68, 22.88", \
-            "14.86, 15.4, 16.35, 18.38, 22.67", \
-            "15.63, 16.09, 16.89, 18.65, 22.56", \
-            "16.41, 16.81, 17.52, 19.06, 22.44"\
+            "15.43, 15.93, 16.85, 18.87, 23.13", \
+            "14.97, 15.51, 16.48, 18.54, 22.9", \
+            "15.7, 16.17, 16.99, 18.77, 22.76", \
+            "16.54, 16.94, 17.66, 19.21, 22.62"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "13.97, 13.92, 13.95, 14.72, 18.25", \
-            "13.31, 13.27, 13.37, 14.32, 18.06", \
-            "11.13, 11.25, 11.66, 13.1, 17.42", \
-            "15.24, 15.27, 15.41, 16.07, 18.7"\
+            "14.2, 14.13, 14.15, 14.89, 18.39", \
+            "13.6, 13.54, 13.62, 14.52, 18.24", \
+            "11.33, 11.41, 11.81, 13.28, 17.62", \
+            "15.38, 15.41, 15.55, 16.19, 18.83"\
           );
         }
       }
@@ -851,18 +851,18 @@ library (zocal_ss) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-20.35, -49.85, -98.98, -197.1, -393.2", \
-            "-20.03, -49.55, -98.72, -197, -393.1", \
-            "-20.24, -49.71, -98.81, -197, -393.1", \
-            "-20.51, -50, -99.12, -197.3, -393.5"\
+            "-20.91, -50.42, -99.56, -197.7, -393.7", \
+            "-20.56, -50.08, -99.26, -197.5, -393.7", \
+            "-20.78, -50.25, -99.36, -197.5, -393.6", \
+            "-21.05, -50.54, -99.67, -197.9, -394.1"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-20.28, -49.78, -98.91, -197.1, -393.1", \
-            "-19.94, -49.46, -98.63, -196.9, -393", \
-            "-20.16, -49.63, -98.73, -196.9, -393", \
-            "-20.47, -49.95, -99.07, -197.3, -393.4"\
+            "-18.94, -48.44, -97.57, -195.7, -391.7", \
+            "-18.57, -48.09, -97.26, -195.5, -391.7", \
+            "-18.79, -48.26, -97.36, -195.5, -391.6", \
+            "-19.1, -48.58, -97.7, -195.9, -392.1"\
           );
         }
       }
@@ -878,34 +878,34 @@ library (zocal_ss) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "11.51, 11.79, 12.26, 13.2, 15", \
-            "12.44, 12.69, 13.12, 13.98, 15.65", \
-            "13.14, 13.42, 13.88, 14.79, 16.54", \
-            "14.09, 14.39, 14.86, 15.77, 17.44"\
+            "11.88, 12.14, 12.58, 13.48, 15.26", \
+            "12.89, 13.13, 13.53, 14.34, 15.96", \
+            "13.61, 13.87, 14.31, 15.19, 16.9", \
+            "14.46, 14.75, 15.22, 16.11, 17.76"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "19.21, 19.19, 19.22, 19.38, 20.01", \
-            "19.87, 19.9, 20.01, 20.24, 20.87", \
-            "21.28, 21.32, 21.44, 21.69, 22.28", \
-            "24.16, 24.18, 24.24, 24.42, 24.92"\
+            "19.92, 19.91, 19.94, 20.11, 20.68", \
+            "20.51, 20.55, 20.65, 20.91, 21.52", \
+            "21.81, 21.88, 22, 22.29, 22.88", \
+            "24.79, 24.81, 24.86, 25.04, 25.53"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "16.22, 16.7, 17.62, 19.61, 23.85", \
-            "15.81, 16.35, 17.3, 19.34, 23.65", \
-            "16.43, 16.9, 17.74, 19.55, 23.6", \
-            "17.3, 17.71, 18.44, 20.03, 23.52"\
+            "16.23, 16.7, 17.6, 19.6, 23.87", \
+            "15.79, 16.32, 17.26, 19.31, 23.66", \
+            "16.39, 16.85, 17.69, 19.51, 23.6", \
+            "17.34, 17.75, 18.47, 20.06, 23.56"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "14.2, 14.14, 14.17, 14.93, 18.45", \
-            "13.74, 13.69, 13.77, 14.66, 18.33", \
-            "11.5, 11.57, 11.95, 13.4, 17.71", \
-            "15.08, 15.11, 15.24, 15.9, 18.61"\
+            "14.53, 14.45, 14.43, 15.06, 18.45", \
+            "14.13, 14.06, 14.07, 14.81, 18.35", \
+            "11.8, 11.84, 12.12, 13.48, 17.72", \
+            "15.28, 15.3, 15.39, 15.99, 18.62"\
           );
         }
       }
@@ -913,18 +913,18 @@ library (zocal_ss) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-20.28, -49.78, -98.91, -197.1, -393.1", \
-            "-19.94, -49.46, -98.63, -196.9, -393", \
-            "-20.16, -49.63, -98.73, -196.9, -393", \
-            "-20.47, -49.95, -99.07, -197.3, -393.4"\
+            "-18.94, -48.44, -97.57, -195.7, -391.7", \
+            "-18.57, -48.09, -97.26, -195.5, -391.7", \
+            "-18.79, -48.26, -97.36, -195.5, -391.6", \
+            "-19.1, -48.58, -97.7, -195.9, -392.1"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-20.35, -49.85, -98.98, -197.1, -393.2", \
-            "-20.03, -49.55, -98.72, -197, -393.1", \
-            "-20.24, -49.71, -98.81, -197, -393.1", \
-            "-20.51, -50, -99.12, -197.3, -393.5"\
+            "-20.91, -50.42, -99.56, -197.7, -393.7", \
+            "-20.56, -50.08, -99.26, -197.5, -393.7", \
+            "-20.78, -50.25, -99.36, -197.5, -393.6", \
+            "-21.05, -50.54, -99.67, -197.9, -394.1"\
           );
         }
       }

@@ -782,25 +782,25 @@ library (zocal_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 32.08;
+      capacitance : 31.02;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 31.25;
+      capacitance : 29.92;
     }
     pin (TAP_IN) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 9.468;
+      capacitance : 13.65;
     }
     pin (TAP_IN_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 12.6;
+      capacitance : 12.54;
     }
     pin (VBIAS) {
       direction : input;
@@ -816,34 +816,34 @@ library (zocal_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "9.357, 9.557, 9.898, 10.57, 11.88", \
-            "10.28, 10.46, 10.77, 11.39, 12.63", \
-            "10.85, 11.06, 11.39, 12.07, 13.37", \
-            "11.89, 12.11, 12.46, 13.12, 14.38"\
+            "9.57, 9.763, 10.09, 10.73, 12.02", \
+            "10.61, 10.78, 11.05, 11.63, 12.82", \
+            "11.16, 11.35, 11.66, 12.31, 13.59", \
+            "12.17, 12.39, 12.73, 13.39, 14.62"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "16.47, 16.44, 16.43, 16.47, 16.76", \
-            "16.69, 16.7, 16.82, 16.99, 17.42", \
-            "17.94, 17.96, 18.02, 18.18, 18.55", \
-            "19.84, 19.84, 19.88, 19.97, 20.28"\
+            "17, 16.99, 16.99, 17.06, 17.33", \
+            "17.18, 17.2, 17.3, 17.53, 17.97", \
+            "18.39, 18.42, 18.48, 18.68, 19.07", \
+            "20.35, 20.36, 20.4, 20.5, 20.8"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "11.28, 11.64, 12.36, 13.96, 17.51", \
-            "11.14, 11.54, 12.27, 13.88, 17.53", \
-            "12.21, 12.55, 13.16, 14.51, 17.65", \
-            "12.95, 13.24, 13.75, 14.9, 17.55"\
+            "11.4, 11.77, 12.49, 14.12, 17.72", \
+            "11.21, 11.61, 12.36, 14.02, 17.73", \
+            "12.29, 12.62, 13.24, 14.62, 17.82", \
+            "13.07, 13.36, 13.88, 15.03, 17.71"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "11.87, 11.78, 11.74, 12.09, 14.75", \
-            "10.68, 10.63, 10.64, 11.3, 14.44", \
-            "9.271, 9.293, 9.491, 10.36, 13.82", \
-            "13.07, 13.08, 13.13, 13.5, 15.42"\
+            "12.12, 12.04, 11.96, 12.27, 14.9", \
+            "11, 10.93, 10.9, 11.52, 14.62", \
+            "9.344, 9.357, 9.56, 10.46, 13.99", \
+            "13.22, 13.22, 13.27, 13.64, 15.54"\
           );
         }
       }
@@ -851,18 +851,18 @@ library (zocal_tt) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-23.58, -56.35, -110.9, -219.9, -437.4", \
-            "-23.23, -55.94, -110.5, -219.4, -437", \
-            "-23.67, -56.36, -110.8, -219.6, -437", \
-            "-23.89, -56.59, -111.1, -220, -437.6"\
+            "-24.15, -56.93, -111.5, -220.5, -438", \
+            "-23.8, -56.51, -111, -220, -437.6", \
+            "-24.25, -56.94, -111.4, -220.2, -437.6", \
+            "-24.46, -57.16, -111.7, -220.6, -438.2"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-22.44, -55.21, -109.8, -218.7, -436.2", \
-            "-22.11, -54.82, -109.3, -218.3, -435.9", \
-            "-22.56, -55.24, -109.7, -218.5, -435.9", \
-            "-22.81, -55.51, -110, -218.9, -436.5"\
+            "-21.01, -53.79, -108.4, -217.3, -434.8", \
+            "-20.65, -53.36, -107.9, -216.8, -434.4", \
+            "-21.11, -53.79, -108.2, -217.1, -434.5", \
+            "-21.36, -54.05, -108.5, -217.5, -435.1"\
           );
         }
       }
@@ -878,34 +878,34 @@ library (zocal_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "9.354, 9.553, 9.884, 10.54, 11.82", \
-            "10.17, 10.35, 10.66, 11.28, 12.5", \
-            "10.6, 10.81, 11.15, 11.83, 13.12", \
-            "11.48, 11.7, 12.06, 12.73, 13.98"\
+            "9.694, 9.9, 10.22, 10.84, 12.1", \
+            "10.64, 10.82, 11.1, 11.67, 12.83", \
+            "10.99, 11.19, 11.52, 12.17, 13.44", \
+            "11.8, 12.01, 12.37, 13.03, 14.27"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "16.08, 16.07, 16.07, 16.16, 16.49", \
-            "16.34, 16.36, 16.46, 16.67, 17.13", \
-            "17.56, 17.59, 17.63, 17.78, 18.14", \
-            "19.14, 19.14, 19.18, 19.29, 19.63"\
+            "16.68, 16.67, 16.69, 16.79, 17.09", \
+            "16.86, 16.89, 17, 17.25, 17.7", \
+            "18.08, 18.11, 18.18, 18.34, 18.71", \
+            "19.68, 19.69, 19.72, 19.83, 20.16"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "12.64, 13.02, 13.7, 15.28, 18.82", \
-            "12.4, 12.78, 13.55, 15.21, 18.88", \
-            "13.36, 13.71, 14.36, 15.79, 19.11", \
-            "14.14, 14.45, 15, 16.24, 19.1"\
+            "12.66, 13.03, 13.69, 15.27, 18.82", \
+            "12.37, 12.75, 13.51, 15.17, 18.87", \
+            "13.35, 13.69, 14.33, 15.77, 19.12", \
+            "14.2, 14.5, 15.04, 16.27, 19.15"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "11.98, 11.91, 11.85, 12.21, 14.86", \
-            "11.21, 11.14, 11.12, 11.68, 14.67", \
-            "9.132, 9.169, 9.377, 10.38, 14.01", \
-            "12.48, 12.47, 12.51, 12.91, 15.01"\
+            "12.3, 12.21, 12.12, 12.38, 14.88", \
+            "11.58, 11.51, 11.44, 11.84, 14.69", \
+            "9.268, 9.307, 9.456, 10.4, 13.99", \
+            "12.69, 12.66, 12.69, 13.03, 15.03"\
           );
         }
       }
@@ -913,18 +913,18 @@ library (zocal_tt) {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-            "-22.44, -55.21, -109.8, -218.7, -436.2", \
-            "-22.11, -54.82, -109.3, -218.3, -435.9", \
-            "-22.56, -55.24, -109.7, -218.5, -435.9", \
-            "-22.81, -55.51, -110, -218.9, -436.5"\
+            "-21.01, -53.79, -108.4, -217.3, -434.8", \
+            "-20.65, -53.36, -107.9, -216.8, -434.4", \
+            "-21.11, -53.79, -108.2, -217.1, -434.5", \
+            "-21.36, -54.05, -108.5, -217.5, -435.1"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-23.58, -56.35, -110.9, -219.9, -437.4", \
-            "-23.23, -55.94, -110.5, -219.4, -437", \
-            "-23.67, -56.36, -110.8, -219.6, -437", \
-            "-23.89, -56.59, -111.1, -220, -437.6"\
+            "-24.15, -56.93, -111.5, -220.5, -438", \
+            "-23.8, -56.51, -111, -220, -437.6", \
+            "-24.25, -56.94, -111.4, -220.2, -437.6", \
+            "-24.46, -57.16, -111.7, -220.6, -438.2"\
           );
         }
       }

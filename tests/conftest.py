@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -8,6 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+
+# the shared slice checks hold asserts of their own, which pytest rewrites only in modules named before import
+pytest.register_assert_rewrite("slice_checks")
 
 
 def run_build(*arguments, env=None):
@@ -41,3 +45,12 @@ def dff_gds(tmp_path_factory):
 @pytest.fixture
 def build_cli():
     return run_build
+
+
+@pytest.fixture(scope="session")
+def low_vre_study():
+    """The low-V_RE study runner, which the HBT and density tests use to simulate the extracted latch."""
+    spec = importlib.util.spec_from_file_location("low_vre_run", ROOT / "studies/low_vre/run.py")
+    study = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(study)
+    return study

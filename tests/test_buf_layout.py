@@ -1,14 +1,15 @@
 import klayout.db as db
 import pytest
 
-from conftest import run_build
+from slice_checks import *
 from zocal import pdk, template
 
 NAME = "zc_buf_x1"
-RAILS = ("VCC", "VEE")
-PINS = {"A", "A_N", "Y", "Y_N", "VBIAS", "VCC", "VEE"}
-# Metal2 text and Metal2 pin
-METAL2_TEXT = [(10, 25), (10, 2)]
+PINS = {
+    "A": ("clock", {"left", "right"}), "A_N": ("clock_N", {"left", "right"}),
+    "Y": ("T1", {"right"}), "Y_N": ("T1_N", {"right"}),
+    "VBIAS": ("VBIAS", {"left", "right"}),
+}
 LANE_PITCH = 0.48
 # Y and Y_N meet the neighbouring T1 tracks only over the stretch from the Y_N lane to the right edge
 EDGE_STRETCH = 1.2
@@ -16,128 +17,14 @@ EPSILON = 1e-6
 
 
 @pytest.fixture(scope="module")
-def buf_gds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    result = run_build(NAME, "--out", folder)
-    assert result.returncode == 0, result.stderr
-    path = folder / f"{NAME}.gds"
-    assert path.is_file(), f"the build wrote no {path}"
-    return path
-
-
-@pytest.fixture(scope="module")
-def layout(buf_gds):
-    loaded = db.Layout()
-    loaded.read(str(buf_gds))
-    return loaded
-
-
-@pytest.fixture(scope="module")
-def top(layout):
-    cell = layout.cell(NAME)
-    assert cell is not None, f"no cell {NAME} in the GDS"
-    return cell
-
-
-@pytest.fixture(scope="module")
-def t():
-    return template.load()
-
-
-def nm(layout, value):
-    return int(round(value / layout.dbu))
-
-
-@pytest.fixture(scope="module")
-def outline(layout, top):
-    index = layout.find_layer(189, 4)
-    assert index is not None, "no prBoundary (189/4) layer in the GDS"
-    boxes = [shape.bbox() for shape in top.shapes(index).each()]
-    assert len(boxes) == 1, f"{len(boxes)} boundary shapes in {NAME}"
-    return boxes[0]
-
-
-@pytest.fixture(scope="module")
-def labels(layout, top):
-    found = set()
-    for number, datatype in METAL2_TEXT:
-        index = layout.find_layer(number, datatype)
-        if index is not None:
-            found |= {(shape.text.string, shape.text.x, shape.text.y)
-                      for shape in top.shapes(index).each() if shape.is_text()}
-    assert found, f"no Metal2 text labels in {NAME}"
-    return sorted(found)
-
-
-def positions(labels, name):
-    return [(x, y) for label, x, y in labels if label == name]
-
-
-# outline
-
-def test_single_top_cell(layout):
-    assert [cell.name for cell in layout.top_cells()] == [NAME]
-
-
-def test_height(layout, outline, t):
-    assert outline.bottom == 0
-    assert outline.height() == nm(layout, t.height) == 41580
-
-
-def test_rails_span_the_height(layout, top, t):
-    assert top.bbox().bottom == 0
-    assert top.bbox().top == nm(layout, t.height)
-
-
-def test_width_on_step(layout, outline, t):
-    assert outline.left == 0
-    assert outline.width() > 0
-    assert outline.width() % nm(layout, t.width_step) == 0
+def gds(tmp_path_factory):
+    return build_gds(NAME, tmp_path_factory)
 
 
 # pins
 
 def test_pin_names(labels):
-    assert {name for name, _, _ in labels} == PINS
-
-
-def test_labels_at_edges_or_rails(layout, outline, labels, t):
-    edges = {nm(layout, 0.2), outline.width() - nm(layout, 0.2)}
-    strap = nm(layout, t.strap_width)
-    rail_band = {"VEE": (0, strap), "VCC": (outline.top - strap, outline.top)}
-    for name, x, y in labels:
-        if name in RAILS:
-            assert rail_band[name][0] <= y <= rail_band[name][1], (name, x, y)
-        else:
-            assert x in edges, (name, x, y)
-
-
-def test_signal_labels_on_tracks(layout, labels, t):
-    for name, x, y in labels:
-        if name not in RAILS:
-            assert (y - nm(layout, t.first_centre)) % nm(layout, t.pitch) == 0, (name, x, y)
-
-
-@pytest.mark.parametrize("name, sides", [
-    ("A", {"left", "right"}), ("A_N", {"left", "right"}),
-    ("Y", {"right"}), ("Y_N", {"right"}),
-    ("VBIAS", {"left", "right"}),
-])
-def test_pin_sides(layout, outline, labels, name, sides):
-    side = {nm(layout, 0.2): "left", outline.width() - nm(layout, 0.2): "right"}
-    found = positions(labels, name)
-    assert sorted(side.get(x, x) for x, _ in found) == sorted(sides)
-
-
-@pytest.mark.parametrize("name, track", [
-    ("A", "clock"), ("A_N", "clock_N"),
-    ("Y", "T1"), ("Y_N", "T1_N"),
-    ("VBIAS", "VBIAS"),
-])
-def test_pins_on_template_tracks(layout, labels, t, name, track):
-    found = positions(labels, name)
-    assert found
-    assert {y for _, y in found} == {nm(layout, t.track(track))}
+    assert {name for name, _, _ in labels} == set(PINS) | set(RAILS)
 
 
 # tracks at the edges
@@ -231,19 +118,8 @@ def test_load_nodes_apart(nets, layout, top, t):
 
 # hierarchy
 
-@pytest.mark.parametrize("name", ["npn13G2_nx1", "npn13G2_nx2"])
-def test_hbt_placed_as_instance(layout, top, name):
-    cell = layout.cell(name)
-    assert cell is not None, f"no cell {name}"
-    assert cell.cell_index() in top.called_cells()
-
-
 def test_followers_from_the_case(layout):
     case = template.case(NAME, required={"follower.w": float, "follower.l": float})
     follower = case["follower"]
     names = [cell.name for cell in layout.each_cell() if cell.name.startswith("zc_emitterfollower_")]
     assert names == [f"zc_emitterfollower_nx1_w{follower['w']:g}_l{follower['l']:g}".replace(".", "p")]
-
-
-def test_plain_cell_names(layout):
-    assert [cell.name for cell in layout.each_cell() if "$" in cell.name] == []

@@ -1,4 +1,3 @@
-import importlib.util
 import re
 from pathlib import Path
 
@@ -8,10 +7,6 @@ from zocal.checks import density, hbt, swing
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests/fixtures/zc_latch_x1.extracted.spice"
-RUNNER = ROOT / "studies/low_vre/run.py"
-spec = importlib.util.spec_from_file_location("low_vre_run", RUNNER)
-study = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(study)
 
 NETLIST = """\
 .subckt zc_latch_x1 D D_N CK CK_N Q Q_N VBIAS VCC VEE
@@ -21,7 +16,8 @@ XB VCC Q_N VEE rppd l=1.12u w={width} b=0
 """
 DECK = "a latch\n.temp {temp}\nXDUT D D_N CK CK_N Q Q_N VBIAS VCC VEE zc_latch_x1\n.end\n"
 TT = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27, "res": "typ", "cap": "typ", "hbt": "typ"}
-TT_VBIAS = 1.442
+# the bench's replica tail holds V_RE here
+TT_VRE = 0.60
 
 
 def probe(name):
@@ -53,14 +49,6 @@ def test_just_past_the_limit(tmp_path, sign, per_um, ok):
     assert report.worst.time == pytest.approx(1e-12)
 
 
-def test_cell_taken_from_the_deck(tmp_path):
-    folder = write_run(tmp_path, [(1.0, 1.1)], netlist=NETLIST.replace("zc_latch_x1", "zc_dff_x1"))
-    (folder / hbt.DECK).write_text(DECK.format(temp=27).replace("zc_latch_x1", "zc_dff_x1"))
-    assert [row.name for row in density.check_folder(folder).rows] == ["XB", "XA"]
-    with pytest.raises(hbt.HbtInputError, match="no .subckt zc_latch_x1"):
-        density.check_folder(folder, "zc_latch_x1")
-
-
 def test_worst_in_both_orders(tmp_path):
     one = density.check_folder(write_run(tmp_path / "one", [(1.0, 1.1)]))
     other = density.check_folder(write_run(tmp_path / "other", [(1.1, 1.0)]))
@@ -87,51 +75,25 @@ def test_hot_run_keeps_the_limit_and_notes_the_rating(tmp_path, capsys, per_um, 
 
 # bad input
 
-def test_no_folder_is_an_input_error(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert density.main([]) == 2
-    assert "run folder" in capsys.readouterr().err
-
-
-def bad(tmp_path, capsys, change, **written):
+def bad(tmp_path, capsys, **written):
     folder = write_run(tmp_path, [(1.0, 1.0), (1.0, 1.0)], **written)
-    change(folder)
     code = density.main([str(folder)])
     return code, capsys.readouterr().err
 
 
-def test_missing_file(tmp_path, capsys):
-    code, error = bad(tmp_path, capsys, lambda folder: (folder / hbt.WAVES).unlink())
-    assert code == 2 and "waves.dat: file not found" in error
-
-
-def test_empty_file(tmp_path, capsys):
-    code, error = bad(tmp_path, capsys, lambda folder: (folder / hbt.WAVES).write_text(""))
-    assert code == 2 and "empty file" in error
-
-
-def test_garbled_line(tmp_path, capsys):
-    def change(folder):
-        lines = (folder / hbt.WAVES).read_text().splitlines()
-        lines[2] = lines[2].replace("1.0000000000e-03", "1.0e-0q", 1)
-        (folder / hbt.WAVES).write_text("\n".join(lines) + "\n")
-    code, error = bad(tmp_path, capsys, change)
-    assert code == 2 and "line 3 holds a field that is not a number" in error
-
-
 def test_missing_column(tmp_path, capsys):
-    code, error = bad(tmp_path, capsys, lambda folder: None, drop=("xb",))
+    code, error = bad(tmp_path, capsys, drop=("xb",))
     assert code == 2 and "no column @n.xdut.xb.nr1[ibody] (XB current)" in error
 
 
 def test_multiplied_resistor_is_refused(tmp_path, capsys):
     netlist = NETLIST.replace("w=1.2u b=0\nXB", "w=1.2u b=0 m=2\nXB")
-    code, error = bad(tmp_path, capsys, lambda folder: None, netlist=netlist)
+    code, error = bad(tmp_path, capsys, netlist=netlist)
     assert code == 2 and "XA has m=2" in error
 
 
 def test_resistor_without_width_is_refused(tmp_path, capsys):
-    code, error = bad(tmp_path, capsys, lambda folder: None, netlist=NETLIST.replace(" w={width}", ""))
+    code, error = bad(tmp_path, capsys, netlist=NETLIST.replace(" w={width}", ""))
     assert code == 2 and "XB has no w" in error
 
 
@@ -150,10 +112,10 @@ STATIC = """\
 """
 
 
-def test_density_against_the_kit_formula(tmp_path):
+def test_density_against_the_kit_formula(tmp_path, low_vre_study):
     bench = tmp_path / "bench"
-    study.prepare(bench, FIXTURE)
-    study.ngspice(bench, hbt.DECK, study.deck("latch_hbt at tt", TT, TT_VBIAS))
+    low_vre_study.prepare(bench, FIXTURE)
+    low_vre_study.ngspice(bench, hbt.DECK, low_vre_study.deck("latch_hbt at tt", TT, TT_VRE))
 
     # CK is held high up to 200 ps, so the rows before it are the static state that the hand value describes
     lines = (bench / hbt.WAVES).read_text().splitlines()
@@ -162,8 +124,8 @@ def test_density_against_the_kit_formula(tmp_path):
     rows = {row.name: row for row in density.check_folder(bench).rows}
 
     plain = tmp_path / "plain"
-    study.prepare(plain, FIXTURE)
-    output = study.ngspice(plain, "plain.sp", study.deck("latch_hbt at tt, measured", TT, TT_VBIAS, STATIC))
+    low_vre_study.prepare(plain, FIXTURE)
+    output = low_vre_study.ngspice(plain, "plain.sp", low_vre_study.deck("latch_hbt at tt, measured", TT, TT_VRE, STATIC))
     load_v, v_re = (float(re.search(rf"(?m)^{name}\s*=\s*(\S+)", output)[1]) for name in ("load_v", "v_re"))
 
     # load on Q_N, then the two units of R_E in series, by the kit's rppd formula at 27 C

@@ -1,14 +1,14 @@
 import klayout.db as db
 import pytest
-from conftest import run_build
+from slice_checks import (build_gds, labels, layout, nm, outline, positions, t, test_height, test_hbt_placed_as_instance,
+                          test_labels_at_edges_or_rails, test_plain_cell_names, test_single_top_cell,
+                          test_width_on_step, top)
 
-from zocal import pdk, template
+from zocal import pdk
+from zocal.cells.zc_div2_x1 import INSIDE, SHIELD
 from zocal.checks import nets
 
 NAME = "zc_div2_x1"
-RAILS = ("VCC", "VEE")
-# Metal2 text and Metal2 pin
-METAL2_TEXT = [(10, 25), (10, 2)]
 # each pin and the track groups it lands on at the left and right edge
 PINS = {
     "CK": {"left": "T1", "right": "T2"},
@@ -20,31 +20,7 @@ PINS = {
 
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    result = run_build(NAME, "--out", folder)
-    assert result.returncode == 0, result.stderr
-    path = folder / f"{NAME}.gds"
-    assert path.is_file(), f"the build wrote no {path}"
-    return path
-
-
-@pytest.fixture(scope="module")
-def layout(gds):
-    loaded = db.Layout()
-    loaded.read(str(gds))
-    return loaded
-
-
-@pytest.fixture(scope="module")
-def top(layout):
-    cell = layout.cell(NAME)
-    assert cell is not None, f"no cell {NAME} in the GDS"
-    return cell
-
-
-@pytest.fixture(scope="module")
-def t():
-    return template.load()
+    return build_gds(NAME, tmp_path_factory)
 
 
 @pytest.fixture(scope="module")
@@ -53,70 +29,12 @@ def traced(gds):
     return l2n, layers
 
 
-def nm(layout, value):
-    return int(round(value / layout.dbu))
-
-
-@pytest.fixture(scope="module")
-def outline(layout, top):
-    index = layout.find_layer(189, 4)
-    assert index is not None, "no prBoundary (189/4) layer in the GDS"
-    boxes = [shape.bbox() for shape in top.shapes(index).each()]
-    assert len(boxes) == 1, f"{len(boxes)} boundary shapes in {NAME}"
-    return boxes[0]
-
-
-@pytest.fixture(scope="module")
-def labels(layout, top):
-    """Metal2 text labels of the top cell as (name, x, y) in dbu, from the text and pin purposes."""
-    found = set()
-    for number, datatype in METAL2_TEXT:
-        index = layout.find_layer(number, datatype)
-        if index is not None:
-            found |= {(shape.text.string, shape.text.x, shape.text.y)
-                      for shape in top.shapes(index).each() if shape.is_text()}
-    assert found, f"no Metal2 text labels in {NAME}"
-    return sorted(found)
-
-
-def positions(labels, name):
-    return [(x, y) for label, x, y in labels if label == name]
-
-
 def net_at(traced, layout, x, y):
     l2n, layers = traced
     return l2n.probe_net(layers["Metal2"], db.DPoint(x * layout.dbu, y * layout.dbu))
 
 
-# outline
-
-def test_single_top_cell(layout):
-    assert [cell.name for cell in layout.top_cells()] == [NAME]
-
-
-def test_height(layout, outline, t):
-    assert outline.bottom == 0
-    assert outline.height() == nm(layout, t.height) == 41580
-
-
-def test_width_on_step(layout, outline, t):
-    assert outline.left == 0
-    assert outline.width() > 0
-    assert outline.width() % nm(layout, t.width_step) == 0
-
-
 # pins
-
-def test_labels_at_edges_or_rails(layout, outline, labels, t):
-    edges = {nm(layout, 0.2), outline.width() - nm(layout, 0.2)}
-    strap = nm(layout, t.strap_width)
-    rail_band = {"VEE": (0, strap), "VCC": (outline.top - strap, outline.top)}
-    for name, x, y in labels:
-        if name in RAILS:
-            assert rail_band[name][0] <= y <= rail_band[name][1], (name, x, y)
-        else:
-            assert x in edges, (name, x, y)
-
 
 @pytest.mark.parametrize("pin", sorted(PINS))
 def test_pins_on_their_edge_tracks(layout, outline, labels, t, pin):
@@ -159,6 +77,21 @@ def test_bus_shifts_by_one_pair(layout, outline, t, traced):
     assert len(set(clusters)) == 6
 
 
+@pytest.mark.parametrize("wire, group", [("CK", "T1"), ("CK_N", "T1_N"), ("TAP_IN", "T2"), ("TAP_IN_N", "T2_N")])
+def test_bus_on_inside_tracks(layout, outline, t, traced, wire, group):
+    middle = outline.width() // 2
+    inside = net_at(traced, layout, middle, nm(layout, t.track_y(INSIDE[wire])))
+    pin = net_at(traced, layout, nm(layout, 0.2), nm(layout, t.track(group)))
+    assert inside is not None and inside.cluster_id == pin.cluster_id, wire
+
+
+def test_feedback_shield_on_vee(layout, t, traced):
+    x = nm(layout, 20.0)
+    shield = net_at(traced, layout, x, nm(layout, t.track_y(SHIELD)))
+    guard = net_at(traced, layout, x, nm(layout, t.track("VEE_HIGH")))
+    assert shield is not None and shield.cluster_id == guard.cluster_id
+
+
 def test_q_never_beside_q_n_inside(layout, outline, t, traced):
     l2n, layers = traced
     right = outline.width() - nm(layout, 0.2)
@@ -179,20 +112,9 @@ def test_q_never_beside_q_n_inside(layout, outline, t, traced):
 
 # hierarchy
 
-@pytest.mark.parametrize("name", ["npn13G2_nx1", "npn13G2_nx2"])
-def test_hbt_placed_as_instance(layout, top, name):
-    cell = layout.cell(name)
-    assert cell is not None, f"no cell {name}"
-    assert cell.cell_index() in top.called_cells()
-
-
 def test_two_tails_and_two_followers(layout, top):
     counts = {}
     for instance in top.each_inst():
         counts[instance.cell.name] = counts.get(instance.cell.name, 0) + 1
     assert counts.get("zc_tailsource_nx2_w1p2_l1p12_units2") == 2
     assert counts.get("zc_emitterfollower_nx1_w0p9_l10p95") == 2
-
-
-def test_plain_cell_names(layout):
-    assert [cell.name for cell in layout.each_cell() if "$" in cell.name] == []

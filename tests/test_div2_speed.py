@@ -164,3 +164,34 @@ def test_divider_deck_uses_the_bench_levels():
     assert "XLOAD Q Q_N QL QL_N CK CK_N VBIAS VCC VEE zc_div2_x1" in text
     unbuffered = study.divider_deck(corner, (Path("buf.spice"), Path("div2.spice")), 30e9, 0.01, buffered=False)
     assert "zc_buf_x1" not in unbuffered and "VCK CK 0 SIN({vdd - 1.05} 0.01 3e+10)" in unbuffered
+
+
+# second reading of the free-running frequency
+
+def free_running(tmp_path, frequency_ghz, name="free.txt"):
+    stop = study.OSCILLATION_NS[1] * 1e3
+    time = np.arange(0, stop, 0.5)
+    phase = np.sin(2 * np.pi * frequency_ghz * 1e-3 * time)
+    q = 2.3 + 0.07 * np.tanh(4 * phase)
+    lines = ["time v(q) v(q_n)"] + [f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(time * 1e-12, q, 4.6 - q)]
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return Waves(path)
+
+
+def test_level_frequency_reads_one_period_per_two_crossings(tmp_path):
+    assert study.level_frequency(free_running(tmp_path, 17.7)) == pytest.approx(17.7, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second, agrees", [(17.7, 17.7 * 1.049, True), (17.7, 17.7 * 1.051, False),
+                                                   (17.7 * 1.051, 17.7, False), (17.7, 8.85, False),
+                                                   (8.85, 17.7, False), (0.0, 0.0, True), (0.0, 17.7, False)])
+def test_oscillation_agreement(first, second, agrees):
+    assert study.oscillation_agrees(first, second) is agrees
+
+
+def test_level_frequency_without_points_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("time v(q) v(q_n)\n1e-12 2.3 2.3\n2e-12 2.3 2.3\n")
+    with pytest.raises(study.StudyError, match="no points"):
+        study.level_frequency(Waves(path))

@@ -1,4 +1,3 @@
-import importlib.util
 import re
 from pathlib import Path
 
@@ -7,12 +6,10 @@ import pytest
 from zocal import template
 from zocal.checks import density, hbt
 
+each_check = pytest.mark.parametrize("check", [hbt, density], ids=["hbt", "density"])
+
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests/fixtures/zc_latch_x1.extracted.spice"
-RUNNER = ROOT / "studies/low_vre/run.py"
-spec = importlib.util.spec_from_file_location("low_vre_run", RUNNER)
-study = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(study)
 
 NETLIST = """\
 .subckt zc_latch_x1 D D_N CK CK_N Q Q_N VBIAS VCC VEE
@@ -27,7 +24,8 @@ NX = {"xqa": 1, "xqb": 1, "xqt": 2}
 LIMITS = {"vce_max_v": 1.40, "vcb_reverse_max_v": 3.80, "veb_reverse_max_v": 1.00, "vbc_forward_max_v": 0.40,
           "ic_per_emitter_ma": 3.5}
 TT = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27, "res": "typ", "cap": "typ", "hbt": "typ"}
-TT_VBIAS = 1.442
+# the bench's replica tail holds V_RE here
+TT_VRE = 0.60
 
 
 def probe(device, kind):
@@ -165,7 +163,7 @@ def test_tail_is_always_judged_against_itself(tmp_path):
     assert (verdict.worst.device, verdict.ok) == ("XQT", False)
 
 
-# command line and bad input
+# command line
 
 def test_cli_exit_codes(tmp_path, capsys):
     assert hbt.main([str(write_run(tmp_path / "quiet", [quiet()]))]) == 0
@@ -181,41 +179,6 @@ def test_post_hands_a_failing_figure_to_signoff(tmp_path, monkeypatch, capsys):
     assert "vce_max_v = 1.43000" in capsys.readouterr().out
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "nothing"))
     assert hbt.main(["--post"]) == 2
-
-
-def test_no_folder_is_an_input_error(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert hbt.main([]) == 2
-    assert "run folder" in capsys.readouterr().err
-
-
-def bad_input(tmp_path, capsys, change):
-    folder = write_run(tmp_path, [quiet(), quiet()])
-    change(folder)
-    code = hbt.main([str(folder)])
-    return code, capsys.readouterr().err
-
-
-def test_missing_file(tmp_path, capsys):
-    code, error = bad_input(tmp_path, capsys, lambda folder: (folder / hbt.WAVES).unlink())
-    assert code == 2 and "waves.dat: file not found" in error
-
-
-def test_empty_file(tmp_path, capsys):
-    code, error = bad_input(tmp_path, capsys, lambda folder: (folder / hbt.WAVES).write_text(""))
-    assert code == 2 and "empty file" in error
-
-
-@pytest.mark.parametrize("garble,message", [(lambda line: line.replace("3.0000000000e+00", "3.0e+0x", 1), "not a number"),
-                                            (lambda line: line.rsplit(" ", 1)[0], "line 3 has"),
-                                            (lambda line: line.replace("3.0000000000e+00", "nan", 1), "not finite")])
-def test_garbled_line(tmp_path, capsys, garble, message):
-    def change(folder):
-        lines = (folder / hbt.WAVES).read_text().splitlines()
-        lines[2] = garble(lines[2])
-        (folder / hbt.WAVES).write_text("\n".join(lines) + "\n")
-    code, error = bad_input(tmp_path, capsys, change)
-    assert code == 2 and message in error
 
 
 def test_missing_column(tmp_path, capsys):
@@ -324,11 +287,81 @@ def test_share_taken_from_the_own_tail(tmp_path, tail_1, tail_2, ok):
     assert verdict.ok is ok
 
 
-def test_cell_taken_from_the_deck(tmp_path, capsys):
-    folder = write_run(tmp_path, [two_tails(1e-3, 1e-3, 0.5e-3)], netlist=TWO_TAILS, deck=TWO_TAILS_DECK)
-    assert hbt.main([str(folder)]) == 1
-    assert "vbc_forward_max_v = 0.60000" in capsys.readouterr().out
-    assert hbt.main([str(folder), "--cell", "zc_latch_x1"]) == 2
+
+# shared with the density check
+
+def run_for_both(folder, rows, netlist=NETLIST, deck=DECK, currents_ma=(1.0,)):
+    """A run that both checks can judge, with an rppd load on VCC for each of currents_ma."""
+    loads = "".join(f"XR{index} VCC Q VEE rppd l=1.12u w=1.2u b=0\n" for index in range(len(currents_ma)))
+    for row in rows:
+        row.update({f"@n.xdut.xr{index}.nr1[ibody]": current * 1e-3 for index, current in enumerate(currents_ma)})
+    return write_run(folder, rows, netlist=netlist.replace(".ends", loads + ".ends"), deck=deck)
+
+
+@each_check
+def test_no_folder_is_an_input_error(monkeypatch, capsys, check):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert check.main([]) == 2
+    assert "run folder" in capsys.readouterr().err
+
+
+def garble_line_3(garble):
+    def change(waves):
+        lines = waves.read_text().splitlines()
+        lines[2] = garble(lines[2])
+        waves.write_text("\n".join(lines) + "\n")
+    return change
+
+
+@each_check
+@pytest.mark.parametrize("change,message", [
+    (lambda waves: waves.unlink(), "waves.dat: file not found"),
+    (lambda waves: waves.write_text(""), "empty file"),
+    (garble_line_3(lambda line: line.replace("3.0000000000e+00", "3.0e+0x", 1)),
+     "line 3 holds a field that is not a number"),
+    (garble_line_3(lambda line: line.rsplit(" ", 1)[0]), "line 3 has"),
+    (garble_line_3(lambda line: line.replace("3.0000000000e+00", "nan", 1)), "not finite"),
+], ids=["missing", "empty", "not a number", "short line", "not finite"])
+def test_unreadable_waves(tmp_path, capsys, check, change, message):
+    folder = run_for_both(tmp_path, [quiet(), quiet()])
+    change(folder / hbt.WAVES)
+    assert check.main([str(folder)]) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_instances_of_one_model(tmp_path):
+    netlist = run_for_both(tmp_path, [quiet()]) / hbt.NETLIST
+    assert [name for name, _, _ in hbt.instances_of(netlist, "zc_latch_x1", "npn13g2")] == ["XQA", "XQB", "XQT"]
+    assert list(hbt.instances_of(netlist, "zc_latch_x1", "rppd")) == [("XR0", ["VCC", "Q", "VEE"],
+                                                                        {"l": "1.12u", "w": "1.2u", "b": "0"})]
+
+
+# a latch that holds only the device that the other check judges
+ONLY_THE_OTHER = {hbt: "XR0 VCC Q VEE rppd l=1.12u w=1.2u b=0\n", density: "XQT nc VBIAS ne VEE npn13g2 nx=2\n"}
+
+
+@each_check
+def test_cell_without_the_model(tmp_path, capsys, check):
+    netlist = NETLIST.splitlines()[0] + "\n" + ONLY_THE_OTHER[check] + ".ends zc_latch_x1\n"
+    write_run(tmp_path, [quiet()], netlist=netlist)
+    assert check.main([str(tmp_path)]) == 2
+    assert f".subckt zc_latch_x1 holds no {check.MODEL}" in capsys.readouterr().err
+
+
+# the flip-flop with loads of 1.0 and 1.1 mA, so the worst density is 1.1 mA over 1.2 um
+FROM_THE_DECK = {hbt: ("5 HBTs", "vbc_forward_max_v = 0.60000", 1),
+                 density: ("2 rppd", "rppd_ma_per_um = 0.91667", 0)}
+
+
+@each_check
+def test_cell_taken_from_the_deck(tmp_path, capsys, check):
+    folder = run_for_both(tmp_path, [two_tails(1e-3, 1e-3, 0.5e-3)], netlist=TWO_TAILS, deck=TWO_TAILS_DECK,
+                          currents_ma=(1.0, 1.1))
+    count, figure, code = FROM_THE_DECK[check]
+    assert check.main([str(folder)]) == code
+    output = capsys.readouterr().out
+    assert count in output and figure in output
+    assert check.main([str(folder), "--cell", "zc_latch_x1"]) == 2
     assert "no .subckt zc_latch_x1" in capsys.readouterr().err
 
 
@@ -357,15 +390,15 @@ def measured(output, name):
     return float(match[1])
 
 
-def test_figures_agree_with_a_second_ngspice_run(tmp_path):
+def test_figures_agree_with_a_second_ngspice_run(tmp_path, low_vre_study):
     bench = tmp_path / "bench"
-    study.prepare(bench, FIXTURE)
-    study.ngspice(bench, hbt.DECK, study.deck("latch_hbt at tt", TT, TT_VBIAS))
+    low_vre_study.prepare(bench, FIXTURE)
+    low_vre_study.ngspice(bench, hbt.DECK, low_vre_study.deck("latch_hbt at tt", TT, TT_VRE))
     report = hbt.check_folder(bench)
 
     plain = tmp_path / "plain"
-    study.prepare(plain, FIXTURE)
-    output = study.ngspice(plain, "plain.sp", study.deck("latch_hbt at tt, measured", TT, TT_VBIAS, MEASURES))
+    low_vre_study.prepare(plain, FIXTURE)
+    output = low_vre_study.ngspice(plain, "plain.sp", low_vre_study.deck("latch_hbt at tt, measured", TT, TT_VRE, MEASURES))
 
     tail, qd1, qc2 = (report.peaks[name] for name in ("XQT", "XQD1", "XQC2"))
     assert tail["vce_max_v"].value == pytest.approx(measured(output, "tail_vce"), abs=1e-4)

@@ -11,7 +11,7 @@ module zc_div2_x1 (CK, CK_N, Q, Q_N, TAP_IN, TAP_IN_N, VBIAS);
   assign Q_N = ~IQ;
 
   specify
-    (posedge CK => (Q +: ~IQ)) = (10.77, 12.27);
-    (posedge CK => (Q_N -: ~IQ)) = (10.66, 13.55);
+    (posedge CK => (Q +: ~IQ)) = (11.05, 12.36);
+    (posedge CK => (Q_N -: ~IQ)) = (11.1, 13.51);
   endspecify
 endmodule

@@ -42,6 +42,8 @@ SENSITIVITY_JUDGED = 8
 AMPLITUDE_RANGE = (0.002, SWING / 2)
 AMPLITUDE_STEPS = 7
 OSCILLATION_NS = (1.0, 3.0)
+# the free-running frequency must agree with the second run this closely
+OSCILLATION_AGREEMENT = 0.05
 
 
 class StudyError(RuntimeError):
@@ -132,10 +134,10 @@ def divider_deck(corner, netlists, frequency_hz, amplitude=SWING / 2, buffered=T
     return transient(header(corner, title) + circuit(netlists, clock, buffered), stop, step_for(period))
 
 
-def oscillation_deck(corner, netlists):
+def oscillation_deck(corner, netlists, step_s=0.5e-12):
     clock = ["VCK CK 0 {vdd - 1.05}", "VCKN CK_N 0 {vdd - 1.05}"]
     title = "* zc_div2_x1 with both clock inputs at the crossing"
-    return transient(header(corner, title) + circuit(netlists, clock, False), OSCILLATION_NS[1] * 1e-9, 0.5e-12)
+    return transient(header(corner, title) + circuit(netlists, clock, False), OSCILLATION_NS[1] * 1e-9, step_s)
 
 
 # judging a waveform
@@ -192,6 +194,30 @@ def oscillation(waves):
     return 1e3 / float(periods.mean()), swing
 
 
+def level_frequency(waves):
+    """Free-running frequency in GHz from Q alone: crossings of its own mid level, two a period."""
+    start = OSCILLATION_NS[0] * 1e3
+    window = waves.time >= start
+    time, q = waves.time[window], waves["v(q)"][window]
+    if len(q) < 2:
+        raise StudyError(f"{waves.path}: no points after {start:g} ps")
+    middle = (q.max() + q.min()) / 2
+    above = q >= middle
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if len(index) < 3:
+        return 0.0
+    share = (middle - q[index]) / (q[index + 1] - q[index])
+    crossings = time[index] + share * (time[index + 1] - time[index])
+    return 1e3 * (len(crossings) - 1) / 2 / float(crossings[-1] - crossings[0])
+
+
+def oscillation_agrees(first, second):
+    """The free-running frequency of the study against the second run within OSCILLATION_AGREEMENT."""
+    if first == 0 or second == 0:
+        return first == second
+    return max(first / second, second / first) - 1 <= OSCILLATION_AGREEMENT
+
+
 # runs
 
 def divides(runner, corner, netlists, frequency_hz, **options):
@@ -240,6 +266,12 @@ def study(corner, netlists, top_ghz, runner, agreement_only=False):
     if agreement_only:
         return result
     result["oscillation"] = oscillation(runner.run(oscillation_deck(corner, netlists)))
+    # second run at half the step, measured on Q alone
+    second = level_frequency(runner.run(oscillation_deck(corner, netlists, step_s=0.25e-12)))
+    if not oscillation_agrees(result["oscillation"][0], second):
+        raise StudyError(f"{corner.name}: the free-running frequency {result['oscillation'][0]:.2f} GHz and the "
+                         f"second run's {second:.2f} GHz disagree")
+    result["oscillation_second"] = second
     points = [*SENSITIVITY_GHZ, top_ghz]
     found = runner.map(lambda ghz: sensitivity(runner, corner, netlists, ghz * 1e9), points)
     result["sensitivity"] = list(zip(points, found))
@@ -260,13 +292,17 @@ def table(results, kind, netlists, values):
              f"A second simulation, run here with ngspice on the same netlists, drives the divider through "
              f"zc_buf_x1 at the top frequency and {ABOVE_TOP_GHZ:g} GHz above it and judges {JUDGED} output periods "
              "by a straight-line fit of the rising Q crossings. It must lock at the top and fail above it.", "",
+             "The free-running frequency is run a second time at half the time step and read from the "
+             "crossings of Q alone through its own mid level. The two must agree within "
+             f"{OSCILLATION_AGREEMENT:.0%}.", "",
              "| corner | top (GHz) | at the top | 1 GHz above | agrees | free-running Q (GHz) "
-             "| free-running swing (mV) |",
-             "|---|---|---|---|---|---|---|"]
+             "| second run (GHz) | free-running swing (mV) |",
+             "|---|---|---|---|---|---|---|---|"]
     for item in results:
         frequency, swing = item["oscillation"]
         lines.append(f"| {item['corner']} | {item['top']:g} | {item['at_top'][1]} | {item['above_top'][1]} | "
-                     f"{'yes' if item['agrees'] else 'NO'} | {frequency:.1f} | {swing * 1e3:.0f} |")
+                     f"{'yes' if item['agrees'] else 'NO'} | {frequency:.1f} | {item['oscillation_second']:.1f} | "
+                     f"{swing * 1e3:.0f} |")
     lines += ["", "The sensitivity is the least single-ended sine amplitude at the divider's own CK, around the L1 "
               "crossing level, at which Q still halves the input over "
               f"{SENSITIVITY_JUDGED} output periods after {SENSITIVITY_SETTLE} input periods.", "",

@@ -30,7 +30,7 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def header(title, corner, vbias):
+def header(title, corner):
     """Title, models, temperature and parameters as signoff writes them for a corner."""
     models = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     process = corner["process"]
@@ -40,14 +40,18 @@ def header(title, corner, vbias):
     lines = [title]
     lines += [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
     lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1", f".temp {corner['temp']}",
-              f".param vdd={corner['vdd']}", f".param vbias={vbias:.6f}"]
+              f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
 
 
-def bench_body(control=None):
-    """The bench deck without its title and .end; control, when given, replaces its .control block."""
+def bench_body(vre, control=None):
+    """The bench deck without its title and .end, its replica tail held at vre; control, when given, replaces
+    its .control block."""
     lines = BENCH.read_text().splitlines()
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end") + "\n"
+    body, count = re.subn(r"(?im)^\.param\s+v_re\s*=\s*\S+\s*$", f".param v_re={vre}", body)
+    if count != 1:
+        raise StudyError(f"{BENCH}: no single .param v_re line for the replica tail")
     if control is not None:
         body, count = re.subn(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n", lambda _: control, body)
         if count != 1:
@@ -55,17 +59,8 @@ def bench_body(control=None):
     return body
 
 
-def deck(title, corner, vbias, control=None):
-    return header(title, corner, vbias) + ".include cells.spice\n" + bench_body(control) + ".end\n"
-
-
-def search_block(vre):
-    # the pulses hold their first values in dc, which is CK high with D high
-    return (".control\nset num_threads=1\n"
-            "dc vb 0.8 2.0 1m\n"
-            f"meas dc vbias_set find v(vbias) when v(xdut.ne)={vre}\n"
-            "echo RESULT vbias_set $&vbias_set\n"
-            ".endc\n")
+def deck(title, corner, vre, control=None):
+    return header(title, corner) + ".include cells.spice\n" + bench_body(vre, control) + ".end\n"
 
 
 def prepare(folder, netlist):
@@ -97,27 +92,10 @@ def ngspice(folder, name, text):
     return done.stdout
 
 
-def result(output, key, where):
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "RESULT" and words[1] == key:
-            try:
-                return float(words[2])
-            except ValueError:
-                raise StudyError(f"{where}: {key} is {words[2]!r}, not a number") from None
-    raise StudyError(f"{where}: no {key} printed")
-
-
-def find_vbias(folder, corner, vre):
-    output = ngspice(folder, "search.sp", deck(f"VBIAS for V_RE {vre} V, CK high", corner, 1.4, search_block(vre)))
-    return result(output, "vbias_set", folder / "search.log")
-
-
 def run_case(vre, corner=HOT_FF, netlist=NETLIST, out=OUT):
     folder = Path(out) / f"vre{vre:.2f}".replace(".", "p")
     prepare(folder, netlist)
-    vbias = find_vbias(folder, corner, vre)
-    ngspice(folder, hbt.DECK, deck(f"latch_hbt at {corner['name']}, {corner['temp']} C, V_RE {vre} V", corner, vbias))
+    ngspice(folder, hbt.DECK, deck(f"latch_hbt at {corner['name']}, {corner['temp']} C, V_RE {vre} V", corner, vre))
 
     waves = hbt.read_waves(folder / hbt.WAVES)
     start = waves.column("xdut.ne", "V_RE")[0]
@@ -130,7 +108,7 @@ def run_case(vre, corner=HOT_FF, netlist=NETLIST, out=OUT):
     if done.returncode == 2:
         raise StudyError(f"{folder}: the HBT check could not run: {done.stderr.strip()}")
     report = hbt.check_folder(folder)
-    return vbias, start, done.returncode, report
+    return start, done.returncode, report
 
 
 def main():
@@ -141,10 +119,10 @@ def main():
 
     shown = True
     for vre, must_pass in CASES:
-        vbias, start, code, report = run_case(vre, netlist=args.netlist, out=args.out)
+        start, code, report = run_case(vre, netlist=args.netlist, out=args.out)
         verdict = {row.figure: row for row in report.verdicts}["vce_max_v"]
         tail = report.peaks[next(device.name for device in report.devices if device.name.lower() == hbt.TAIL)]["vce_max_v"]
-        print(f"V_RE {start:.4f} V (VBIAS {vbias:.4f} V): tail V_CE {tail.value:.4f} V at {tail.time * 1e12:.1f} ps; "
+        print(f"V_RE {start:.4f} V (replica held at {vre:.2f} V): tail V_CE {tail.value:.4f} V at {tail.time * 1e12:.1f} ps; "
               f"worst V_CE {verdict.worst.value:.4f} V at {verdict.worst.device}, limit {verdict.limit:.2f} V: "
               f"{'pass' if verdict.ok else 'FAIL'} (check exit {code})")
         if must_pass:

@@ -1,5 +1,5 @@
 from zocal import pdk, template
-from zocal.cells.latch_core import LANE_NEAR, PIN_VIA, LatchCore, TrackData
+from zocal.cells.latch_core import LANE_NEAR, LANE_OUTER, PIN_VIA, LatchCore, TrackData
 from zocal.layout import VIA_LANDING
 from zocal.pcells import (BASE_Y, COLLECTOR_PIN_BOTTOM, HEAD_BLOCK_END, PSD_BOTTOM, PSD_HALF_X, PSD_TOP, RING_HALF_X,
                           RING_TOP, tail_geometry)
@@ -19,20 +19,27 @@ LANE_GAP = 0.4
 # chosen so that no master wire runs beside a slave wire
 MASTER_OUTPUTS = (20, 15)
 SLAVE_OUTPUTS = (14, 20)
-# inside the cell each bus wire has a free track on both sides, which keeps the pairs' own coupling off the
-# driver of the bus: CK and CK_N run on T1 P and T2 P, TAP_IN on T3 P and TAP_IN_N midway between S and S_N
-INSIDE = {"CK": 30, "CK_N": 27, "TAP_IN": 24, "TAP_IN_N": 41}
+# inside tracks of the bus: the clock pair has three free tracks between its wires, and the tap pair runs on the
+# outermost local tracks, away from the clock pair and every local pair
+INSIDE = {"CK": 30, "CK_N": 26, "TAP_IN": 44, "TAP_IN_N": 5}
 # the slave feeds the master back above the data pair; S climbs on the lane of its loaded collector and S_N on a
 # lane of its own over the slave's first data device
-FEEDBACK = {"S": 39, "S_N": 43}
-# follower outputs climb to these tracks, three apart from TAP_IN_N, and run to the right edge lanes
-DETOUR = {"Q": 38, "Q_N": 44}
-# lane slots at the left edge (TAP_IN, TAP_IN_N, CK_N) and at the right edge (CK_N, CK, TAP_IN_N, Q_N, Q),
-# counted in lane pitches; a wire that leaves a track and one that arrives on it are two slots apart, so their
-# Metal2 ends keep their space, and free slots keep Q_N clear of TAP_IN_N and of Q. The first left slot stays
-# empty, so that TAP_IN on T3 starts past the keep-out, where the left neighbour's T3 wire ends.
-LEFT_SLOTS = {"TAP_IN": 1, "TAP_IN_N": 2, "CK_N": 3}
-RIGHT_SLOTS = {"CK_N": -7, "CK": -5, "TAP_IN_N": -4, "Q_N": -2, "Q": 0}
+FEEDBACK = {"S": 38, "S_N": 40}
+# follower outputs climb past the bus to these tracks, right of the feedback
+DETOUR = {"Q": 38, "Q_N": 40}
+# lane slots at the left and right edge, counted in lane pitches. A wire that leaves a track and one that arrives
+# on it are two slots apart, so their Metal2 ends keep their space. The first left slot stays empty, because the
+# left neighbour's T3 wire ends there, and the bus lanes on the right stay clear of the Q lanes.
+LEFT_SLOTS = {"TAP_IN": 1, "TAP_IN_N": 2, "CK_N": 4}
+RIGHT_SLOTS = {"TAP_IN_N": -7, "TAP_IN": -6, "CK": -4, "Q_N": -2, "Q": 0}
+# A follower's base lane couples to its own emitter lane, so the base lane is kept at the outer lane offset, and
+# S_N drops to the track of S between the followers to keep both base lanes short.
+BASE_LANE = LANE_OUTER
+BASE_TRACK = 14
+# S_N runs four tracks under TAP_IN over the master and S six, so a VEE shield lies between them, tied to VEE_HIGH
+# this many lanes left of the master's D lane
+SHIELD = 42
+SHIELD_TIE_LANES = 4
 # Metal1 riser from a follower's collector to VCC, x from the device centre
 COLLECTOR_RISER_X = 0.4
 COLLECTOR_RISER_WIDTH = 0.4
@@ -70,16 +77,16 @@ def build(case=None, template_path=template.SLICE_FILE):
     ck_p, ck_n = cell.edge_pin("CK", "T1", "left", (right["CK"] + half, left["CK_N"] + half))
     tap_p, tap_n = cell.edge_pin("TAP_IN", "T2", "left", (left["TAP_IN"] + half, left["TAP_IN_N"] + half))
     cell.lane(left["CK_N"], ck_n, inside["CK_N"])
-    cell.wire(inside["CK_N"], left["CK_N"] - half, right["CK_N"] + half)
     cell.lane(left["TAP_IN"], tap_p, inside["TAP_IN"])
+    cell.wire(inside["TAP_IN"], left["TAP_IN"] - half, right["TAP_IN"] + half)
     cell.lane(left["TAP_IN_N"], tap_n, inside["TAP_IN_N"])
     cell.wire(inside["TAP_IN_N"], left["TAP_IN_N"] - half, right["TAP_IN_N"] + half)
 
-    # divider bus: CK leaves on T2 and TAP_IN on T3
-    out_p, out_n = cell.edge_pin("CK", "T2", "right", (right["CK"] - half, right["CK_N"] - half))
+    # divider bus: CK leaves on T2 and TAP_IN on T3; CK_N stays on its inside track, which is T2 N
+    out_p, out_n = cell.edge_pin("CK", "T2", "right", (right["CK"] - half, left["CK_N"] - half))
     cell.lane(right["CK"], ck_p, out_p)
-    cell.lane(right["CK_N"], inside["CK_N"], out_n)
-    out_p, out_n = cell.edge_pin("TAP_IN", "T3", "right", (left["TAP_IN"] - half, right["TAP_IN_N"] - half))
+    out_p, out_n = cell.edge_pin("TAP_IN", "T3", "right", (right["TAP_IN"] - half, right["TAP_IN_N"] - half))
+    cell.lane(right["TAP_IN"], inside["TAP_IN"], out_p)
     cell.lane(right["TAP_IN_N"], inside["TAP_IN_N"], out_n)
 
     # master, transparent while CK is low, data from the slave's feedback tracks
@@ -90,10 +97,11 @@ def build(case=None, template_path=template.SLICE_FILE):
     m, m_n = m_ports.outputs
 
     # slave, transparent while CK is high, data from M and M_N
-    base_first = first - LANE_NEAR
-    base_second = second - LANE_NEAR
+    base_first = first - BASE_LANE
+    base_second = second - BASE_LANE
+    drop = round((first + PIN_VIA + base_second) / 2, 3)
     s_ports = slave.draw(cell, TrackData(m.y, m_n.y), clock, crossed=False, outputs=SLAVE_OUTPUTS,
-                         reach=(base_first, base_second))
+                         reach=(base_first, drop))
     s, s_n = s_ports.outputs
 
     # one pSD over facing tap columns, which would otherwise lie under pSD.b apart
@@ -108,6 +116,11 @@ def build(case=None, template_path=template.SLICE_FILE):
     cell.lane(climb_sn, s_n.y, feedback_sn)
     cell.wire(feedback_sn, lane_d - half, climb_sn + half)
 
+    # shield over the feedback
+    tie = round(lane_d - SHIELD_TIE_LANES * LANE_PITCH, 3)
+    cell.wire(t.track_y(SHIELD), tie - half, climb_s + half)
+    cell.lane(tie, t.track_y(SHIELD), t.track("VEE_HIGH"))
+
     # output followers and their taps
     for x in (first, second):
         cell.add("EmitterFollower", {"nx": fnx, "w": fw, "l": fl}, x, t.row_lower)
@@ -117,7 +130,10 @@ def build(case=None, template_path=template.SLICE_FILE):
 
     # follower bases from S and S_N
     base_y = t.row_lower + BASE_Y
-    for x, lane, y in ((first, base_first, s.y), (second, base_second, s_n.y)):
+    low_sn = t.track_y(BASE_TRACK)
+    cell.lane(drop, s_n.y, low_sn)
+    cell.wire(low_sn, drop - half, base_second + half)
+    for x, lane, y in ((first, base_first, s.y), (second, base_second, low_sn)):
         pad(cell, x, base_y, -1, lane)
         cell.lane(lane, base_y, y)
 

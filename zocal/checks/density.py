@@ -1,10 +1,9 @@
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from zocal.checks.hbt import (CELL, DECK, INSTANCE, NETLIST, WAVES, HbtInputError, deck_cell, logical_lines, read_waves,
-                              run_folders, spice_number, split_instance, subcircuit)
+from zocal.checks.hbt import (CELL, DECK, INSTANCE, NETLIST, WAVES, HbtInputError, cell_under_test, folder_command,
+                              instances_of, logical_lines, read_waves, spice_number)
 
 MODEL = "rppd"
 # the r3_cmc resistor inside the kit's rppd subcircuit
@@ -51,12 +50,8 @@ class Report:
 
 
 def resistors(path, cell=CELL):
-    _, body = subcircuit(path, cell)
     found = []
-    for line in body:
-        name, nodes, model, params = split_instance(line)
-        if model != MODEL:
-            continue
+    for name, nodes, params in instances_of(path, cell, MODEL):
         if "w" not in params:
             raise DensityInputError(f"{path}: {name} has no w")
         width = spice_number(params["w"], f"{path}: {name} w") * 1e6
@@ -95,7 +90,7 @@ def judge(units, waves, instance=INSTANCE, temp=None, limit=LIMIT_MA_PER_UM):
 
 def check_folder(folder, cell=None, instance=INSTANCE):
     folder = Path(folder)
-    cell = cell or deck_cell(folder / DECK, instance.lower())
+    cell = cell_under_test(folder, cell, instance)
     units = resistors(folder / NETLIST, cell)
     waves = read_waves(folder / WAVES)
     return judge(units, waves, instance.lower(), deck_temperature(folder / DECK))
@@ -127,15 +122,8 @@ def show(report, heading):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m zocal.checks.density")
-    parser.add_argument("folders", nargs="*")
-    parser.add_argument("--cell", help="default: the cell that the deck places as the instance")
-    parser.add_argument("--instance", default=INSTANCE)
-    parser.add_argument("--post", action="store_true")
-    args = parser.parse_args(argv)
-    return run_folders("density", args.folders, args.post,
-                       lambda folder: check_folder(folder, args.cell, args.instance),
-                       lambda report, folder: show(report, f"{args.cell or 'cell'} {args.instance} in {folder}"))
+    return folder_command("density", argv, show, lambda parser: None,
+                          lambda folder, args: check_folder(folder, args.cell, args.instance))
 
 
 if __name__ == "__main__":

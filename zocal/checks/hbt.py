@@ -160,13 +160,18 @@ def subcircuit(path, cell):
     raise HbtInputError(f"{path}: .subckt {cell} has no .ends")
 
 
-def hbts(path, cell=CELL):
+def instances_of(path, cell, model):
+    """Name, nodes and parameters of each instance of model in the first definition of cell."""
     _, body = subcircuit(path, cell)
-    found = []
     for line in body:
-        name, nodes, model, params = split_instance(line)
-        if model != MODEL:
-            continue
+        name, nodes, kind, params = split_instance(line)
+        if kind == model:
+            yield name, nodes, params
+
+
+def hbts(path, cell=CELL):
+    found = []
+    for name, nodes, params in instances_of(path, cell, MODEL):
         if len(nodes) != 4:
             raise HbtInputError(f"{path}: {name} has {len(nodes)} nodes, not collector, base, emitter and substrate")
         nx = spice_number(params.get("nx", "1"), f"{path}: {name} nx")
@@ -185,6 +190,11 @@ def deck_cell(deck, instance):
         if name.lower() == instance and nodes:
             return model
     raise HbtInputError(f"{deck}: no instance {instance}")
+
+
+def cell_under_test(folder, cell, instance):
+    """The named cell, or by default the one that the deck in the run folder places as instance."""
+    return cell or deck_cell(Path(folder) / DECK, instance.lower())
 
 
 def port_map(deck, instance, cell, ports):
@@ -369,7 +379,7 @@ def check_folder(folder, cell=None, instance=INSTANCE, tails=None, limits_path=L
     folder = Path(folder)
     limits = read_limits(limits_path)
     netlist = folder / NETLIST
-    cell = cell or deck_cell(folder / DECK, instance.lower())
+    cell = cell_under_test(folder, cell, instance)
     ports, _ = subcircuit(netlist, cell)
     devices = hbts(netlist, cell)
     mapping = port_map(folder / DECK, instance.lower(), cell, ports)
@@ -398,18 +408,26 @@ def show(report, heading):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m zocal.checks.hbt")
+    def options(parser):
+        parser.add_argument("--tail", action="append", help="a tail device, once for each (default: every HBT whose "
+                            "base is on VBIAS)")
+        parser.add_argument("--limits", default=str(LIMITS))
+
+    return folder_command("hbt", argv, show, options,
+                          lambda folder, args: check_folder(folder, args.cell, args.instance, args.tail, args.limits))
+
+
+def folder_command(prog, argv, show_report, options, check):
+    """Command line of a check over run folders: the folders, --cell, --instance, the check's own options, --post."""
+    parser = argparse.ArgumentParser(prog=f"python -m zocal.checks.{prog}")
     parser.add_argument("folders", nargs="*")
     parser.add_argument("--cell", help="default: the cell that the deck places as the instance")
     parser.add_argument("--instance", default=INSTANCE)
-    parser.add_argument("--tail", action="append", help="a tail device, once for each (default: every HBT whose "
-                        "base is on VBIAS)")
-    parser.add_argument("--limits", default=str(LIMITS))
+    options(parser)
     parser.add_argument("--post", action="store_true")
     args = parser.parse_args(argv)
-    return run_folders("hbt", args.folders, args.post,
-                       lambda folder: check_folder(folder, args.cell, args.instance, args.tail, args.limits),
-                       lambda report, folder: show(report, f"{args.cell or 'cell'} {args.instance} in {folder}"))
+    return run_folders(prog, args.folders, args.post, lambda folder: check(folder, args),
+                       lambda report, folder: show_report(report, f"{args.cell or 'cell'} {args.instance} in {folder}"))
 
 
 def run_folders(prog, folders, post, check, show_report):

@@ -2,14 +2,16 @@
 
 # zc_div2_x1 speed
 
-These figures come from a copy outside git, the extracted netlists build/extracted/zc_buf_x1.spice, build/extracted/zc_div2_x1.spice, and the top input frequency of bench div2_speed in build/final_speed_tt/spec/values.csv, build/final_speed_ss/spec/values.csv. VBIAS is the fixed source of each corner.
+These figures come from commit 1775833 with uncommitted changes, the extracted netlists build/extracted/zc_buf_x1.spice, build/extracted/zc_div2_x1.spice, and the top input frequency of bench div2_speed in build/signoff/zocal/spec/values.csv. VBIAS is the fixed source of each corner.
 
 A second simulation, run here with ngspice on the same netlists, drives the divider through zc_buf_x1 at the top frequency and 1 GHz above it and judges 20 output periods by a straight-line fit of the rising Q crossings. It must lock at the top and fail above it.
 
-| corner | top (GHz) | at the top | 1 GHz above | agrees | free-running Q (GHz) | free-running swing (mV) |
-|---|---|---|---|---|---|---|
-| tt | 44 | locked, Q swings 201 mV | Q swings 195 mV | yes | 17.7 | 146 |
-| ss | 31.5 | locked, Q swings 202 mV | Q swings 194 mV | yes | 13.8 | 133 |
+The free-running frequency is run a second time at half the time step and read from the crossings of Q alone through its own mid level. The two must agree within 5%.
+
+| corner | top (GHz) | at the top | 1 GHz above | agrees | free-running Q (GHz) | second run (GHz) | free-running swing (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 44 | locked, Q swings 201 mV | Q swings 195 mV | yes | 17.7 | 17.7 | 146 |
+| ss | 31.5 | locked, Q swings 202 mV | Q swings 194 mV | yes | 13.8 | 13.9 | 133 |
 
 The sensitivity is the least single-ended sine amplitude at the divider's own CK, around the L1 crossing level, at which Q still halves the input over 8 output periods after 24 input periods.
 
