@@ -8,12 +8,12 @@ divide-by-2; Q toggles on every rising edge of CK.
 
 | pin | direction | level class | track, edge | capacitance at tt (fF) |
 |---|---|---|---|---|
-| CK | input | L1 | T1, left and T2, right | 32.08 |
-| CK_N | input | L1 | T1, left and T2, right | 31.25 |
+| CK | input | L1 | T1, left and T2, right | 31.02 |
+| CK_N | input | L1 | T1, left and T2, right | 29.92 |
 | Q | output | L1 | T1, right |  |
 | Q_N | output | L1 | T1, right |  |
-| TAP_IN | input | L1 | T2, left and T3, right | 9.468 |
-| TAP_IN_N | input | L1 | T2, left and T3, right | 12.6 |
+| TAP_IN | input | L1 | T2, left and T3, right | 13.65 |
+| TAP_IN_N | input | L1 | T2, left and T3, right | 12.54 |
 | VBIAS | input | bias | VBIAS, left and right |  |
 | VCC | supply | 3.3 V | rail | |
 | VEE | supply | 0 V, substrate | rail | |
@@ -25,14 +25,14 @@ divide-by-2; Q toggles on every rising edge of CK.
 | single-ended swing of Q and Q_N | mV | 289.6 | 282.1 | 292.8 |
 | single-ended swing of the slave outputs S and S_N | mV | 296.7 | 291.2 | 298.5 |
 | tail current, each latch | mA | 1.001 | 0.9256 | 1.083 |
-| CK to Q delay | ps | 14.26 | 18.37 | 11.34 |
-| top input frequency, Q swing at least 200 mV | GHz | 44 | 31.5 | not run |
+| CK to Q delay | ps | 14.38 | 18.5 | 11.46 |
+| top input frequency, Q swing at least 200 mV | GHz | 43.5 | 31.5 | not run |
 | supply current, static | mA | 3.43 | 3.071 | 3.846 |
-| CK to Q delay, Liberty at 10 ps and 10 fF, slower edge | ps | 12.27 | 16.35 | 9.578 |
+| CK to Q delay, Liberty at 10 ps and 10 fF, slower edge | ps | 12.36 | 16.48 | 9.64 |
 
 ## Source of the figures
 
-The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit 77222eb-dirty, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
+The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit f6b9be5, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
 
 Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits are rows of the same sign-off run and are not repeated on this page.
 
