@@ -2,7 +2,7 @@
 
 # zc_div2_x1 speed
 
-These figures come from commit 1775833 with uncommitted changes, the extracted netlists build/extracted/zc_buf_x1.spice, build/extracted/zc_div2_x1.spice, and the top input frequency of bench div2_speed in build/signoff/zocal/spec/values.csv. VBIAS is the fixed source of each corner.
+These figures come from commit 3531aaa, the extracted netlists build/extracted/zc_buf_x1.spice, build/extracted/zc_div2_x1.spice, and the top input frequency of bench div2_speed in build/signoff/zocal/spec/values.csv. VBIAS is the fixed source of each corner.
 
 A second simulation, run here with ngspice on the same netlists, drives the divider through zc_buf_x1 at the top frequency and 1 GHz above it and judges 20 output periods by a straight-line fit of the rising Q crossings. It must lock at the top and fail above it.
 
@@ -10,8 +10,8 @@ The free-running frequency is run a second time at half the time step and read f
 
 | corner | top (GHz) | at the top | 1 GHz above | agrees | free-running Q (GHz) | second run (GHz) | free-running swing (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 44 | locked, Q swings 201 mV | Q swings 195 mV | yes | 17.7 | 17.7 | 146 |
-| ss | 31.5 | locked, Q swings 202 mV | Q swings 194 mV | yes | 13.8 | 13.9 | 133 |
+| tt | 43.5 | locked, Q swings 202 mV | Q swings 197 mV | yes | 17.5 | 17.6 | 145 |
+| ss | 31.5 | locked, Q swings 201 mV | Q swings 194 mV | yes | 13.7 | 13.7 | 133 |
 
 The sensitivity is the least single-ended sine amplitude at the divider's own CK, around the L1 crossing level, at which Q still halves the input over 8 output periods after 24 input periods.
 
@@ -19,9 +19,9 @@ The sensitivity is the least single-ended sine amplitude at the divider's own CK
 |---|---|---|
 | tt | 5 | 31.8 |
 | tt | 10 | 22.7 |
-| tt | 20 | 15.1 |
-| tt | 44 | 62.4 |
+| tt | 20 | 14.6 |
+| tt | 43.5 | 62.4 |
 | ss | 5 | 43.1 |
-| ss | 10 | 32.9 |
-| ss | 20 | 32.9 |
+| ss | 10 | 31.8 |
+| ss | 20 | 34.0 |
 | ss | 31.5 | 71.4 |
