@@ -354,17 +354,19 @@ followed found cases 32 to 36.
        zc_buf_x1 is drawn, and the plan's floor of 0.5 mA at every corner
        already needs about 0.61 mA nominal.
      - Stretch row latch_crossing_vbc_1ma in ``signoff run
-       signoff/zocal.toml``, which prints the miss, and the pending row
-       ``statement:rule:clock_follower_current``
+       signoff/zocal.toml``, which prints the miss, and case 39, which set
+       the library's follower current
    * - 33
      - The fixed VBIAS source holds V_RE only at each corner's own
        temperature. At ff and 125 °C V_RE reaches 0.731 V (node xdut.ne in
        the waveforms of bench latch_hbt, ``signoff run signoff/zocal.toml``),
        so no sign-off row sees the hot tail V_CE at the window's bottom.
-     - serious, held
-     - zc_bias holds V_RE over temperature. Until then ``make hbt-study``
-       forces V_RE to 0.56 and 0.50 V at 3.465 V and 125 °C.
-     - ``make hbt-study``, and the pending row
+     - serious
+     - zc_bias holds V_RE over temperature. Until it exists, the HBT benches
+       hold V_RE at the window's edges with a replica tail (case 38), and
+       ``make hbt-study`` sets 0.56 and 0.50 V at 3.465 V and 125 °C.
+     - The HBT rows of ``signoff run signoff/zocal.toml`` at V_RE 0.56 and
+       0.64 V, ``make hbt-study``, and the pending row
        ``statement:fixture:vbias_source``
    * - 34
      - The largest V_CE of the latch belongs to the clock device whose side

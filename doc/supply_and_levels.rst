@@ -208,6 +208,13 @@ S at the 350 mV top of the swing row. A follower of 0.5 mA nominal carries
 0.411 mA at ss and -40 °C, and one of 1.0 mA nominal carries 0.822 mA there, so
 the 0.5 mA floor needs a nominal current of about 0.61 mA.
 
+The library's followers use a 3.2 kΩ pull-down (w 0.9 µm, l 10.95 µm), which
+carries about 0.67 mA at tt and 0.570 to 0.793 mA over every corner at -40, 27
+and 125 °C (rows ``buf_follower_current`` and ``div2_follower_current`` of
+``signoff run signoff/zocal.toml`` on commit f6b9be5). A 1.0 mA follower is
+not used, because it put the tail's forward V_BC of the lower pair that it
+clocks at 0.413 V at the crossing (ss, -40 °C).
+
 Clock crossing and start-up
 ---------------------------
 
