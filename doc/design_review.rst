@@ -505,3 +505,14 @@ that work was simulated and checked.
      - minor
      - None yet.
      - Not covered.
+   * - 45
+     - In zc_buf_x1 each follower's base lane climbed beside its own emitter
+       lane, so the load node NO coupled 0.73 fF to Y against 0.14 fF to Y_N
+       (NO_N 0.61 fF to Y_N), which misses the second layout rule. Moving
+       the base lanes out to 1.92 µm alone left 0.61 and 0.53 fF.
+     - minor
+     - The emitter of each follower leaves on the far side of the device and
+       the base lanes sit 1.92 µm on the near side, 3.84 µm apart. NO
+       couples 0.40 fF to Y and NO_N 0.42 fF to Y_N, under the 0.5 fF floor.
+     - ``make coupling``, and ``tests/test_buf_layout.py``, which fails on
+       the old lane spacing

@@ -400,13 +400,13 @@ library (zocal_ff) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 21.15;
+      capacitance : 21.21;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 20.96;
+      capacitance : 20.87;
     }
     pin (VBIAS) {
       direction : input;
@@ -422,34 +422,34 @@ library (zocal_ff) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.956, 3.117, 3.386, 3.885, 4.772", \
-            "3.708, 3.893, 4.181, 4.654, 5.458", \
-            "4.275, 4.447, 4.731, 5.257, 6.162", \
-            "4.868, 5.027, 5.286, 5.787, 6.725"\
+            "3, 3.16, 3.425, 3.918, 4.797", \
+            "3.745, 3.927, 4.212, 4.682, 5.483", \
+            "4.322, 4.492, 4.773, 5.292, 6.189", \
+            "4.922, 5.08, 5.338, 5.835, 6.767"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "5.687, 5.63, 5.578, 5.568, 5.915", \
-            "6.234, 6.324, 6.469, 6.661, 6.985", \
-            "7.323, 7.269, 7.247, 7.312, 7.733", \
-            "11.87, 11.81, 11.75, 11.7, 11.75"\
+            "5.754, 5.696, 5.636, 5.619, 5.978", \
+            "6.287, 6.363, 6.487, 6.678, 7.019", \
+            "7.377, 7.321, 7.304, 7.359, 7.792", \
+            "11.89, 11.84, 11.79, 11.74, 11.8"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.654, 4.961, 5.558, 7.053, 10.37", \
-            "5.212, 5.527, 6.087, 7.454, 10.61", \
-            "5.512, 5.814, 6.375, 7.625, 10.6", \
-            "5.281, 5.559, 6.05, 7.159, 9.733"\
+            "4.686, 5.001, 5.605, 7.119, 10.44", \
+            "5.247, 5.561, 6.128, 7.513, 10.68", \
+            "5.549, 5.851, 6.413, 7.672, 10.66", \
+            "5.35, 5.619, 6.1, 7.204, 9.779"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "1.882, 2.315, 3.197, 5.421, 9.909", \
-            "2.297, 2.603, 3.339, 5.255, 9.784", \
-            "3.33, 3.495, 3.982, 5.474, 9.566", \
-            "7.288, 7.194, 7.106, 7.543, 10.11"\
+            "1.903, 2.343, 3.234, 5.452, 9.912", \
+            "2.319, 2.629, 3.368, 5.288, 9.801", \
+            "3.378, 3.531, 4.013, 5.504, 9.589", \
+            "7.334, 7.246, 7.175, 7.6, 10.15"\
           );
         }
       }
@@ -457,18 +457,18 @@ library (zocal_ff) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-29.83, -66.02, -126.2, -246.3, -486", \
-            "-29.83, -65.8, -125.7, -245.6, -485.3", \
-            "-30.11, -66.2, -126.3, -246.1, -485.5", \
-            "-30.17, -66.27, -126.4, -246.6, -486.6"\
+            "-29.74, -65.92, -126.1, -246.2, -485.9", \
+            "-29.73, -65.7, -125.6, -245.5, -485.2", \
+            "-30.02, -66.1, -126.2, -246, -485.4", \
+            "-30.07, -66.18, -126.3, -246.5, -486.5"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-20.7, -56.87, -117, -237.1, -476.7", \
-            "-20.33, -56.36, -116.4, -236.3, -476", \
-            "-20.7, -56.78, -116.9, -236.8, -476.1", \
-            "-20.73, -56.83, -117, -237.2, -477.2"\
+            "-20.81, -56.97, -117.1, -237.2, -476.8", \
+            "-20.44, -56.47, -116.5, -236.4, -476.1", \
+            "-20.8, -56.88, -117, -236.9, -476.3", \
+            "-20.84, -56.94, -117.1, -237.3, -477.3"\
           );
         }
       }
@@ -484,34 +484,34 @@ library (zocal_ff) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "3.148, 3.31, 3.563, 4.044, 4.899", \
-            "3.957, 4.126, 4.376, 4.809, 5.578", \
-            "4.491, 4.66, 4.933, 5.43, 6.295", \
-            "4.986, 5.149, 5.413, 5.914, 6.843"\
+            "3.181, 3.342, 3.592, 4.071, 4.924", \
+            "3.978, 4.147, 4.396, 4.831, 5.6", \
+            "4.52, 4.688, 4.959, 5.455, 6.318", \
+            "5.022, 5.185, 5.449, 5.949, 6.876"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "5.581, 5.561, 5.554, 5.609, 6.013", \
-            "6.342, 6.457, 6.568, 6.721, 7.053", \
-            "7.047, 7.077, 7.14, 7.263, 7.786", \
-            "11.62, 11.58, 11.53, 11.51, 11.65"\
+            "5.619, 5.597, 5.585, 5.645, 6.047", \
+            "6.358, 6.463, 6.567, 6.724, 7.073", \
+            "7.094, 7.126, 7.183, 7.308, 7.827", \
+            "11.65, 11.61, 11.57, 11.54, 11.69"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "5.099, 5.46, 6.158, 7.743, 11.08", \
-            "5.652, 5.993, 6.637, 8.073, 11.32", \
-            "5.936, 6.275, 6.868, 8.217, 11.28", \
-            "5.625, 5.928, 6.472, 7.64, 10.33"\
+            "5.112, 5.475, 6.177, 7.766, 11.1", \
+            "5.664, 6.006, 6.655, 8.099, 11.35", \
+            "5.95, 6.288, 6.882, 8.234, 11.3", \
+            "5.657, 5.956, 6.496, 7.658, 10.34"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "2.567, 3.14, 4.21, 6.469, 10.94", \
-            "2.772, 3.252, 4.143, 6.276, 10.83", \
-            "3.562, 3.898, 4.556, 6.342, 10.55", \
-            "7.049, 7.006, 7.137, 7.911, 10.92"\
+            "2.557, 3.125, 4.194, 6.444, 10.9", \
+            "2.772, 3.249, 4.136, 6.259, 10.8", \
+            "3.577, 3.907, 4.554, 6.332, 10.53", \
+            "7.101, 7.054, 7.181, 7.929, 10.91"\
           );
         }
       }
@@ -519,18 +519,18 @@ library (zocal_ff) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-20.7, -56.87, -117, -237.1, -476.7", \
-            "-20.33, -56.36, -116.4, -236.3, -476", \
-            "-20.7, -56.78, -116.9, -236.8, -476.1", \
-            "-20.73, -56.83, -117, -237.2, -477.2"\
+            "-20.81, -56.97, -117.1, -237.2, -476.8", \
+            "-20.44, -56.47, -116.5, -236.4, -476.1", \
+            "-20.8, -56.88, -117, -236.9, -476.3", \
+            "-20.84, -56.94, -117.1, -237.3, -477.3"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-29.83, -66.02, -126.2, -246.3, -486", \
-            "-29.83, -65.8, -125.7, -245.6, -485.3", \
-            "-30.11, -66.2, -126.3, -246.1, -485.5", \
-            "-30.17, -66.27, -126.4, -246.6, -486.6"\
+            "-29.74, -65.92, -126.1, -246.2, -485.9", \
+            "-29.73, -65.7, -125.6, -245.5, -485.2", \
+            "-30.02, -66.1, -126.2, -246, -485.4", \
+            "-30.07, -66.18, -126.3, -246.5, -486.5"\
           );
         }
       }

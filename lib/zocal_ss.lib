@@ -400,13 +400,13 @@ library (zocal_ss) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 23.23;
+      capacitance : 23.29;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 23.23;
+      capacitance : 23.15;
     }
     pin (VBIAS) {
       direction : input;
@@ -422,34 +422,34 @@ library (zocal_ss) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "5.113, 5.458, 6.007, 6.967, 8.548", \
-            "5.799, 6.099, 6.567, 7.442, 8.976", \
-            "6.701, 7.02, 7.52, 8.415, 9.937", \
-            "7.291, 7.597, 8.091, 9.033, 10.74"\
+            "5.171, 5.511, 6.054, 7.007, 8.579", \
+            "5.853, 6.153, 6.617, 7.486, 9.011", \
+            "6.76, 7.075, 7.571, 8.46, 9.976", \
+            "7.359, 7.662, 8.154, 9.093, 10.79"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "6.976, 6.92, 6.994, 7.399, 8.534", \
-            "10.22, 10.1, 10.03, 10.08, 10.71", \
-            "12.64, 12.66, 12.76, 13.04, 13.68", \
-            "19.28, 19.2, 19.15, 19.16, 19.6"\
+            "7.061, 7.002, 7.085, 7.481, 8.608", \
+            "10.26, 10.15, 10.08, 10.14, 10.77", \
+            "12.69, 12.71, 12.8, 13.09, 13.72", \
+            "19.31, 19.24, 19.2, 19.22, 19.66"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "7.325, 7.801, 8.642, 10.6, 14.94", \
-            "7.937, 8.402, 9.187, 10.92, 15.12", \
-            "8.243, 8.733, 9.564, 11.27, 15.04", \
-            "7.74, 8.169, 8.973, 10.66, 14.18"\
+            "7.376, 7.86, 8.707, 10.67, 15.03", \
+            "7.984, 8.45, 9.244, 10.99, 15.21", \
+            "8.298, 8.786, 9.618, 11.33, 15.11", \
+            "7.816, 8.246, 9.04, 10.72, 14.24"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "3.138, 3.751, 4.993, 7.881, 14", \
-            "3.457, 3.931, 4.874, 7.542, 13.78", \
-            "5.43, 5.705, 6.392, 8.269, 13.4", \
-            "12.01, 11.93, 11.99, 12.75, 15.94"\
+            "3.18, 3.798, 5.026, 7.923, 14.02", \
+            "3.488, 3.965, 4.907, 7.589, 13.81", \
+            "5.471, 5.742, 6.431, 8.304, 13.43", \
+            "12.05, 11.98, 12.04, 12.8, 15.98"\
           );
         }
       }
@@ -457,18 +457,18 @@ library (zocal_ss) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-24.01, -53.48, -102.5, -200.5, -396.3", \
-            "-24.19, -53.71, -102.9, -201, -397", \
-            "-24.33, -53.81, -102.9, -201, -397.1", \
-            "-24.44, -53.94, -103.1, -201.4, -397.6"\
+            "-23.92, -53.39, -102.4, -200.4, -396.3", \
+            "-24.11, -53.63, -102.8, -200.9, -396.9", \
+            "-24.24, -53.73, -102.8, -200.9, -397", \
+            "-24.35, -53.86, -103, -201.3, -397.6"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-15.73, -45.2, -94.26, -192.3, -388.1", \
-            "-16.01, -45.54, -94.68, -192.8, -388.8", \
-            "-16.03, -45.52, -94.65, -192.8, -388.9", \
-            "-16.2, -45.69, -94.84, -193.1, -389.4"\
+            "-15.83, -45.29, -94.36, -192.4, -388.2", \
+            "-16.11, -45.63, -94.77, -192.9, -388.9", \
+            "-16.12, -45.61, -94.74, -192.9, -388.9", \
+            "-16.28, -45.77, -94.93, -193.2, -389.5"\
           );
         }
       }
@@ -484,34 +484,34 @@ library (zocal_ss) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "5.613, 5.936, 6.429, 7.315, 8.811", \
-            "6.2, 6.473, 6.915, 7.747, 9.223", \
-            "7.124, 7.419, 7.886, 8.723, 10.18", \
-            "7.605, 7.909, 8.4, 9.328, 11"\
+            "5.639, 5.961, 6.454, 7.339, 8.836", \
+            "6.234, 6.507, 6.948, 7.78, 9.253", \
+            "7.155, 7.45, 7.916, 8.753, 10.21", \
+            "7.646, 7.949, 8.44, 9.366, 11.03"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "6.906, 6.955, 7.149, 7.625, 8.771", \
-            "10.02, 9.997, 9.996, 10.15, 10.86", \
-            "12.49, 12.58, 12.73, 13.06, 13.76", \
-            "18.97, 18.93, 18.92, 19.02, 19.58"\
+            "6.943, 6.997, 7.18, 7.653, 8.801", \
+            "10.04, 10.02, 10.02, 10.18, 10.88", \
+            "12.51, 12.61, 12.75, 13.08, 13.79", \
+            "19, 18.97, 18.96, 19.07, 19.61"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "8.03, 8.53, 9.455, 11.51, 15.89", \
-            "8.585, 9.055, 9.88, 11.73, 16.07", \
-            "8.931, 9.429, 10.27, 12.01, 15.86", \
-            "8.315, 8.805, 9.643, 11.36, 14.92"\
+            "8.042, 8.545, 9.475, 11.54, 15.92", \
+            "8.602, 9.075, 9.905, 11.76, 16.11", \
+            "8.949, 9.447, 10.29, 12.04, 15.9", \
+            "8.352, 8.838, 9.672, 11.38, 14.95"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "4.113, 4.875, 6.263, 9.25, 15.43", \
-            "4.195, 4.801, 5.99, 8.941, 15.25", \
-            "5.847, 6.285, 7.123, 9.261, 14.79", \
-            "11.81, 11.87, 12.14, 13.25, 16.83"\
+            "4.101, 4.857, 6.242, 9.221, 15.39", \
+            "4.189, 4.791, 5.974, 8.915, 15.21", \
+            "5.862, 6.291, 7.126, 9.253, 14.77", \
+            "11.86, 11.92, 12.17, 13.26, 16.83"\
           );
         }
       }
@@ -519,18 +519,18 @@ library (zocal_ss) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-15.73, -45.2, -94.26, -192.3, -388.1", \
-            "-16.01, -45.54, -94.68, -192.8, -388.8", \
-            "-16.03, -45.52, -94.65, -192.8, -388.9", \
-            "-16.2, -45.69, -94.84, -193.1, -389.4"\
+            "-15.83, -45.29, -94.36, -192.4, -388.2", \
+            "-16.11, -45.63, -94.77, -192.9, -388.9", \
+            "-16.12, -45.61, -94.74, -192.9, -388.9", \
+            "-16.28, -45.77, -94.93, -193.2, -389.5"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-24.01, -53.48, -102.5, -200.5, -396.3", \
-            "-24.19, -53.71, -102.9, -201, -397", \
-            "-24.33, -53.81, -102.9, -201, -397.1", \
-            "-24.44, -53.94, -103.1, -201.4, -397.6"\
+            "-23.92, -53.39, -102.4, -200.4, -396.3", \
+            "-24.11, -53.63, -102.8, -200.9, -396.9", \
+            "-24.24, -53.73, -102.8, -200.9, -397", \
+            "-24.35, -53.86, -103, -201.3, -397.6"\
           );
         }
       }

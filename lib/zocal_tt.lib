@@ -400,13 +400,13 @@ library (zocal_tt) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 22.12;
+      capacitance : 22.19;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
-      capacitance : 22.02;
+      capacitance : 21.93;
     }
     pin (VBIAS) {
       direction : input;
@@ -422,34 +422,34 @@ library (zocal_tt) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "3.744, 3.983, 4.368, 5.077, 6.282", \
-            "4.597, 4.828, 5.182, 5.793, 6.885", \
-            "5.283, 5.519, 5.901, 6.591, 7.755", \
-            "5.855, 6.074, 6.432, 7.117, 8.383"\
+            "3.794, 4.03, 4.41, 5.113, 6.311", \
+            "4.639, 4.868, 5.221, 5.83, 6.916", \
+            "5.335, 5.568, 5.946, 6.63, 7.787", \
+            "5.914, 6.133, 6.489, 7.17, 8.43"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "6.261, 6.183, 6.128, 6.32, 6.995", \
-            "8.628, 8.56, 8.481, 8.434, 8.741", \
-            "9.466, 9.426, 9.427, 9.643, 10.29", \
-            "15, 14.96, 14.89, 14.85, 15.02"\
+            "6.332, 6.251, 6.191, 6.384, 7.063", \
+            "8.645, 8.579, 8.511, 8.468, 8.795", \
+            "9.521, 9.482, 9.484, 9.697, 10.33", \
+            "15.04, 14.99, 14.93, 14.9, 15.08"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "5.763, 6.153, 6.852, 8.577, 12.41", \
-            "6.386, 6.764, 7.438, 8.972, 12.66", \
-            "6.673, 7.073, 7.745, 9.204, 12.56", \
-            "6.282, 6.633, 7.261, 8.638, 11.63"\
+            "5.807, 6.198, 6.914, 8.647, 12.48", \
+            "6.426, 6.805, 7.487, 9.038, 12.74", \
+            "6.718, 7.118, 7.79, 9.257, 12.64", \
+            "6.356, 6.7, 7.323, 8.691, 11.68"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "2.327, 2.793, 3.959, 6.499, 11.76", \
-            "2.803, 3.127, 3.973, 6.242, 11.6", \
-            "4.15, 4.399, 4.985, 6.657, 11.26", \
-            "9.267, 9.165, 9.146, 9.707, 12.56"\
+            "2.363, 2.839, 4.003, 6.532, 11.78", \
+            "2.821, 3.157, 4.007, 6.28, 11.63", \
+            "4.196, 4.44, 5.02, 6.69, 11.29", \
+            "9.31, 9.221, 9.209, 9.76, 12.6"\
           );
         }
       }
@@ -457,18 +457,18 @@ library (zocal_tt) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-26.93, -59.67, -114.1, -222.8, -440", \
-            "-27.01, -59.68, -114.1, -222.9, -440.3", \
-            "-27.25, -59.94, -114.4, -223.1, -440.2", \
-            "-27.33, -60.05, -114.6, -223.5, -441.1"\
+            "-26.83, -59.57, -114, -222.7, -439.9", \
+            "-26.92, -59.59, -114, -222.8, -440.2", \
+            "-27.15, -59.85, -114.3, -223, -440.1", \
+            "-27.24, -59.96, -114.5, -223.4, -441"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-18.17, -50.88, -105.3, -214, -431.1", \
-            "-18.17, -50.89, -105.4, -214.2, -431.5", \
-            "-18.34, -51.04, -105.5, -214.2, -431.4", \
-            "-18.45, -51.16, -105.7, -214.6, -432.2"\
+            "-18.28, -50.99, -105.4, -214.1, -431.2", \
+            "-18.27, -50.99, -105.5, -214.3, -431.6", \
+            "-18.44, -51.14, -105.6, -214.3, -431.5", \
+            "-18.55, -51.26, -105.8, -214.7, -432.3"\
           );
         }
       }
@@ -484,34 +484,34 @@ library (zocal_tt) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "4.05, 4.282, 4.65, 5.322, 6.468", \
-            "4.907, 5.113, 5.427, 6.006, 7.056", \
-            "5.591, 5.819, 6.175, 6.828, 7.935", \
-            "6.051, 6.274, 6.633, 7.314, 8.56"\
+            "4.084, 4.313, 4.679, 5.347, 6.492", \
+            "4.932, 5.14, 5.453, 6.034, 7.083", \
+            "5.621, 5.848, 6.203, 6.854, 7.961", \
+            "6.09, 6.313, 6.671, 7.351, 8.595"\
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "6.138, 6.114, 6.18, 6.403, 7.15", \
-            "8.534, 8.491, 8.454, 8.465, 8.846", \
-            "9.201, 9.239, 9.364, 9.658, 10.34", \
-            "14.74, 14.7, 14.65, 14.67, 14.95"\
+            "6.174, 6.149, 6.221, 6.433, 7.183", \
+            "8.541, 8.5, 8.469, 8.484, 8.874", \
+            "9.248, 9.286, 9.402, 9.691, 10.37", \
+            "14.78, 14.73, 14.68, 14.71, 14.98"\
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "6.322, 6.737, 7.545, 9.382, 13.23", \
-            "6.917, 7.321, 8.047, 9.679, 13.49", \
-            "7.227, 7.631, 8.337, 9.863, 13.33", \
-            "6.732, 7.113, 7.797, 9.208, 12.29"\
+            "6.334, 6.754, 7.564, 9.406, 13.26", \
+            "6.93, 7.338, 8.068, 9.709, 13.52", \
+            "7.242, 7.646, 8.354, 9.884, 13.36", \
+            "6.766, 7.143, 7.823, 9.231, 12.31"\
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "3.152, 3.848, 5.104, 7.696, 12.99", \
-            "3.342, 3.881, 4.918, 7.459, 12.85", \
-            "4.501, 4.881, 5.639, 7.599, 12.43", \
-            "9.021, 9.029, 9.219, 10.14, 13.41"\
+            "3.143, 3.833, 5.085, 7.668, 12.95", \
+            "3.342, 3.877, 4.908, 7.438, 12.81", \
+            "4.515, 4.891, 5.639, 7.591, 12.41", \
+            "9.07, 9.081, 9.257, 10.16, 13.4"\
           );
         }
       }
@@ -519,18 +519,18 @@ library (zocal_tt) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-18.17, -50.88, -105.3, -214, -431.1", \
-            "-18.17, -50.89, -105.4, -214.2, -431.5", \
-            "-18.34, -51.04, -105.5, -214.2, -431.4", \
-            "-18.45, -51.16, -105.7, -214.6, -432.2"\
+            "-18.28, -50.99, -105.4, -214.1, -431.2", \
+            "-18.27, -50.99, -105.5, -214.3, -431.6", \
+            "-18.44, -51.14, -105.6, -214.3, -431.5", \
+            "-18.55, -51.26, -105.8, -214.7, -432.3"\
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-26.93, -59.67, -114.1, -222.8, -440", \
-            "-27.01, -59.68, -114.1, -222.9, -440.3", \
-            "-27.25, -59.94, -114.4, -223.1, -440.2", \
-            "-27.33, -60.05, -114.6, -223.5, -441.1"\
+            "-26.83, -59.57, -114, -222.7, -439.9", \
+            "-26.92, -59.59, -114, -222.8, -440.2", \
+            "-27.15, -59.85, -114.3, -223, -440.1", \
+            "-27.24, -59.96, -114.5, -223.4, -441"\
           );
         }
       }

@@ -13,6 +13,9 @@ PINS = {
 LANE_PITCH = 0.48
 # Y and Y_N meet the neighbouring T1 tracks only over the stretch from the Y_N lane to the right edge
 EDGE_STRETCH = 1.2
+LOAD_TRACK = 20
+# a follower's base lane and its emitter lane sit at the outer offset on opposite sides of the device
+LOAD_TO_OUTPUT = 3.84
 EPSILON = 1e-6
 
 
@@ -104,16 +107,33 @@ def test_outputs_apart(nets, layout, outline, t):
     assert kind == "track" and start >= width - EDGE_STRETCH, (kind, length, start)
 
 
-def test_load_nodes_apart(nets, layout, top, t):
+def load_nodes(nets, layout, top, t):
     region = db.Region(top.begin_shapes_rec(layout.layer(*pdk.layer("Metal2"))))
-    track = t.track_y(20)
+    track = t.track_y(LOAD_TRACK)
     band = db.Region(db.Box(0, nm(layout, track) - 1, top.bbox().right, nm(layout, track) + 1))
     pieces = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.interacting(band).merged().each()]
     assert len(pieces) == 2, pieces
-    (first, first_wires), (second, second_wires) = [net_wires(nets, layout, piece.center().x, track)
-                                                    for piece in pieces]
+    return [net_wires(nets, layout, piece.center().x, track) for piece in pieces]
+
+
+def test_load_nodes_apart(nets, layout, top, t):
+    (first, first_wires), (second, second_wires) = load_nodes(nets, layout, top, t)
     assert first.cluster_id != second.cluster_id
     assert neighbouring_runs(first_wires, second_wires, t) == []
+
+
+def test_load_lanes_clear_of_outputs(nets, layout, top, outline, t):
+    width = outline.width() * layout.dbu
+    outputs = [net_wires(nets, layout, width - 0.1, t.track(group))[1] for group in ("T1", "T1_N")]
+    side_by_side = []
+    for _, load in load_nodes(nets, layout, top, t):
+        for output in outputs:
+            for load_lane in load["Metal3"]:
+                for output_lane in output["Metal3"]:
+                    if overlap((load_lane.bottom, load_lane.top), (output_lane.bottom, output_lane.top)) > EPSILON:
+                        side_by_side.append(abs(load_lane.center().x - output_lane.center().x))
+    assert side_by_side, "no load lane runs beside an output lane, so the trace sees nothing"
+    assert min(side_by_side) >= LOAD_TO_OUTPUT - EPSILON, side_by_side
 
 
 # hierarchy

@@ -8,7 +8,7 @@ module zc_buf_x1 (A, A_N, Y, Y_N, VBIAS);
   assign Y_N = ~A;
 
   specify
-    (A => Y) = (5.182, 7.438);
-    (A => Y_N) = (5.427, 8.047);
+    (A => Y) = (5.221, 7.487);
+    (A => Y_N) = (5.453, 8.068);
   endspecify
 endmodule

@@ -12,6 +12,7 @@ REQUIRED = {**template.TAIL_CELL, "follower.nx": int, "follower.w": float, "foll
 # Metal3 lane offsets from a device centre, and the Via1 offset on a base or collector pin
 LANE_NEAR = 0.96
 LANE_FAR = 1.44
+LANE_OUTER = 1.92
 PIN_VIA = 0.6
 
 FIRST_TAP_INSET = 0.24
@@ -162,20 +163,26 @@ def build(case=None, template_path=template.SLICE_FILE):
     load_track = t.track_y(LOAD_TRACK)
     for collector, base in ((c1, left_follower), (c2, right_follower)):
         paint.via("Metal1", "Metal2", collector + head, load_track, None, None)
-        lane = base - LANE_FAR
+        lane = base - LANE_OUTER
         paint.hwire("Metal2", min(lane, collector + head) - landing, max(lane, collector + head) + landing,
                     load_track, track)
         pad(base, low + BASE_Y, -1, lane)
         cell.lane(lane, low + BASE_Y, load_track)
 
+    # follower emitters out to lanes on the far side from the base lanes
+    # A follower's base lane couples to its own emitter lane, so both keep the outer offset on opposite sides.
+    y_lane, y_n_lane = right_follower + LANE_OUTER, left_follower + LANE_OUTER
+    for x in (left_follower, right_follower):
+        paint.hwire("Metal2", x, x + LANE_OUTER + landing, low, STRAP_WIDTH)
+
     # outputs, Y_N brought back between the rows to a lane at the right edge
     return_track = t.track_y(RETURN_TRACK)
     return_lane = round(width - t.keepout - LANE / 2, 3)
-    cell.lane(left_follower, low, return_track)
-    paint.hwire("Metal2", left_follower - landing, return_lane + landing, return_track, track)
-    y_p, y_n = cell.edge_pin("Y", "T1", "right", (right_follower - track / 2, return_lane - track / 2))
+    cell.lane(y_n_lane, low, return_track)
+    paint.hwire("Metal2", y_n_lane - landing, return_lane + landing, return_track, track)
+    y_p, y_n = cell.edge_pin("Y", "T1", "right", (y_lane - track / 2, return_lane - track / 2))
     cell.lane(return_lane, return_track, y_n)
-    cell.lane(right_follower, low, y_p)
+    cell.lane(y_lane, low, y_p)
 
     cell.finish()
     return cell
