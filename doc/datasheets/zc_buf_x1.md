@@ -8,8 +8,8 @@ CML buffer; Y follows A at L1.
 
 | pin | direction | level class | track, edge | capacitance at tt (fF) |
 |---|---|---|---|---|
-| A | input | L1 | clock, left and right | 22.12 |
-| A_N | input | L1 | clock, left and right | 22.02 |
+| A | input | L1 | clock, left and right | 22.19 |
+| A_N | input | L1 | clock, left and right | 21.93 |
 | Y | output | L1 | T1, right |  |
 | Y_N | output | L1 | T1, right |  |
 | VBIAS | input | bias | VBIAS, left and right |  |
@@ -22,13 +22,13 @@ CML buffer; Y follows A at L1.
 |---|---|---|---|---|
 | single-ended swing of Y and Y_N | mV | 290.5 | 285.2 | 292.9 |
 | tail current | mA | 1.001 | 0.9256 | 1.083 |
-| A to Y delay, a buffer of the same kind as load | ps | 7.866 | 10.28 | 6.113 |
+| A to Y delay, a buffer of the same kind as load | ps | 7.902 | 10.31 | 6.148 |
 | supply current, static | mA | 2.431 | 2.151 | 2.764 |
-| A to Y delay, Liberty at 10 ps and 10 fF, slower edge | ps | 7.438 | 9.187 | 6.087 |
+| A to Y delay, Liberty at 10 ps and 10 fF, slower edge | ps | 7.487 | 9.244 | 6.128 |
 
 ## Source of the figures
 
-The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit f6b9be5, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
+The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit a25f3ba, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
 
 Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits are rows of the same sign-off run and are not repeated on this page.
 

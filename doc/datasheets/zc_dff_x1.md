@@ -31,7 +31,7 @@ master-slave flip-flop; Q takes D on the rising edge of CK.
 
 ## Source of the figures
 
-The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit f6b9be5, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
+The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit a25f3ba, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
 
 Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits are rows of the same sign-off run and are not repeated on this page.
 
