@@ -516,3 +516,12 @@ that work was simulated and checked.
        couples 0.40 fF to Y and NO_N 0.42 fF to Y_N, under the 0.5 fF floor.
      - ``make coupling``, and ``tests/test_buf_layout.py``, which fails on
        the old lane spacing
+   * - 46
+     - The kit's PCell library writes its preprocessed modules under fixed
+       names in the temp folder and deletes them. Two builds that load it at
+       the same moment race, and a fault build of ``.ci/run`` on commit
+       1fb54e8 stopped on the missing ``SVaricap_code_pre.py``.
+     - serious
+     - Each load of the kit's library gets a private temp folder.
+     - ``tests/test_pdk.py`` loads the kit in six processes at once, which
+       fails without the private folder

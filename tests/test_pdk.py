@@ -1,8 +1,13 @@
 import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from zocal import pdk
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_kit_found():
@@ -91,3 +96,18 @@ def test_garbled_tech_file(tmp_path):
     (tmp_path / "nokit/libs.tech/klayout/tech/sg13g2.lyp").write_text("<layer-properties/>")
     with pytest.raises(pdk.KitError, match="sg13g2_tech.json: no readable techParams"):
         pdk.rules(pdk_root=str(tmp_path), kit="nokit")
+
+
+def test_parallel_kit_loads_do_not_race(tmp_path):
+    # the kit's loader writes and deletes fixed file names in the temp folder
+    script = ("import tempfile\nfrom zocal import pdk\npdk.load_pcells()\n"
+              "print(tempfile.gettempdir())\n")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), TMPDIR=str(tmp_path))
+    runs = [subprocess.Popen([sys.executable, "-c", script], cwd=ROOT, env=environment, stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE, text=True) for _ in range(6)]
+    results = [run.communicate(timeout=600) + (run.returncode,) for run in runs]
+    for out, error, code in results:
+        assert code == 0, error[-400:]
+        assert out.strip() == str(tmp_path)
+    assert not list(tmp_path.glob("*_pre.py"))
+    assert not list(tmp_path.glob("zocal-kit-*"))

@@ -1,7 +1,9 @@
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 from functools import lru_cache
 from pathlib import Path
 
@@ -105,7 +107,17 @@ def load_pcells(pdk_root=None, kit=KIT):
         if item not in sys.path:
             sys.path.insert(0, item)
     import klayout.db  # noqa: F401
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit writes its preprocessed PCell modules under fixed names in the temp folder and deletes them,
+    # so builds that load it at the same moment race; each load gets a private temp folder.
+    private = tempfile.mkdtemp(prefix="zocal-kit-")
+    saved = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     _loaded = True
 
