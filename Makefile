@@ -118,7 +118,7 @@ coupling: gds
 	signoff extract signoff/zocal.toml $$cells && $(PY) -m zocal.checks.coupling $$cells --pending signoff/pending
 
 # the tests, then every view rebuilt and judged whole, then what is still open and the two verdicts
-test: pytest rails nets coupling signoff swing hbt-study divider-study div2-study
+test: pytest rails nets coupling signoff swing hbt-study divider-study div2-study bias-study
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@echo "verdicts (signed off only where both read SIGNOFF PASS):"
@@ -145,3 +145,10 @@ divider-study: signoff
 hbt-study: gds
 	signoff extract signoff/zocal.toml zc_latch_x1
 	$(PY) studies/low_vre/run.py
+
+# the candidate bias reference on schematic: V_RE over corners, temperature and supply at a full row's tail
+# bases, and on a supply ramp; the committed page is written by the same script without --out
+.PHONY: bias-study
+bias-study: setup
+	mkdir -p build/studies/bias_reference
+	$(PY) studies/bias_reference/run.py --jobs $(JOBS) --out build/studies/bias_reference/results.md

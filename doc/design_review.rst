@@ -525,3 +525,46 @@ that work was simulated and checked.
      - Each load of the kit's library gets a private temp folder.
      - ``tests/test_pdk.py`` loads the kit in six processes at once, which
        fails without the private folder
+
+Review of the bias reference candidate
+--------------------------------------
+
+The first candidate for zc_bias is a shunt reference. A delta-V_BE core
+draws its current through the upper resistor of a V_BE multiplier, whose
+transistor shunts VBIAS, and the whole is fed from VCC through one resistor.
+It was run on schematic with a full prescaler row's tail bases as load
+(``make bias-study``, ``studies/bias_reference/results.md``), before any
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 31 26
+
+   * - no.
+     - case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 47
+     - V_RE holds 0.5746 to 0.6216 V over tt, ss and ff, -40 to 125 °C and
+       3.135 to 3.465 V, but reads 0.5284 V when VCC passes 2.45 V on a
+       1 µs ramp at ff and 125 °C, against the start-up rule of 0.56 V. The
+       shunt current falls to 0.12 to 0.23 mA at 2.45 V, and the multiplier
+       passes its V_BE change on to VBIAS. The row's base current is under
+       0.04 mA there, so the load is not the cause.
+     - serious
+     - None yet. The feed must stop following VCC, so a reference with a
+       supply-independent feed replaces this candidate before layout.
+     - ``make bias-study``, whose page lists the miss, and the start-up spec
+       row, pending (``statement:spec:bias_reference``)
+   * - 48
+     - The same candidate starts from zero on the ramp with no start-up
+       device, because its only feed is a resistor from VCC. A start-up
+       device added to it would have no work to do, and the dead-start-up
+       fault could not be caught by the start-up row.
+     - serious
+     - None yet. The replacement must have a state that only its start-up
+       device leaves, such as a self-biased feed that can rest at zero
+       current.
+     - The ramp run of ``make bias-study``, and the fault, pending
+       (``statement:fault:dead_bias_startup``)

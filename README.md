@@ -73,6 +73,7 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `coupling` | the coupling check on every cell whose case table has a `[coupling]` table; a cell's misses are held open only by a row `coupling:CELL` in `signoff/pending` |
 | `divider-study` | two extracted latches as a divider: top input frequency at tt and ss with at least 200 mV on Q, and a top clock that must agree with the latch's toggle rate within a factor of 1.5 |
 | `div2-study` | zc_div2_x1 driven by zc_buf_x1 at the top frequency of the sign-off run and 1 GHz above it, judged over 20 output periods: it must divide at the top and fail above it |
+| `bias-study` | the candidate bias reference on schematic: V_RE over corners, temperature and supply at a full row's tail bases, and at 2.45 V on a supply ramp (`studies/bias_reference/results.md`) |
 | `pytest` | the unit tests alone |
 
 GDS, extracted netlists and simulation output stay in `build/` and are never committed. The committed LEF and Liberty files are rebuilt by every run and compared by `signoff` (`[[rebuilt]]`), and a test compares `verilog/` with the generator's output on the committed Liberty.
