@@ -532,9 +532,10 @@ Review of the bias reference candidate
 The first candidate for zc_bias is a shunt reference. A delta-V_BE core
 draws its current through the upper resistor of a V_BE multiplier, whose
 transistor shunts VBIAS, and the whole is fed from VCC through one resistor.
-It was run on schematic with a full prescaler row's tail bases as load
-(``make bias-study``, ``studies/bias_reference/results.md``), before any
-layout.
+The second keeps the core and the multiplier and feeds them from an hv PMOS
+mirror whose input current is set by VBIAS. Both were run on schematic with
+a full prescaler row's tail bases as load (``make bias-study``,
+``studies/bias_reference/results.md``), before any layout.
 
 .. list-table::
    :header-rows: 1
@@ -553,18 +554,20 @@ layout.
        passes its V_BE change on to VBIAS. The row's base current is under
        0.04 mA there, so the load is not the cause.
      - serious
-     - None yet. The feed must stop following VCC, so a reference with a
-       supply-independent feed replaces this candidate before layout.
-     - ``make bias-study``, whose page lists the miss, and the start-up spec
-       row, pending (``statement:spec:bias_reference``)
+     - The second candidate feeds the reference from the PMOS mirror. On
+       schematic it holds 0.5826 to 0.6070 V over the same points and reads
+       0.5673 V (1 µs ramp) and 0.5695 V (100 ns ramp) when VCC passes
+       2.45 V. It is not drawn yet.
+     - ``make bias-study``, and the start-up spec row once zc_bias is drawn,
+       pending (``statement:spec:bias_reference``)
    * - 48
      - The same candidate starts from zero on the ramp with no start-up
        device, because its only feed is a resistor from VCC. A start-up
        device added to it would have no work to do, and the dead-start-up
        fault could not be caught by the start-up row.
      - serious
-     - None yet. The replacement must have a state that only its start-up
-       device leaves, such as a self-biased feed that can rest at zero
-       current.
-     - The ramp run of ``make bias-study``, and the fault, pending
-       (``statement:fault:dead_bias_startup``)
+     - The mirror of the second candidate can rest at zero current. Its
+       start-up device XQSU pulls the mirror on until VBIAS is up, and with
+       XQSU removed V_RE stays at 0 V through the 1 µs ramp.
+     - The ramp run without XQSU in ``make bias-study``, and the fault on
+       the drawn cell, pending (``statement:fault:dead_bias_startup``)

@@ -65,3 +65,21 @@ def test_no_points_fail():
 def test_window_and_start_up_rule(low, high, start, misses):
     faults = study.judge(point(low), point(high), {"vre_pass": start})
     assert len(faults) == misses
+
+
+# the start-up device, removed in the study's own copy of a candidate
+
+def test_start_up_device_is_removed_once():
+    kept = study.circuit("mirror_reference", start=False)
+    assert not any(line.startswith(study.START_DEVICE + " ") for line in kept.splitlines())
+    assert len(kept.splitlines()) == len(study.circuit("mirror_reference").splitlines()) - 1
+
+
+def test_candidate_without_start_up_device_fails():
+    with pytest.raises(study.StudyError):
+        study.circuit("shunt_reference", start=False)
+
+
+@pytest.mark.parametrize("value, text", [(1.0, "never"), (0.9999, "999900000.0 ns"), (66.4e-9, "66.4 ns")])
+def test_time_never_reached(value, text):
+    assert study.time_text(value) == text

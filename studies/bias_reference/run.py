@@ -9,16 +9,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-REFERENCE = HERE / "shunt_reference.sp"
+CANDIDATES = ("shunt_reference", "mirror_reference")
 OUT = ROOT / "build/studies/bias_reference"
 
-CORNERS = {"tt": ("hbt_typ", "res_typ"), "ss": ("hbt_wcs", "res_wcs"), "ff": ("hbt_bcs", "res_bcs")}
+CORNERS = {"tt": ("hbt_typ", "res_typ", "mos_tt"), "ss": ("hbt_wcs", "res_wcs", "mos_ss"),
+           "ff": ("hbt_bcs", "res_bcs", "mos_ff")}
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (3.135, 3.3, 3.465)
 WINDOW = (0.56, 0.64)
 START_SUPPLY = 2.45
 START_POINT = ("ff", 125)
-RAMP = 1e-6
+RAMPS = (1e-6, 100e-9)
+START_DEVICE = "XQSU"
 BASES = [f"t{index}" for index in range(4)] + [f"u{index}" for index in range(3)]
 
 
@@ -41,34 +43,53 @@ def row_load():
     return "\n".join(lines) + "\n"
 
 
-def header(title, corner, temp):
-    hbt, res = CORNERS[corner]
-    return (f"{title}\n.lib cornerHBT.lib {hbt}\n.lib cornerRES.lib {res}\n.temp {temp}\n"
-            + REFERENCE.read_text() + "XREF VBIAS VCC 0 shunt_reference\n" + row_load())
+def circuit(candidate, start=True):
+    text = (HERE / f"{candidate}.sp").read_text()
+    if start:
+        return text
+    lines = text.splitlines()
+    kept = [line for line in lines if not line.startswith(START_DEVICE + " ")]
+    if len(lines) - len(kept) != 1:
+        raise StudyError(f"{candidate}: no single start-up device {START_DEVICE}")
+    return "\n".join(kept) + "\n"
 
 
-def dc_deck(corner, temp, supply):
-    return (header(f"bias reference at {corner}, {temp} C, {supply} V", corner, temp)
-            + f"VSUP VCC 0 {supply}\n.control\nset num_threads=1\nop\n"
+def has_start_device(candidate):
+    lines = (HERE / f"{candidate}.sp").read_text().splitlines()
+    return any(line.startswith(START_DEVICE + " ") for line in lines)
+
+
+def header(title, candidate, corner, temp, start=True):
+    hbt, res, mos = CORNERS[corner]
+    return (f"{title}\n.lib cornerHBT.lib {hbt}\n.lib cornerRES.lib {res}\n.lib cornerMOShv.lib {mos}\n"
+            f".temp {temp}\n" + circuit(candidate, start) + f"XREF VBIAS VCC 0 {candidate}\n" + row_load())
+
+
+def dc_deck(candidate, corner, temp, supply):
+    return (header(f"{candidate} at {corner}, {temp} C, {supply} V", candidate, corner, temp)
+            # the mirror candidate also rests at zero current, so the solver is started near the live state,
+            # which the ramp runs reach from zero
+            + f"VSUP VCC 0 {supply}\n.nodeset v(VBIAS)=1.45\n.control\nset num_threads=1\nop\n"
             + "let row_base = " + " + ".join(f"@q.x{name}.qnpn13g2[ib]" for name in BASES) + "\n"
             + "let tail_vce = v(COL) - v(NT0)\n"
             + "let shunt = @q.xref.xq3.qnpn13g2[ic]\n"
-            # the body current of rppd is counted from its second terminal to its first
-            + "let feed = -@n.xref.xrs.nr1[ibody]\n"
             + "echo RESULT vbias $&v(VBIAS) vre_x1 $&v(NT0) vre_x2 $&v(NU0) tail_vce $&tail_vce"
-            + " shunt $&shunt feed $&feed row_base $&row_base\n"
+            + " shunt $&shunt row_base $&row_base supply $&i(VSUP)\n"
             + ".endc\n.end\n")
 
 
-def ramp_deck(corner, temp):
-    stop = 2 * RAMP
-    return (header(f"bias reference start-up at {corner}, {temp} C", corner, temp)
-            + f"VSUP VCC 0 PWL(0 0 {RAMP:g} 3.465)\n.control\nset num_threads=1\n"
-            + f"tran {RAMP / 1000:g} {stop:g}\n"
+def ramp_deck(candidate, corner, temp, ramp, start=True):
+    stop = 2 * ramp
+    return (header(f"{candidate} start-up at {corner}, {temp} C", candidate, corner, temp, start)
+            + f"VSUP VCC 0 PWL(0 0 {ramp:g} 3.465)\n.control\nset num_threads=1\n"
+            + f"tran {ramp / 1000:g} {stop:g}\n"
             + f"meas tran t_pass when v(VCC)={START_SUPPLY} rise=1\n"
             + "meas tran vre_pass find v(NT0) at=$&t_pass\n"
             + f"meas tran vre_end find v(NT0) at={stop * 0.999:g}\n"
-            + "echo RESULT vre_pass $&vre_pass vre_end $&vre_end\n.endc\n.end\n")
+            # the first moment at which V_RE reaches the window, or 1 s when it never does
+            + f"let late = v(NT0) lt {WINDOW[0]}\n"
+            + "let t_up = vecmin(time + late)\n"
+            + "echo RESULT t_pass $&t_pass vre_pass $&vre_pass vre_end $&vre_end t_up $&t_up\n.endc\n.end\n")
 
 
 def parse(output, keys, where):
@@ -125,42 +146,86 @@ def judge(low, high, start):
     return faults
 
 
-def report(points, start, statics, faults):
-    out = ["# Bias reference candidate: the V_BE-multiplier shunt reference", "",
-           "The circuit is `shunt_reference.sp` beside this page. The load is the tail bases of a full "
-           "prescaler row (four x1 tails of Nx=2 on two 1.2 µm load units, three x2 tails of Nx=4 on "
-           "two 2.4 µm units), with each collector two V_BE under VCC. V_RE is read on one x1 tail and "
-           "one x2 tail. The tables were written by `python3 studies/bias_reference/run.py`, which "
-           "stops with an error when a value is missing or not a number.", "",
-           "| corner | temperature (°C) | VCC (V) | VBIAS (V) | V_RE x1 (V) | V_RE x2 (V) | shunt (mA) | feed (mA) |",
+INTRO = {
+    "shunt_reference": "A delta-V_BE core draws its current through the upper resistor of a V_BE multiplier, "
+                       "whose transistor shunts VBIAS. The whole is fed from VCC through RS.",
+    "mirror_reference": "The same core and multiplier are fed by an hv PMOS mirror, whose input current is set "
+                        "by VBIAS through XQ4 and XRE4. The loop can rest at zero current, and the start-up "
+                        "device XQSU, whose base sits on three diodes from VCC, pulls the mirror on until VBIAS "
+                        "is up.",
+}
+
+
+def time_text(value):
+    return "never" if value >= 1 else f"{value * 1e9:.1f} ns"
+
+
+def section(candidate, points, statics, ramps, faults):
+    has_device = has_start_device(candidate)
+    out = [f"## {candidate}", "", INTRO[candidate] + f" The circuit is `{candidate}.sp` beside this page.", "",
+           "| corner | temperature (°C) | VCC (V) | VBIAS (V) | V_RE x1 (V) | V_RE x2 (V) | shunt (mA) | supply (mA) |",
            "|---|---|---|---|---|---|---|---|"]
     for point in points:
-        out.append(f"| {point['corner']} | {point['temp']} | {point['supply']:.3f} | {point['vbias']:.4f} "
+        out.append(f"| {point['corner']} | {point['temp']} | {point['supply_v']:.3f} | {point['vbias']:.4f} "
                    f"| {point['vre_x1']:.4f} | {point['vre_x2']:.4f} | {point['shunt'] * 1e3:.3f} "
-                   f"| {point['feed'] * 1e3:.3f} |")
-    out += ["", f"Held at {START_SUPPLY} V, the reference gives these V_RE:", "",
+                   f"| {-point['supply'] * 1e3:.2f} |")
+    out += ["", "The supply current includes the row's tails. "
+            f"Held at {START_SUPPLY} V, the reference gives these V_RE:", "",
             "| corner | temperature (°C) | V_RE x1 (V) | x1 tail V_CE (V) | shunt (mA) | row base current (mA) |",
             "|---|---|---|---|---|---|"]
     for point in statics:
         out.append(f"| {point['corner']} | {point['temp']} | {point['vre_x1']:.4f} | {point['tail_vce']:.3f} "
                    f"| {point['shunt'] * 1e3:.3f} | {point['row_base'] * 1e3:.3f} |")
     corner, temp = START_POINT
-    out += ["", f"On a supply ramp from 0 to 3.465 V in {RAMP * 1e6:g} µs at {corner} and {temp} °C, "
-            f"V_RE is {start['vre_pass']:.4f} V when VCC passes {START_SUPPLY} V and "
-            f"{start['vre_end']:.4f} V at the end. The run starts from zero with no start-up device.", ""]
-    nominal = [point for point in points if point["supply"] == SUPPLIES[0]]
-    drop = [high_point["vre_x1"] - low_point["vre_x1"] for high_point in nominal for low_point in statics
-            if (high_point["corner"], high_point["temp"]) == (low_point["corner"], low_point["temp"])]
-    out += [f"From {SUPPLIES[0]} V down to {START_SUPPLY} V, V_RE falls by {min(drop) * 1e3:.0f} to "
-            f"{max(drop) * 1e3:.0f} mV. The shunt then carries {min(p['shunt'] for p in statics) * 1e3:.3f} to "
-            f"{max(p['shunt'] for p in statics) * 1e3:.3f} mA, against "
-            f"{min(p['shunt'] for p in points) * 1e3:.3f} to {max(p['shunt'] for p in points) * 1e3:.3f} mA "
-            f"from {SUPPLIES[0]} to {SUPPLIES[-1]} V, while the row's base current stays under "
-            f"{max(p['row_base'] for p in statics) * 1e3:.3f} mA. The feed through RS follows VCC, and the "
-            "multiplier passes the shunt's V_BE change on to VBIAS.", ""]
-    out += ["Against the window of 0.56 to 0.64 V and the start-up rule:", ""]
+    out += ["", f"Supply ramps from 0 to 3.465 V at {corner} and {temp} °C, each run from zero:", "",
+            f"| ramp | start-up device | V_RE when VCC passes {START_SUPPLY} V (V) | V_RE reaches {WINDOW[0]} V at "
+            "| VCC passes 2.45 V at | V_RE at the end (V) |", "|---|---|---|---|---|---|"]
+    for (ramp, start), values in ramps.items():
+        out.append(f"| {ramp * 1e9:g} ns | {('in' if start else 'removed') if has_device else 'none'} | {values['vre_pass']:.4f} "
+                   f"| {time_text(values['t_up'])} | {time_text(values['t_pass'])} | {values['vre_end']:.4f} |")
+    out += ["", f"Against the window of {WINDOW[0]} to {WINDOW[1]} V from {SUPPLIES[0]} to {SUPPLIES[-1]} V "
+            f"and the start-up rule with the start-up device in place:", ""]
     out += [f"- {fault}" for fault in faults] or ["- every point holds"]
-    return "\n".join(out) + "\n"
+    return out
+
+
+def report(sections):
+    out = ["# Bias reference candidates", "",
+           "Each candidate is loaded by the tail bases of a full prescaler row (four x1 tails of Nx=2 on two "
+           "1.2 µm load units, three x2 tails of Nx=4 on two 2.4 µm units), with each collector two V_BE under "
+           "VCC. V_RE is read on one x1 tail and one x2 tail. This page was written by "
+           "`python3 studies/bias_reference/run.py`, which stops with an error when a value is missing or not "
+           "a number. The operating points are solved from a starting guess of 1.45 V on VBIAS, because a "
+           "reference that can rest at zero current has two; the ramp runs start from zero.", ""]
+    for lines in sections:
+        out += lines + [""]
+    return "\n".join(out)
+
+
+def study(candidate, pool):
+    keys = ["vbias", "vre_x1", "vre_x2", "tail_vce", "shunt", "row_base", "supply"]
+    grid = [(corner, temp, supply) for corner in CORNERS for temp in TEMPERATURES for supply in SUPPLIES]
+    low_supply = [(corner, temp, START_SUPPLY) for corner in CORNERS for temp in TEMPERATURES]
+
+    def operating_point(case):
+        corner, temp, supply = case
+        name = f"{candidate}_dc_{corner}_{temp}_{supply}".replace("-", "m")
+        values = run_deck(name, dc_deck(candidate, corner, temp, supply), keys)
+        return dict(values, corner=corner, temp=temp, supply_v=supply)
+
+    cases = [(ramp, True) for ramp in RAMPS]
+    if has_start_device(candidate):
+        cases.append((RAMPS[0], False))
+    ramp_jobs = {case: pool.submit(run_deck, f"{candidate}_ramp_{case[0] * 1e9:g}ns_{int(case[1])}",
+                                   ramp_deck(candidate, *START_POINT, *case),
+                                   ["t_pass", "vre_pass", "vre_end", "t_up"]) for case in cases}
+    points = list(pool.map(operating_point, grid))
+    statics = list(pool.map(operating_point, low_supply))
+    ramps = {case: job.result() for case, job in ramp_jobs.items()}
+    low, high = extremes(points)
+    slowest = min(values["vre_pass"] for (ramp, start), values in ramps.items() if start)
+    faults = judge(low, high, {"vre_pass": slowest})
+    return section(candidate, points, statics, ramps, faults), low, high, slowest
 
 
 def main():
@@ -168,25 +233,14 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, default=HERE / "results.md")
     args = parser.parse_args()
-    keys = ["vbias", "vre_x1", "vre_x2", "tail_vce", "shunt", "feed", "row_base"]
-    grid = [(corner, temp, supply) for corner in CORNERS for temp in TEMPERATURES for supply in SUPPLIES]
-    low_supply = [(corner, temp, START_SUPPLY) for corner in CORNERS for temp in TEMPERATURES]
-
-    def operating_point(case):
-        corner, temp, supply = case
-        name = f"dc_{corner}_{temp}_{supply}".replace("-", "m")
-        values = run_deck(name, dc_deck(corner, temp, supply), keys)
-        return dict(values, corner=corner, temp=temp, supply=supply)
-
+    sections = []
     with ThreadPoolExecutor(args.jobs) as pool:
-        points = list(pool.map(operating_point, grid))
-        statics = list(pool.map(operating_point, low_supply))
-        start = pool.submit(run_deck, "ramp", ramp_deck(*START_POINT), ["vre_pass", "vre_end"]).result()
-    low, high = extremes(points)
-    faults = judge(low, high, start)
-    args.out.write_text(report(points, start, statics, faults))
-    print(f"V_RE {low['vre_x1']:.4f} to {high['vre_x1']:.4f} V; at {START_SUPPLY} V on the ramp "
-          f"{start['vre_pass']:.4f} V; {len(faults)} misses, see {args.out}")
+        for candidate in CANDIDATES:
+            lines, low, high, slowest = study(candidate, pool)
+            sections.append(lines)
+            print(f"{candidate}: V_RE {low['vre_x1']:.4f} to {high['vre_x1']:.4f} V, "
+                  f"{slowest:.4f} V when VCC passes {START_SUPPLY} V")
+    args.out.write_text(report(sections))
 
 
 if __name__ == "__main__":
