@@ -16,16 +16,18 @@ LIBERTY_CELLS := zc_latch_x1 zc_buf_x1 zc_dff_x1 zc_div2_x1
 JOBS ?= $(shell nproc)
 
 .PHONY: all setup gds lef arrays array-benches views extract characterise lib verilog datasheets rails nets signoff swing \
-	commit-views test pytest coupling clean
+	commit-views test pytest coupling kit-constants clean
 
 all: signoff
 
 setup: $(VENV)/.done
 
-$(VENV)/.done: requirements.txt
+# ihp-gdsfactory goes in without its dependencies, because the kit-constants study only reads its source files
+$(VENV)/.done: requirements.txt requirements-nodeps.txt
 	$(BASE_PYTHON) -m pip install --quiet uv==0.13.15
 	$(BASE_PYTHON) -m uv venv --clear --python $(BASE_PYTHON) $(VENV)
 	$(BASE_PYTHON) -m uv pip install --python $(VENV)/bin/python -r requirements.txt
+	$(BASE_PYTHON) -m uv pip install --python $(VENV)/bin/python --no-deps -r requirements-nodeps.txt
 	touch $@
 
 gds: setup
@@ -118,7 +120,7 @@ coupling: gds
 	signoff extract signoff/zocal.toml $$cells && $(PY) -m zocal.checks.coupling $$cells --pending signoff/pending
 
 # the tests, then every view rebuilt and judged whole, then what is still open and the two verdicts
-test: pytest rails nets coupling signoff swing hbt-study divider-study div2-study bias-study
+test: pytest kit-constants rails nets coupling signoff swing hbt-study divider-study div2-study bias-study
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@echo "verdicts (signed off only where both read SIGNOFF PASS):"
@@ -127,6 +129,11 @@ test: pytest rails nets coupling signoff swing hbt-study divider-study div2-stud
 
 clean:
 	rm -rf build
+
+# the values that ihp-gdsfactory hard-codes against the kit's own files; the report is committed, and a
+# difference is reported, never judged
+kit-constants: setup
+	$(PY) -m zocal.kitconst --table tests/cases/kit_constants.toml --out doc/kit_constants.rst
 
 # the divider's top frequency from the sign-off run against a longer run at that frequency and 1 GHz above
 .PHONY: div2-study

@@ -111,3 +111,27 @@ def test_parallel_kit_loads_do_not_race(tmp_path):
         assert out.strip() == str(tmp_path)
     assert not list(tmp_path.glob("*_pre.py"))
     assert not list(tmp_path.glob("zocal-kit-*"))
+
+
+def test_kit_cni_wins_over_an_installed_one(tmp_path):
+    # ihp-gdsfactory installs a cni package with an __init__.py, which would shadow the kit's folder
+    (tmp_path / "cni").mkdir()
+    (tmp_path / "cni/__init__.py").write_text("")
+    script = "from zocal import pdk\npdk.load_pcells()\nimport cni.tech\nprint(cni.tech.__file__)\n"
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), str(tmp_path)]))
+    run = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment, capture_output=True, text=True,
+                         timeout=600)
+    assert run.returncode == 0, run.stderr[-400:]
+    kit = pdk.kit_root() / "libs.tech/klayout/python/pycell4klayout-api/source/python/cni"
+    assert Path(run.stdout.strip().splitlines()[-1]).parent == kit
+
+
+def test_foreign_cni_loaded_first_fails(tmp_path):
+    (tmp_path / "cni").mkdir()
+    (tmp_path / "cni/__init__.py").write_text("")
+    script = "import cni\nfrom zocal import pdk\npdk.load_pcells()\n"
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), str(tmp_path)]))
+    run = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment, capture_output=True, text=True,
+                         timeout=600)
+    assert run.returncode != 0
+    assert "cni was imported from" in run.stderr

@@ -1,3 +1,5 @@
+import importlib.machinery
+import importlib.util
 import json
 import os
 import re
@@ -103,10 +105,13 @@ def load_pcells(pdk_root=None, kit=KIT):
     path = kit_root(pdk_root, kit) / "libs.tech/klayout/python"
     if _loaded:
         return
-    for item in (str(path / "pycell4klayout-api/source/python"), str(path)):
+    api = path / "pycell4klayout-api/source/python"
+    for item in (str(api), str(path)):
         if item not in sys.path:
             sys.path.insert(0, item)
     import klayout.db  # noqa: F401
+
+    _bind_kit_cni(api)
 
     # The kit writes its preprocessed PCell modules under fixed names in the temp folder and deletes them,
     # so builds that load it at the same moment race; each load gets a private temp folder.
@@ -120,6 +125,23 @@ def load_pcells(pdk_root=None, kit=KIT):
         shutil.rmtree(private, ignore_errors=True)
 
     _loaded = True
+
+
+# ihp-gdsfactory installs a cni package of its own. The kit's cni folder has no __init__.py, and a package
+# that has one wins wherever it stands on the path, so the kit's folder is bound by hand.
+def _bind_kit_cni(api):
+    folder = api / "cni"
+    loaded = sys.modules.get("cni")
+    if loaded is not None:
+        if [str(folder)] != list(getattr(loaded, "__path__", [])):
+            raise KitError(f"cni was imported from {list(getattr(loaded, '__path__', []))} before the kit's {folder}")
+        return
+    spec = importlib.machinery.PathFinder.find_spec("cni", [str(api)])
+    if spec is None or not spec.submodule_search_locations:
+        raise KitError(f"the kit has no cni folder in {api}")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["cni"] = module
+    spec.loader.exec_module(module)
 
 
 def kit_library():

@@ -11,7 +11,7 @@ make          # builds every view from source and runs the sign-off
 make test     # runs the tests, rebuilds every view, runs the sign-off whole and prints the open items
 ```
 
-Both make the Python 3.12 virtual environment in `.venv` from `requirements.txt` on first use (with `uv`, from the machine's pyenv Python 3.12.1). `.ci/run` installs the Debian packages it calls and runs `make test`.
+Both make the Python 3.12 virtual environment in `.venv` from `requirements.txt` and `requirements-nodeps.txt` on first use (with `uv`, from the machine's pyenv Python 3.12.1). `.ci/run` installs the Debian packages it calls and runs `make test`.
 
 The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice, netgen, OpenSTA and Yosys (which `signoff` calls) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `signoff` is the sign-off. A run is signed off only when its last line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and nothing there is signed off.
 
@@ -37,6 +37,8 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `zocal/checks/hbt.py` | the HBT-limit check: every HBT's terminal voltages and currents from a bench run against `tech/hbt_limits.toml` |
 | `zocal/checks/density.py` | the rppd current-density check, 1.2 mA/µm of drawn width |
 | `zocal/checks/coupling.py` | the coupling check: clock and switching wires against both wires of each pair on the extracted netlist, and output pairs traced for neighbouring tracks in the GDS |
+| `zocal/kitconst.py` | the kit-constants study: the values that ihp-gdsfactory hard-codes, read from its source files, against the kit's model library, DRC rule table, PyCell files and layer properties |
+| `tests/cases/kit_constants.toml` | the pairs that the kit-constants study compares, each with its file and symbol on both sides |
 | `zocal/characterise/` | the characteriser (ngspice on the netlist from `signoff extract`), and the Liberty, Verilog and datasheet writers |
 | `tech/characterise.toml` | thresholds, table grids and search settings of the characteriser |
 | `lib/` | Liberty at tt, ss and ff, written by the characteriser, committed and compared with each rebuild |
@@ -46,8 +48,8 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `lef/` | LEF abstracts written by Magic, committed and compared with each rebuild |
 | `benches/` | ngspice testbenches that `signoff` runs on extracted netlists |
 | `signoff/` | the `signoff` configurations, the specification rows and the pending list |
-| `studies/` | schematic-level runs of the design-review cases, the forced-V_RE run, the latch divider and the resistor and follower tables |
-| `doc/` | the slice template, supply and levels, and the design review |
+| `studies/` | schematic-level runs of the design-review cases, the forced-V_RE run, the latch divider, the bias reference candidates and the resistor and follower tables |
+| `doc/` | the slice template, supply and levels, the design review, and the kit-constants report `doc/kit_constants.rst` (generated) |
 | `tests/` | pytest, the cell parameter tables (`tests/cases`) and the fault patches (`tests/faults`) |
 
 ## Make targets
@@ -73,7 +75,8 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `coupling` | the coupling check on every cell whose case table has a `[coupling]` table; a cell's misses are held open only by a row `coupling:CELL` in `signoff/pending` |
 | `divider-study` | two extracted latches as a divider: top input frequency at tt and ss with at least 200 mV on Q, and a top clock that must agree with the latch's toggle rate within a factor of 1.5 |
 | `div2-study` | zc_div2_x1 driven by zc_buf_x1 at the top frequency of the sign-off run and 1 GHz above it, judged over 20 output periods: it must divide at the top and fail above it |
-| `bias-study` | the candidate bias reference on schematic: V_RE over corners, temperature and supply at a full row's tail bases, and at 2.45 V on a supply ramp (`studies/bias_reference/results.md`) |
+| `bias-study` | the two bias reference candidates on schematic: V_RE over corners, temperature and supply at a full row's tail bases, and at 2.45 V on a supply ramp (`studies/bias_reference/results.md`) |
+| `kit-constants` | compares the resistor sheet values, rule values and layer numbers hard-coded in ihp-gdsfactory 2.0.1 with the kit's files and rewrites `doc/kit_constants.rst`; differences are reported and never judged |
 | `pytest` | the unit tests alone |
 
 GDS, extracted netlists and simulation output stay in `build/` and are never committed. The committed LEF and Liberty files are rebuilt by every run and compared by `signoff` (`[[rebuilt]]`), and a test compares `verilog/` with the generator's output on the committed Liberty.
