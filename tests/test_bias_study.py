@@ -1,5 +1,4 @@
 import importlib.util
-import shutil
 from pathlib import Path
 
 import pytest
@@ -35,7 +34,6 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
         study.run_deck("empty", "title\n.end\n", ["vbias"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_failed_simulation_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(study, "OUT", tmp_path)
     with pytest.raises(study.StudyError):
