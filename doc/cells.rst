@@ -48,7 +48,7 @@ slice.
      - bias reference with start-up
      - none
      - VBIAS
-     - not drawn
+     - schematic chosen (``cdl/zc_bias.cdl``), layout in progress
    * - zc_and2_x1
      - two-level series-gated AND
      - A on the data pair (L0), B on T1 (L1)
@@ -78,7 +78,8 @@ left T2 and leaves on right T3, Q leaves on right T1, and left T3 is empty.
 Inside zc_div2_x1 each bus wire runs on its own track with a free track on
 both sides, because a bus pair on neighbouring tracks across the cell put
 11.9 fF between CK and CK_N and held the top input frequency at ss to
-24.5 GHz.
+24.5 GHz. Those two figures come from runs on a working copy of that layout
+whose output was not kept.
 
 Emitter followers
 -----------------
@@ -86,20 +87,41 @@ Emitter followers
 Every follower that drives an L1 pin is an Nx=1 npn13G2 with a 3.2 kΩ rppd
 pull-down (w 0.9 µm, l 10.95 µm). It carries 0.57 to 0.79 mA over the
 corners at -40, 27 and 125 °C (rows ``buf_follower_current`` and
-``div2_follower_current``), so a lower pair that it drives keeps its tail's
+``div2_follower_current`` of ``signoff run signoff/zocal.toml`` on a25f3ba), so a lower pair that it drives keeps its tail's
 forward V_BC under 0.40 V at the clock crossing. A 1.0 mA follower, which the
 plan's 0.5 to 1.0 mA range allows, put that V_BC at 0.413 V at ss and
 -40 °C.
 
+Bias reference
+--------------
+
+zc_bias holds V_RE, not a current, so every tail of the row carries V_RE over
+its own R_E. A delta-V_BE core (XQ1 at Nx=1 and XQ2 at Nx=8 with XR3 in its
+emitter) draws a PTAT current through the upper resistor XRA of a V_BE
+multiplier, whose transistor XQ3 shunts VBIAS through the diode XQC. VBIAS is
+then a multiple of V_BE plus a PTAT term, and the tail's own V_BE is taken off
+again at each tail, so V_RE has almost no temperature coefficient. The
+reference is fed by an hv PMOS mirror (MP1, MP2) whose input current is set
+by VBIAS through XQ4 and XRE4, so the feed does not follow VCC. XRG keeps the
+V_CE of XQ4 under 1.40 V at 3.465 V.
+
+The mirror loop can rest at zero current. The start-up device XQSU, whose
+base sits on three diodes fed from VCC, pulls the mirror on while VBIAS is
+low and is close to off once VBIAS is up. Without it V_RE stays at 0 V
+through a supply ramp.
+
+A tail whose bias lags the supply reached 2.50 V V_CE in the start-up study
+(``python studies/review_cases/run.py``), against the 1.40 V limit, so
+zc_bias must bring V_RE above 0.56 V before VCC passes 2.45 V on a ramp at
+ff and 125 °C. The fastest ramp that the datasheet allows is 100 ns. On the
+schematic with a full prescaler row's tail bases as load (``make
+bias-study``, whose output is ``studies/bias_reference/results.md``),
+V_RE holds 0.5805 to 0.5989 V over tt, ss and ff, -40 to 125 °C and 3.135 to
+3.465 V, and reaches 0.5744 V (1 µs ramp) and 0.5771 V (100 ns ramp) when
+VCC passes 2.45 V. On a 10 ns ramp V_RE is only 0.1925 V at that moment.
+
 Rules for cells not yet drawn
 -----------------------------
-
-zc_bias must bring V_RE above 0.56 V before VCC passes 2.45 V on a ramp to
-3.465 V at 125 °C with hbt_bcs, or the tail collectors of the row must be
-clamped. A tail whose bias lags the supply reached 2.50 V V_CE in the
-start-up study (``python studies/review_cases/run.py``), against the 1.40 V
-limit. Its start-up row applies the HBT limits to every cell of a row
-throughout the fastest stated supply ramp, with no second reference on VBIAS.
 
 zc_prescaler states a maximum load for each of its outputs Q2, Q4 and Q8.
 Q2 and Q4 also clock the next stage, so its logic, swing, delay and

@@ -455,7 +455,8 @@ that work was simulated and checked.
        -40 °C), and 0.5 mA at every corner needs about 0.61 mA nominal.
      - serious
      - The library's followers have a 3.2 kΩ pull-down (w 0.9 µm, l 10.95 µm)
-       and carry 0.57 to 0.79 mA over every corner and temperature. A latch
+       and carry 0.57 to 0.79 mA over every corner and temperature (sign-off
+       run on a25f3ba). A latch
        clocked by zc_buf_x1 reaches 0.397 V at the crossing, 3 mV under the
        limit.
      - Rows ``buf_follower_current`` and ``buf_crossing_*`` of ``signoff run
@@ -471,7 +472,8 @@ that work was simulated and checked.
      - zc_div2_x1 with each bus pair on neighbouring tracks inside the cell
        reached only 24.5 GHz at ss against the 30 GHz row, because the
        pairs' own coupling (11.9 fF for CK, 9.6 fF for TAP_IN) loads the
-       buffer twice.
+       buffer twice. These figures come from runs on a working copy of that
+       layout whose output was not kept.
      - serious
      - Inside the cell CK and CK_N run on tracks 30 and 26, TAP_IN and
        TAP_IN_N on the outermost local tracks 44 and 5, and a VEE track

@@ -19,7 +19,9 @@ SUPPLIES = (3.135, 3.3, 3.465)
 WINDOW = (0.56, 0.64)
 START_SUPPLY = 2.45
 START_POINT = ("ff", 125)
-RAMPS = (1e-6, 100e-9)
+# the datasheet allows ramps down to 100 ns; the 10 ns run shows where start-up falls behind
+RAMPS = (1e-6, 100e-9, 10e-9)
+FASTEST_RAMP = 100e-9
 START_DEVICE = "XQSU"
 BASES = [f"t{index}" for index in range(4)] + [f"u{index}" for index in range(3)]
 
@@ -184,7 +186,7 @@ def section(candidate, points, statics, ramps, faults):
         out.append(f"| {ramp * 1e9:g} ns | {('in' if start else 'removed') if has_device else 'none'} | {values['vre_pass']:.4f} "
                    f"| {time_text(values['t_up'])} | {time_text(values['t_pass'])} | {values['vre_end']:.4f} |")
     out += ["", f"Against the window of {WINDOW[0]} to {WINDOW[1]} V from {SUPPLIES[0]} to {SUPPLIES[-1]} V "
-            f"and the start-up rule with the start-up device in place:", ""]
+            f"and the start-up rule on ramps of {FASTEST_RAMP * 1e9:g} ns and slower with the start-up device in place:", ""]
     out += [f"- {fault}" for fault in faults] or ["- every point holds"]
     return out
 
@@ -223,7 +225,7 @@ def study(candidate, pool):
     statics = list(pool.map(operating_point, low_supply))
     ramps = {case: job.result() for case, job in ramp_jobs.items()}
     low, high = extremes(points)
-    slowest = min(values["vre_pass"] for (ramp, start), values in ramps.items() if start)
+    slowest = min(values["vre_pass"] for (ramp, start), values in ramps.items() if start and ramp >= FASTEST_RAMP)
     faults = judge(low, high, {"vre_pass": slowest})
     return section(candidate, points, statics, ramps, faults), low, high, slowest
 

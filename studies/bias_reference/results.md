@@ -56,8 +56,9 @@ Supply ramps from 0 to 3.465 V at ff and 125 °C, each run from zero:
 |---|---|---|---|---|---|
 | 1000 ns | none | 0.5284 | 791.3 ns | 707.1 ns | 0.6156 |
 | 100 ns | none | 0.5291 | 78.9 ns | 70.7 ns | 0.6156 |
+| 10 ns | none | 0.5332 | 7.8 ns | 7.1 ns | 0.6170 |
 
-Against the window of 0.56 to 0.64 V from 3.135 to 3.465 V and the start-up rule with the start-up device in place:
+Against the window of 0.56 to 0.64 V from 3.135 to 3.465 V and the start-up rule on ramps of 100 ns and slower with the start-up device in place:
 
 - V_RE 0.5284 V when VCC passes 2.45 V
 
@@ -115,8 +116,9 @@ Supply ramps from 0 to 3.465 V at ff and 125 °C, each run from zero:
 |---|---|---|---|---|---|
 | 1000 ns | in | 0.5744 | 651.3 ns | 707.1 ns | 0.5864 |
 | 100 ns | in | 0.5771 | 64.9 ns | 70.7 ns | 0.5864 |
+| 10 ns | in | 0.1925 | 8.4 ns | 7.1 ns | 0.5864 |
 | 1000 ns | removed | 0.0000 | never | 707.1 ns | 0.0000 |
 
-Against the window of 0.56 to 0.64 V from 3.135 to 3.465 V and the start-up rule with the start-up device in place:
+Against the window of 0.56 to 0.64 V from 3.135 to 3.465 V and the start-up rule on ramps of 100 ns and slower with the start-up device in place:
 
 - every point holds
