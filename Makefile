@@ -9,8 +9,8 @@ PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := zc_latch_x1 zc_dff_x1 zc_slice_empty zc_buf_x1 zc_div2_x1
-ARRAY_SLICES := zc_latch_x1 zc_dff_x1 zc_div2_x1 zc_buf_x1 zc_slice_empty
+CELLS := zc_latch_x1 zc_dff_x1 zc_slice_empty zc_buf_x1 zc_div2_x1 zc_bias
+ARRAY_SLICES := zc_latch_x1 zc_dff_x1 zc_div2_x1 zc_buf_x1 zc_slice_empty zc_bias
 TAIL_CELLS := zc_latch_x1 zc_dff_x1 zc_buf_x1 zc_div2_x1
 LIBERTY_CELLS := zc_latch_x1 zc_buf_x1 zc_dff_x1 zc_div2_x1
 JOBS ?= $(shell nproc)

@@ -48,7 +48,7 @@ slice.
      - bias reference with start-up
      - none
      - VBIAS
-     - schematic chosen (``cdl/zc_bias.cdl``), layout in progress
+     - drawn, with a LEF; bench rows in progress
    * - zc_and2_x1
      - two-level series-gated AND
      - A on the data pair (L0), B on T1 (L1)
@@ -117,8 +117,25 @@ ff and 125 °C. The fastest ramp that the datasheet allows is 100 ns. On the
 schematic with a full prescaler row's tail bases as load (``make
 bias-study``, whose output is ``studies/bias_reference/results.md``),
 V_RE holds 0.5805 to 0.5989 V over tt, ss and ff, -40 to 125 °C and 3.135 to
-3.465 V, and reaches 0.5744 V (1 µs ramp) and 0.5771 V (100 ns ramp) when
-VCC passes 2.45 V. On a 10 ns ramp V_RE is only 0.1925 V at that moment.
+3.465 V, and reaches 0.5743 V (1 µs ramp) and 0.5771 V (100 ns ramp) when
+VCC passes 2.45 V. On a 10 ns ramp V_RE is only 0.1926 V at that moment.
+
+zc_bias is drawn 56.64 µm wide on the slice template. The lower HBT row holds
+XQ4, XQ1, XQ2, XQ3 and XQC with their rings shared, and XRE4, XR1, XRA, XR3
+and XRB lie under it, as the emitter resistors of a tail do. The upper row
+holds XQSU and the diode stack XQS1 to XQS3. XRG and XRSE lie above the upper
+row, and above them the mirror, MP1 and MP2 with an ntap1 between them in one
+NWell and one ThickGateOx region. The gates are joined by a GatPoly bar under
+the fingers, whose Metal1 also takes the drains of MP1. The four XRSB units
+run as a serpentine in the top zone beside the mirror. Every pass track
+crosses the cell untouched, and lanes from XR1, XQC, XQ4, XRSE and MP2 land
+on the VBIAS track.
+
+Every drawn length lies on the kit's 5 nm grid, because the kit's DRC flags
+off-grid shapes. The schematic therefore gives XRG, XRE4 and XRA 3.505 µm,
+XR3 0.720 µm, each XRSB 29.250 µm and XRSE 3.660 µm, and the figures above
+come from ``make bias-study`` with these lengths. They moved V_RE by at most
+0.1 mV against the first lengths of the study.
 
 Rules for cells not yet drawn
 -----------------------------

@@ -91,8 +91,8 @@ First review
      - The fixture reference serves only cells without their own bias. zc_bias
        is judged with VBIAS as its output under a full row's tail bases, and
        zc_prescaler has no VBIAS pin.
-     - Dead-start-up fault caught by the start-up spec row, pending
-       (``statement:fault:dead_bias_startup``, ``statement:cell:zc_bias``)
+     - Fault dead_bias_startup in ``signoff/arrays.toml``, caught by row
+       bias_div2_startup (``statement:cell:zc_bias`` for the rest of the cell)
    * - 7
      - The swapped-AND fault escaped the row named for it. The saturated lower
        device passes only 5.7% of the tail to its collector (forward V_BC
@@ -147,8 +147,9 @@ First review
      - minor
      - A row holds exactly one zc_bias. A bench deck adds one only when the
        array has none, and bias beside bias is judged by drc and lvs only.
-     - Dead-start-up fault run on the bias-beside-div2 array's bench, pending
-       (``statement:fault:dead_bias_startup``)
+     - ``signoff run signoff/arrays.toml``: drc and lvs of zc_bias beside
+       every slice in both orders and of bias beside bias, and bench bias_div2,
+       whose deck has no source on VBIAS, with fault dead_bias_startup
 
 Second review
 -------------
@@ -571,5 +572,23 @@ a full prescaler row's tail bases as load (``make bias-study``,
      - The mirror of the second candidate can rest at zero current. Its
        start-up device XQSU pulls the mirror on until VBIAS is up, and with
        XQSU removed V_RE stays at 0 V through the 1 µs ramp.
-     - The ramp run without XQSU in ``make bias-study``, and the fault on
-       the drawn cell, pending (``statement:fault:dead_bias_startup``)
+     - The ramp run without XQSU in ``make bias-study``, and fault
+       dead_bias_startup on the drawn cell in ``signoff/arrays.toml``
+   * - 49
+     - ihp-gdsfactory installs a ``cni`` package of its own with an
+       ``__init__.py``. The kit's ``cni`` folder has none, so once the
+       package was installed the kit's PCell loader imported the package's
+       copy, although the kit's path stands first on ``sys.path``.
+     - serious
+     - The kit's ``cni`` folder is bound by name before the kit's PCells
+       load, and a load fails when another ``cni`` was imported first.
+     - ``tests/test_pdk.py``, whose two tests fail without the binding
+   * - 50
+     - During a supply ramp every stacked tail saturates at low VCC, so the
+       forward V_BC limit, which is the model's valid range in operation,
+       cannot hold throughout a ramp for any cell with a tail.
+     - minor
+     - The row start-up row binds V_CE, reverse V_CB, reverse V_EB and I_C
+       throughout the ramp, and forward V_BC once VCC has reached 3.135 V.
+       The ramp's worst forward V_BC is printed without a bound.
+     - Row start-up bench ``benches/row_startup.sp``

@@ -1,5 +1,7 @@
 import copy
 import itertools
+import re
+import subprocess
 
 import klayout.db as db
 import pytest
@@ -7,8 +9,9 @@ import pytest
 from conftest import run_build
 from zocal import array_benches, arrays, template
 
-SLICES = ["zc_latch_x1", "zc_dff_x1", "zc_div2_x1", "zc_buf_x1", "zc_slice_empty"]
+SLICES = ["zc_latch_x1", "zc_dff_x1", "zc_div2_x1", "zc_buf_x1", "zc_slice_empty", "zc_bias"]
 CDL = template.ROOT / "cdl"
+STARTUP = template.ROOT / "benches/array_bias_div2.sp"
 
 
 def entry(name):
@@ -132,6 +135,31 @@ def test_compose_keeps_like_names_apart():
     assert nets[("left", "CK")] != nets[("right", "CK")]
 
 
+def test_reference_meets_its_neighbour_on_bias_and_rails_alone():
+    for item in arrays.read_junctions():
+        if "zc_bias" in (item["left"], item["right"]):
+            assert sorted(join[0] for join in item["joins"]) == ["VBIAS", "VCC", "VEE"], item["name"]
+            assert "apart" not in item, item["name"]
+
+
+def test_compose_carries_the_reference_devices():
+    text, ports, nets = arrays.compose(entry("zc_array_bias_div2"), CDL)
+    lines = text.splitlines()
+    assert lines[1] == ".SUBCKT zc_array_bias_div2 VBIAS VCC VEE CK CK_N Q Q_N TAP_IN TAP_IN_N"
+    assert lines[2] == "XLEFT VBIAS VCC VEE zc_bias"
+    source = (CDL / "zc_bias.cdl").read_text()
+    assert source[source.index(".SUBCKT zc_bias"):] in text
+    assert re.findall(r"(?m)^(MP\d) .* sg13_hv_pmos ", text) == ["MP1", "MP2"]
+    assert re.search(r"(?m)^XQSU G S SE VEE npn13G2 ", text)
+
+
+def test_compose_bias_beside_bias_defines_it_once():
+    text, ports, _ = arrays.compose(entry("zc_array_bias_bias"), CDL)
+    assert ports == ["VBIAS", "VCC", "VEE"]
+    assert text.count(".SUBCKT zc_bias ") == 1
+    assert text.count("sg13_hv_pmos") == 2
+
+
 # layout
 
 def test_build_labels_every_port(slice_gds):
@@ -175,14 +203,15 @@ def test_main_refuses_a_missing_gds(slice_gds, tmp_path, capsys):
 
 def test_main_skips_only_listed_cells(slice_gds, tmp_path, capsys):
     out_gds, out_cdl = tmp_path / "gds", tmp_path / "cdl"
-    arguments = [str(slice_gds), str(CDL), str(out_gds), str(out_cdl), "--unbuilt", "zc_dff_x1", "zc_div2_x1"]
+    arguments = [str(slice_gds), str(CDL), str(out_gds), str(out_cdl), "--unbuilt", "zc_dff_x1", "zc_div2_x1", "zc_bias"]
     assert arrays.main(arguments) == 2
     assert "zc_buf_x1.gds is not built" in capsys.readouterr().err
     assert arrays.main(arguments + ["zc_buf_x1"]) == 0
     out = capsys.readouterr().out
     assert sorted(path.stem for path in out_gds.iterdir()) == [
         "zc_array_empty_empty", "zc_array_empty_latch", "zc_array_latch_empty", "zc_array_latch_latch"]
-    assert out.count("skipped ") == 21
+    assert out.count("skipped ") == 32
+    assert "skipped zc_array_bias_div2: zc_bias, zc_div2_x1 not built yet" in out
     assert "skipped zc_array_dff_div2: zc_dff_x1, zc_div2_x1 not built yet" in out
 
 
@@ -195,7 +224,7 @@ def test_main_refuses_an_unknown_unbuilt_cell(slice_gds, tmp_path, capsys):
 def test_built_layout_reads_back(slice_gds, tmp_path):
     out_gds = tmp_path / "gds"
     arguments = [str(slice_gds), str(CDL), str(out_gds), str(tmp_path / "cdl"),
-                 "--unbuilt", "zc_dff_x1", "zc_div2_x1", "zc_buf_x1"]
+                 "--unbuilt", "zc_dff_x1", "zc_div2_x1", "zc_buf_x1", "zc_bias"]
     assert arrays.main(arguments) == 0
     layout = db.Layout()
     layout.read(str(out_gds / "zc_array_latch_empty.gds"))
@@ -211,8 +240,8 @@ def test_benches_are_generated(tmp_path):
         assert (template.ROOT / "benches" / path.name).read_text() == path.read_text(), path.name
 
 
-def test_every_array_but_empty_beside_empty_has_a_bench():
-    names = {item["name"] for item in arrays.read_junctions()}
+def test_every_array_without_the_reference_but_empty_beside_empty_has_a_generated_bench():
+    names = {item["name"] for item in arrays.read_junctions() if "zc_bias" not in (item["left"], item["right"])}
     assert set(array_benches.TABLE) == names - {"zc_array_empty_empty"}
 
 
@@ -234,6 +263,8 @@ def test_arrays_config_lists_every_array_and_bench():
         if item["name"] in array_benches.TABLE:
             name = array_benches.bench_name(item)
             assert benches[name] == f"benches/array_{name}.sp"
+    assert benches["bias_div2"] == "benches/array_bias_div2.sp"
+    assert sorted(name for name in benches if name.startswith("bias_")) == ["bias_div2"]
     figures = {row["figure"] for row in data["spec"]}
     for name in names:
         assert f"{name}.height_um" in figures
@@ -251,3 +282,125 @@ def test_bench_for_an_unknown_array_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(array_benches.TABLE, "zc_array_and2_latch", ("right", "step", "high", 0))
     with pytest.raises(array_benches.BenchError, match="zc_array_and2_latch"):
         array_benches.write(tmp_path)
+
+
+# start-up deck of the reference beside the divider
+
+STUB = """
+.subckt zc_array_bias_div2 VBIAS VCC VEE CK CK_N Q Q_N TAP_IN TAP_IN_N
+XRIGHT Q Q_N stub_div2
+RBIAS VBIAS 0 1k
+.ends zc_array_bias_div2
+.subckt stub_div2 Q Q_N
+VME me 0 {me}
+VSE se 0 {se}
+VMC mc 0 {mc}
+VSC sc 0 {sc}
+VQ Q 0 PULSE(2.4 2.7 0.5n 20p 20p 0.98n 2n)
+VQN Q_N 0 PULSE(2.7 2.4 0.5n 20p 20p 0.98n 2n)
+.ends stub_div2
+"""
+
+
+def startup_figures(tmp_path, vdd=3.3, me=0.58, se=0.58, mc=1.9, sc=1.9):
+    """The deck's start-up figures with the array replaced by fixed tail voltages."""
+    deck = STARTUP.read_text().replace(".end\n", "")
+    deck += f".param vdd={vdd} me={me} se={se} mc={mc} sc={sc}\n{STUB}.end\n"
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    values = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            values[name] = value
+    return values
+
+
+def element_lines():
+    for line in STARTUP.read_text().splitlines()[1:]:
+        if line and line[0].isalpha():
+            yield line.split()
+
+
+def test_startup_deck_has_no_other_reference_on_vbias():
+    on_vbias = [words[0] for words in element_lines() if "VBIAS" in words[1:]]
+    assert on_vbias == ["XA"]
+
+
+def test_startup_deck_uses_the_array_port_order():
+    _, ports, _ = arrays.compose(entry("zc_array_bias_div2"), CDL)
+    instances = [words for words in element_lines() if words[0].upper().startswith("X")]
+    assert instances == [["XA", *ports, "zc_array_bias_div2"]]
+
+
+def test_startup_deck_probes_the_divider_tails():
+    """Every tail is an npn13G2 whose base is VBIAS; the deck reads each one's collector and emitter."""
+    tails = re.findall(r"(?m)^XQ\w+ (\S+) VBIAS (\S+) VEE npn13G2", (CDL / "zc_div2_x1.cdl").read_text())
+    deck = STARTUP.read_text()
+    assert len(tails) == 2
+    for collector, emitter in tails:
+        assert f"v(xa.xright.{emitter.lower()}) when v(VCC)=2.45" in deck
+        assert f"v(xa.xright.{collector.lower()}) - v(xa.xright.{emitter.lower()})" in deck
+
+
+def test_startup_ramp_is_100_ns():
+    assert "VCC VCC 0 PWL(0 0 100n {vdd})" in STARTUP.read_text()
+
+
+@pytest.mark.parametrize("me,se", [(0.58, 0.57), (0.57, 0.58)])
+def test_startup_takes_the_lower_tail(tmp_path, me, se):
+    values = startup_figures(tmp_path, me=me, se=se)
+    assert values["vre_at_2v45_v"] == pytest.approx(0.57)
+
+
+@pytest.mark.parametrize("mc,sc", [(1.9, 2.0), (2.0, 1.9)])
+def test_startup_takes_the_higher_tail_vce(tmp_path, mc, sc):
+    values = startup_figures(tmp_path, me=0.58, se=0.58, mc=mc, sc=sc)
+    assert values["tail_vce_max_v"] == pytest.approx(1.42)
+
+
+def test_startup_output_figures_are_read(tmp_path):
+    values = startup_figures(tmp_path)
+    assert values["follows"] == 1
+    assert values["swing_mv"] == pytest.approx(300, abs=1)
+    assert values["high_drop_mv"] == pytest.approx(600, abs=1)
+
+
+def test_startup_without_a_crossing_gives_no_figure(tmp_path):
+    values = startup_figures(tmp_path, vdd=2.4)
+    assert not isinstance(values.get("vre_at_2v45_v"), float)
+
+
+# dead start-up fault
+
+FAULT = template.ROOT / "tests/faults/dead_bias_startup.patch"
+
+
+def test_fault_says_it_is_a_test_bug():
+    assert FAULT.read_text().startswith("Deliberate test bug for the fault entry dead_bias_startup")
+
+
+def test_fault_names_the_startup_row():
+    data = template.read_toml(template.ROOT / "signoff/arrays.toml")
+    fault = next(item for item in data["fault"] if item["name"] == "dead_bias_startup")
+    row = next(item for item in data["spec"] if f"spec:{item['name']}" == fault["fails"])
+    assert row["figure"] == "bias_div2.vre_at_2v45_v" and row["min"] == 0.56
+    assert row["corners"] == ["ff"] and row["at"] == {"temp": [125]}
+
+
+def test_fault_cuts_only_the_startup_collector(tmp_path):
+    for name in ("cdl/zc_bias.cdl", "zocal/cells/zc_bias.py"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text((template.ROOT / name).read_text())
+    done = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    before = [line for line in (CDL / "zc_bias.cdl").read_text().splitlines() if not line.startswith("*")]
+    after = [line for line in (tmp_path / "cdl/zc_bias.cdl").read_text().splitlines() if not line.startswith("*")]
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after)
+    assert changed == [("XQSU G S SE VEE npn13G2 Nx=1", "XQSU CSU S SE VEE npn13G2 Nx=1")]
+    # the collector's new net touches nothing else
+    assert sum(line.split().count("CSU") for line in after) == 1
+    generator = (tmp_path / "zocal/cells/zc_bias.py").read_text()
+    assert generator.count("paint.") == (template.ROOT / "zocal/cells/zc_bias.py").read_text().count("paint.") - 1

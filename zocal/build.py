@@ -5,7 +5,7 @@ from pathlib import Path
 
 from zocal import pdk, template
 
-CELLS = ["zc_latch_x1", "zc_dff_x1", "zc_slice_empty", "zc_buf_x1", "zc_div2_x1"]
+CELLS = ["zc_latch_x1", "zc_dff_x1", "zc_slice_empty", "zc_buf_x1", "zc_div2_x1", "zc_bias"]
 
 
 def gds(names, folder, template_path=template.SLICE_FILE, cases=template.CASES):

@@ -152,6 +152,15 @@ def ptap(layout, w, l):
     return kit_device(layout, "ptap1", {"w": float(w), "l": float(l)})
 
 
+def ntap(layout, w, l):
+    return kit_device(layout, "ntap1", {"w": float(w), "l": float(l)})
+
+
+def pmos_hv(layout, w, l, ng):
+    """The kit's thick-oxide PMOS; w is the total width over all ng fingers."""
+    return kit_device(layout, "pmosHV", {"w": float(w), "l": float(l), "ng": int(ng)})
+
+
 def pin_boxes(cell, layer):
     """Pin boxes of a child cell on a kit pin layer, in um, in the child's frame."""
     layout = cell.layout()

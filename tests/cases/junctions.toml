@@ -69,6 +69,17 @@ joins = [
 ]
 
 [[array]]
+name = "zc_array_latch_bias"
+left = "zc_latch_x1"
+right = "zc_bias"
+# the right-edge pins run on through the reference's pass wires
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
 name = "zc_array_dff_latch"
 left = "zc_dff_x1"
 right = "zc_latch_x1"
@@ -128,6 +139,17 @@ name = "zc_array_dff_empty"
 left = "zc_dff_x1"
 right = "zc_slice_empty"
 # the outputs run on through the empty slice's wires
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
+name = "zc_array_dff_bias"
+left = "zc_dff_x1"
+right = "zc_bias"
+# the right-edge pins run on through the reference's pass wires
 joins = [
   ["VBIAS", "VBIAS", "bias"],
   ["VCC", "VCC", "supply"],
@@ -199,6 +221,17 @@ joins = [
 ]
 
 [[array]]
+name = "zc_array_div2_bias"
+left = "zc_div2_x1"
+right = "zc_bias"
+# the right-edge pins run on through the reference's pass wires
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
 name = "zc_array_buf_latch"
 left = "zc_buf_x1"
 right = "zc_latch_x1"
@@ -263,6 +296,17 @@ joins = [
 ]
 
 [[array]]
+name = "zc_array_buf_bias"
+left = "zc_buf_x1"
+right = "zc_bias"
+# the right-edge pins run on through the reference's pass wires
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
 name = "zc_array_empty_latch"
 left = "zc_slice_empty"
 right = "zc_latch_x1"
@@ -311,6 +355,83 @@ name = "zc_array_empty_empty"
 left = "zc_slice_empty"
 right = "zc_slice_empty"
 # nothing but bias and rails
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
+name = "zc_array_empty_bias"
+left = "zc_slice_empty"
+right = "zc_bias"
+# nothing but bias and rails
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
+name = "zc_array_bias_latch"
+left = "zc_bias"
+right = "zc_latch_x1"
+# the left-edge pins come in through the reference's pass wires
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
+name = "zc_array_bias_dff"
+left = "zc_bias"
+right = "zc_dff_x1"
+# the left-edge pins come in through the reference's pass wires
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
+name = "zc_array_bias_div2"
+left = "zc_bias"
+right = "zc_div2_x1"
+# the left-edge pins come in through the reference's pass wires
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
+name = "zc_array_bias_buf"
+left = "zc_bias"
+right = "zc_buf_x1"
+# the left-edge pins come in through the reference's pass wires
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
+name = "zc_array_bias_empty"
+left = "zc_bias"
+right = "zc_slice_empty"
+# nothing but bias and rails
+joins = [
+  ["VBIAS", "VBIAS", "bias"],
+  ["VCC", "VCC", "supply"],
+  ["VEE", "VEE", "supply"],
+]
+
+[[array]]
+name = "zc_array_bias_bias"
+left = "zc_bias"
+right = "zc_bias"
+# two references on one VBIAS net, which no row holds; drawn for drc and lvs of the junction alone
 joins = [
   ["VBIAS", "VBIAS", "bias"],
   ["VCC", "VCC", "supply"],

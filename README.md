@@ -1,6 +1,6 @@
 # Zocal
 
-Zocal is a library of current-mode logic (CML) slices for IHP SG13G2, drawn on the kit's npn13G2 HBTs and rppd resistors. Every slice has the same height, rails and Metal2 track grid, so slices abut into a row. The cells drawn so far are the D latch `zc_latch_x1`, the flip-flop `zc_dff_x1`, the divide-by-2 `zc_div2_x1`, the buffer `zc_buf_x1` and the empty slice `zc_slice_empty`, with the primitives they are built from. The bias reference, the divide-by-2/4/8 prescaler and the other cells of the plan follow.
+Zocal is a library of current-mode logic (CML) slices for IHP SG13G2, drawn on the kit's npn13G2 HBTs and rppd resistors. Every slice has the same height, rails and Metal2 track grid, so slices abut into a row. The cells drawn so far are the D latch `zc_latch_x1`, the flip-flop `zc_dff_x1`, the divide-by-2 `zc_div2_x1`, the buffer `zc_buf_x1`, the bias reference `zc_bias` and the empty slice `zc_slice_empty`, with the primitives they are built from. The divide-by-2/4/8 prescaler and the other cells of the plan follow.
 
 ## Set-up
 
@@ -24,12 +24,12 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `tech/slice.toml` | the slice template: height, track grid and map, rails, tap strip, HBT rows, edge table |
 | `tech/metal.toml` | the kit's metal sheet resistances and current limits used by the rail check |
 | `zocal/pdk.py` | finds the kit, loads its SG13_dev PCells, reads its layer map |
-| `zocal/pcells/` | the `Zocal` PCell library (`klayout.db.PCellDeclarationHelper`) |
+| `zocal/pcells/` | the `Zocal` PCell library (`klayout.db.PCellDeclarationHelper`), and the hv PMOS mirror that zc_bias draws |
 | `zocal/frame.py` | the rails, the VEE tap strip and tap columns and the guard ties, shared by slices and the end cap |
 | `zocal/slice.py` | the slice routines: tracks, edge pins, Metal3 lanes, and the frame drawn through `zocal/frame.py` |
 | `zocal/cells/` | one generator per cell, assembled with gdsfactory, and the latch core that the latch, flip-flop and divider share |
 | `zocal/arrays.py` | abutment arrays and their schematics, composed from `tests/cases/junctions.toml` |
-| `zocal/array_benches.py` | writes the array testbenches `benches/array_*.sp` from one table |
+| `zocal/array_benches.py` | writes the array testbenches `benches/array_*.sp` from one table, all but the start-up deck `benches/array_bias_div2.sp`, which is written by hand |
 | `zocal/sweep.py` | the sweep sheet `zc_sweep` with every grid point of `tests/cases/sweep.toml`, and its schematic |
 | `zocal/checks/rails.py` | the rail check: current share and density per layer, vias per rail |
 | `zocal/checks/swing.py` | measured swing against tail current times the hand-computed load, within 10% |
