@@ -77,9 +77,10 @@ commit-views: views lib
 	cp build/lib/*.lib lib/
 	$(PY) -m zocal.characterise.verilog $(LIBERTY_CELLS) --lib lib/zocal_tt.lib --out verilog
 
-# datasheets quote the spec table of the last sign-off run and the committed Liberty
+# datasheets quote the spec table of the last sign-off run and the committed Liberty; zc_bias has no Liberty,
+# and its page holds its pins and spec rows
 datasheets: setup
-	$(PY) -m zocal.characterise.datasheet $(LIBERTY_CELLS) --out doc/datasheets
+	$(PY) -m zocal.characterise.datasheet $(LIBERTY_CELLS) zc_bias --out doc/datasheets
 
 # both configurations run whole; the last two lines are their verdicts
 signoff: views lib

@@ -1,4 +1,6 @@
 import csv
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -167,6 +169,115 @@ def sheet(cell, corners, libraries, values, revision, slice_template, point):
     return "\n".join(lines)
 
 
+def cell_entry(name, config_path):
+    entries = [entry for entry in config._tables(config_path, "cell") if entry.get("name") == name]
+    if not entries:
+        raise DatasheetError(f"{config_path}: no [[cell]] named {name}")
+    return entries[0]
+
+
+def spec_rows(name, config_path):
+    rows = [entry for entry in config._tables(config_path, "spec") if entry.get("cell") == name]
+    if not rows:
+        raise DatasheetError(f"{config_path}: no [[spec]] row names the cell {name}")
+    return rows
+
+
+def lef_directions(path):
+    """Direction of each pin in a LEF abstract."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no LEF abstract")
+    directions = {}
+    for match in re.finditer(r"(?ms)^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", path.read_text()):
+        found = re.search(r"\bDIRECTION\s+(\w+)\s*;", match[2])
+        if not found:
+            raise DatasheetError(f"{path}: pin {match[1]} has no DIRECTION")
+        directions[match[1]] = found[1].lower()
+    if not directions:
+        raise DatasheetError(f"{path}: no PIN")
+    return directions
+
+
+def bound_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif low is not None:
+        text = f"at least {low:g}"
+    elif high is not None:
+        text = f"at most {high:g}"
+    else:
+        return "reported"
+    return f"{text}, reported" if row.get("stretch") else text
+
+
+def expected_points(row, corners):
+    count = len(row.get("corners") or corners)
+    for value in row.get("at", {}).values():
+        count *= len(value) if isinstance(value, list) else 1
+    return count
+
+
+def bench_sheet(name, entry, case, rows, corners, values, revision, slice_template, directions):
+    """The page of a cell with no logic and no Liberty: its pins and every spec row of its stated benches."""
+    function = case.get("cell", {}).get("function", "")
+    if not str(function).strip(". "):
+        raise DatasheetError(f"{name}: the case table gives no [cell] function")
+    lines = [f"<!-- written by {GENERATOR}; change the generator or the run, not this page -->", "",
+             f"# {name}", "", f"{function}.", ""]
+
+    # pins
+    classes = pin_classes(name, slice_template)
+    lines += ["## Pins", "", "| pin | direction | level class | track, edge |", "|---|---|---|---|"]
+    for port in entry["ports"].split():
+        if port in ("VCC", "VEE"):
+            lines.append(f"| {port} | supply | {'3.3 V' if port == 'VCC' else '0 V, substrate'} | rail |")
+            continue
+        if port not in directions:
+            raise DatasheetError(f"{name}: {port} is not a pin of the LEF abstract")
+        if port not in classes:
+            raise DatasheetError(f"{name}: the edge table puts {port} on no track")
+        kind, group, side = classes[port]
+        lines.append(f"| {port} | {directions[port]} | {kind} | {group}, {side} |")
+
+    # measured figures, each row over all of its points
+    lines += ["", "## Measured", "",
+              f"{name} has no logic and no Liberty view, so its stated benches and the rows below stand in for "
+              "them. Each row gives the least and the greatest value over its corners and the points that the row "
+              "sets (temperature, supply, ramp), with the point of each. A row marked reported bounds nothing.", "",
+              "| row | quantity | unit | limit | least | at | greatest | at | points |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        found = [(where, value, netlist) for (row_name, where), (value, _, netlist) in values.items()
+                 if row_name == row["name"]]
+        if not found:
+            raise DatasheetError(f"{name}: the spec table has no {row['name']}")
+        unmeasured = [where for where, _, netlist in found if netlist != "layout"]
+        if unmeasured:
+            raise DatasheetError(f"{name}: {row['name']} at {unmeasured[0]} was not measured after extraction")
+        expected = expected_points(row, corners)
+        if len(found) != expected:
+            raise DatasheetError(f"{name}: the spec table has {len(found)} points of {row['name']}, "
+                                 f"the row sets {expected}")
+        if not all(math.isfinite(value) for _, value, _ in found):
+            raise DatasheetError(f"{name}: {row['name']} has a value that is not finite")
+        least = min(found, key=lambda item: item[1])
+        greatest = max(found, key=lambda item: item[1])
+        quantity = row.get("about", row["name"])
+        lines.append(f"| `{row['name']}` | {quantity} | {row.get('unit', '')} | {bound_text(row)} "
+                     f"| {least[1]:.4g} | {least[0]} | {greatest[1]:.4g} | {greatest[0]} | {len(found)} |")
+
+    lines += ["", "## Source of the figures", "",
+              f"The rows are the spec table of `signoff run signoff/zocal.toml` on commit {revision}, taken on the "
+              f"netlist that `signoff extract` writes. The pin directions are those of `lef/{name}.lef`. This page "
+              f"was written by `{GENERATOR}`.", "",
+              "Not measured here: mismatch and any load other than the stated ones.", "",
+              "The rppd current rating of the SG13G2 Process Specification (section 2.15) is given at 105 °C. "
+              "Nothing rates rppd at 125 °C, where the ss corner runs.", ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     import argparse
 
@@ -174,32 +285,44 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--lib", default="lib")
+    parser.add_argument("--lef", default="lef")
     parser.add_argument("--out", default="doc/datasheets")
     parser.add_argument("--config", default=str(config.CELLS_CONFIG))
     parser.add_argument("--revision", default=None)
     args = parser.parse_args(argv)
     try:
-        corners = config.corners(Path(args.config))
-        libraries = {}
-        for corner in corners:
-            path = Path(args.lib) / f"zocal_{corner.name}.lib"
-            if not path.is_file():
-                raise DatasheetError(f"{path}: no Liberty file")
-            libraries[corner.name] = parse(path.read_text())
+        config_path = Path(args.config)
+        corners = config.corners(config_path)
         values = read_values(args.values)
         revision = args.revision or commit()
         slice_template = template.load()
-        reference = config._read(config.SETUP).get("verilog", {})
-        grid = {}
-        for group in libraries[corners[0].name].find("lu_table_template"):
-            indices = [[float(item) for item in group.attributes[key].strip('"').split(",")] for key in ("index_1", "index_2")]
-            grid[group.names[0]] = indices
-        point = (float(reference["slew_ps"]), float(reference["load_ff"]), grid)
+        entries = {name: cell_entry(name, config_path) for name in args.cells}
+
+        # a cell judged by a stated bench has no Liberty view
+        libraries, point = {}, None
+        if any("bench" not in entry for entry in entries.values()):
+            for corner in corners:
+                path = Path(args.lib) / f"zocal_{corner.name}.lib"
+                if not path.is_file():
+                    raise DatasheetError(f"{path}: no Liberty file")
+                libraries[corner.name] = parse(path.read_text())
+            reference = config._read(config.SETUP).get("verilog", {})
+            grid = {}
+            for group in libraries[corners[0].name].find("lu_table_template"):
+                indices = [[float(item) for item in group.attributes[key].strip('"').split(",")] for key in ("index_1", "index_2")]
+                grid[group.names[0]] = indices
+            point = (float(reference["slew_ps"]), float(reference["load_ff"]), grid)
         for name in args.cells:
-            cell = config.cell(name, Path(args.config))
             out = Path(args.out) / f"{name}.md"
+            if "bench" in entries[name]:
+                case = template.case(name, template.CASES, required={})
+                text = bench_sheet(name, entries[name], case, spec_rows(name, config_path), corners, values,
+                                   revision, slice_template, lef_directions(Path(args.lef) / f"{name}.lef"))
+            else:
+                text = sheet(config.cell(name, config_path), corners, libraries, values, revision, slice_template,
+                             point)
             out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(sheet(cell, corners, libraries, values, revision, slice_template, point))
+            out.write_text(text)
             print(f"wrote {out}")
     except (DatasheetError, config.ConfigError, ParseError, template.TemplateError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -36,6 +36,7 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `zocal/checks/nets.py` | traces the metal of a slice for its VEE guard tracks, which signoff does not judge |
 | `zocal/checks/hbt.py` | the HBT-limit check: every HBT's terminal voltages and currents from a bench run against `tech/hbt_limits.toml` |
 | `zocal/checks/density.py` | the rppd current-density check, 1.2 mA/µm of drawn width |
+| `zocal/checks/ramp.py` | the HBT-limit check over a supply ramp: every HBT of every cell that a run places, forward V_BC from the moment VCC reaches 3.135 V |
 | `zocal/checks/coupling.py` | the coupling check: clock and switching wires against both wires of each pair on the extracted netlist, and output pairs traced for neighbouring tracks in the GDS |
 | `zocal/kitconst.py` | the kit-constants study: the values that ihp-gdsfactory hard-codes, read from its source files, against the kit's model library, DRC rule table, PyCell files and layer properties |
 | `tests/cases/kit_constants.toml` | the pairs that the kit-constants study compares, each with its file and symbol on both sides |
