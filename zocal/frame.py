@@ -4,6 +4,10 @@ from zocal import layout as draw
 TAP_COLUMN_BOTTOM = 2.3
 # Metal1 that joins a tap column to the VEE rail
 COLUMN_METAL_INSET = 0.08
+# pSD of the kit's ptap1 past its Activ
+TAP_PSD_OVERHANG = 0.03
+# a VEE drop overlaps a resistor's free head by this much
+GROUND_HEAD_OVERLAP = 0.3
 COLUMN_RAIL_OVERLAP = 0.1
 COLUMN_TAP_OVERLAP = 0.3
 

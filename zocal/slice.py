@@ -72,7 +72,8 @@ class Slice:
         over rows (y0, y1), so that no pSD gap falls below pSD.b."""
         centre = self.tap_column(x, bottom, top)
         width = self.t.tap_column_width
-        self.paint.rect("pSD", min(x - 0.03, *reach), rows[0], max(x + width + 0.03, *reach), rows[1])
+        self.paint.rect("pSD", min(x - frame.TAP_PSD_OVERHANG, *reach), rows[0],
+                        max(x + width + frame.TAP_PSD_OVERHANG, *reach), rows[1])
         return centre
 
     # tracks

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from zocal import pdk, template
+from zocal.frame import GROUND_HEAD_OVERLAP
 from zocal.layout import VIA_LANDING
 from zocal.pcells import (BASE_Y, COLLECTOR_PIN_BOTTOM, COLLECTOR_Y, EMITTER_PITCH, NPNG2_D2_SPACE, PSD_BOTTOM,
                           PSD_HALF_X, PSD_TOP, RING_HALF_X, RING_TOP, RPPD_HEAD, RPPD_HEAD_METAL, STRAP_WIDTH,
@@ -19,8 +20,6 @@ EDGE_LANE_SPACING = 1.92
 TAIL_JOG = 1.7
 # hold-pair collector risers, x from the device centre
 COLLECTOR_RISER = (0.55, 0.85)
-# the VEE drop overlaps the emitter resistor's free head by this much
-GROUND_HEAD_OVERLAP = 0.3
 
 # local tracks that can carry an output, above and below the upper HBT row
 ABOVE = (20, 21)

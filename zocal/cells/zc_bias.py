@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from zocal import pdk, template
+from zocal.frame import GROUND_HEAD_OVERLAP
 from zocal.layout import PAD, VIA_LANDING, npn, rppd
 from zocal.pcells import (BASE_Y, COLLECTOR_Y, EMITTER_PITCH, HEAD_BLOCK_END, NPNG2_D2_SPACE, PSD_BOTTOM,
                           PSD_HALF_X, PSD_TOP, RING_HALF_X, RING_TOP, RPPD_HEAD, RPPD_HEAD_METAL,
@@ -50,8 +51,7 @@ K_JOINT = 2.4
 START_UP_EMITTER = 1.5
 # Metal2 of a via stack on a resistor head
 STACK_PAD = (0.5, VIA_LANDING)
-# overlap of a VEE drop with a resistor's free head, and of a rise with the VCC Metal1
-GROUND_HEAD_OVERLAP = 0.3
+# overlap of a rise with the VCC Metal1
 RAIL_OVERLAP = 0.1
 # gap between the GatPoly heads of two resistors joined end to end, whose EXTBlock then overlaps
 HEAD_GAP = 0.3

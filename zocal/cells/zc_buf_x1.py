@@ -1,4 +1,5 @@
 from zocal import pdk, template
+from zocal.frame import COLUMN_METAL_INSET, GROUND_HEAD_OVERLAP, TAP_PSD_OVERHANG
 from zocal.layout import VIA_LANDING, npn
 from zocal.pcells import (BASE_Y, COLLECTOR_PIN_BOTTOM, COLLECTOR_Y, EMITTER_PITCH, HEAD_BLOCK_END, NPNG2_D2_SPACE,
                           PSD_BOTTOM, PSD_HALF_X, PSD_TOP, RING_HALF_X, RING_TOP, RPPD_HEAD, RPPD_HEAD_METAL,
@@ -18,12 +19,6 @@ PIN_VIA = 0.6
 FIRST_TAP_INSET = 0.24
 # the tail collector reaches the input pair's emitter strap on a Metal2 jog left of the tail's emitter riser
 TAIL_JOG = 2.2
-# the VEE drop overlaps a resistor's free head by this much
-GROUND_HEAD_OVERLAP = 0.3
-# pSD of the kit's ptap1 past its Activ
-TAP_PSD_OVERHANG = 0.03
-# Metal1 inset of a tap column's drop to the rail, as Slice.tap_column draws it
-TAP_DROP_INSET = 0.08
 
 # local tracks of the load nodes and of the Y_N return
 LOAD_TRACK = 20
@@ -45,7 +40,7 @@ def build(case=None, template_path=template.SLICE_FILE):
     overhang = block_overhang()
 
     # lower row from the left: follower, input pair around a tap column, tail, follower.
-    # The pull-downs run right under the row, so the second follower sits past the tail's emitter resistor.
+    # the pull-downs run right under the row, so the second follower sits past the tail's emitter resistor.
     taps = [round(t.keepout + FIRST_TAP_INSET, 3)]
     left_follower = taps[0] + tap + gap + RING_HALF_X
     c1 = left_follower + pitch
@@ -135,13 +130,13 @@ def build(case=None, template_path=template.SLICE_FILE):
     cell.connect_to_rail(tail_x + (left + right) / 2, low + bottom + GROUND_HEAD_OVERLAP, "VEE", width=right - left)
 
     # pull-downs to VEE
-    # A free head within M1.b of a tap column's drop is joined to that drop over the head's full height.
+    # a free head within M1.b of a tap column's drop is joined to that drop over the head's full height.
     head_top = low + pulldown_bottom + follower["w"] - 2 * RPPD_HEAD_METAL_INSET
     for x in (left_follower, right_follower):
         head = (x + pulldown_left, x + pulldown_right)
         top = low + pulldown_bottom + GROUND_HEAD_OVERLAP
         for column in taps[1:]:
-            drop = (column + TAP_DROP_INSET, column + tap - TAP_DROP_INSET)
+            drop = (column + COLUMN_METAL_INSET, column + tap - COLUMN_METAL_INSET)
             if drop[0] < head[1] + pdk.rule("M1_b") and head[0] < drop[1] + pdk.rule("M1_b"):
                 head, top = (min(head[0], drop[0]), max(head[1], drop[1])), head_top
         cell.connect_to_rail((head[0] + head[1]) / 2, top, "VEE", width=head[1] - head[0])
@@ -170,7 +165,7 @@ def build(case=None, template_path=template.SLICE_FILE):
         cell.lane(lane, low + BASE_Y, load_track)
 
     # follower emitters out to lanes on the far side from the base lanes
-    # A follower's base lane couples to its own emitter lane, so both keep the outer offset on opposite sides.
+    # a follower's base lane couples to its own emitter lane, so both keep the outer offset on opposite sides.
     y_lane, y_n_lane = right_follower + LANE_OUTER, left_follower + LANE_OUTER
     for x in (left_follower, right_follower):
         paint.hwire("Metal2", x, x + LANE_OUTER + landing, low, STRAP_WIDTH)

@@ -1,5 +1,6 @@
 from zocal import pdk, template
 from zocal.cells.latch_core import LANE_NEAR, LANE_OUTER, EdgeData, LatchCore, TrackData
+from zocal.frame import TAP_PSD_OVERHANG
 from zocal.slice import LANE, Slice
 
 NAME = "zc_dff_x1"
@@ -7,8 +8,6 @@ REQUIRED = template.TAIL_CELL
 
 # the first tap column's inset from the keep-out
 FIRST_TAP_INSET = 0.24
-# pSD of a pair's tap column reaches this far past its ptap1
-TAP_PSD_OVERHANG = 0.03
 # Q and Q_N lanes: clear of the last tap column, and one free lane between them
 OUTPUT_LANE_GAP = 0.5
 OUTPUT_LANE_PITCH = 0.48

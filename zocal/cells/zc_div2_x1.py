@@ -1,5 +1,6 @@
 from zocal import pdk, template
 from zocal.cells.latch_core import LANE_NEAR, LANE_OUTER, PIN_VIA, LatchCore, TrackData
+from zocal.frame import GROUND_HEAD_OVERLAP, TAP_PSD_OVERHANG
 from zocal.layout import VIA_LANDING
 from zocal.pcells import (BASE_Y, COLLECTOR_PIN_BOTTOM, HEAD_BLOCK_END, PSD_BOTTOM, PSD_HALF_X, PSD_TOP, RING_HALF_X,
                           RING_TOP, tail_geometry)
@@ -43,10 +44,6 @@ SHIELD_TIE_LANES = 4
 # Metal1 riser from a follower's collector to VCC, x from the device centre
 COLLECTOR_RISER_X = 0.4
 COLLECTOR_RISER_WIDTH = 0.4
-# ptap1 draws its pSD this far past its Activ
-TAP_PSD_MARGIN = 0.03
-# the VEE drop overlaps the pull-down's far head by this much
-GROUND_HEAD_OVERLAP = 0.3
 
 
 def build(case=None, template_path=template.SLICE_FILE):
@@ -63,7 +60,7 @@ def build(case=None, template_path=template.SLICE_FILE):
     _, _, follower_pitch = tail_geometry(fnx, fw, fl, 1)
     second = round(first + follower_pitch, 3)
     # the last tap column clears the second pull-down's EXTBlock by EXTB.c
-    tap_right = round(second + tail_end(fnx, fw, fl) + pdk.rule("EXTB_c") + TAP_PSD_MARGIN, 3)
+    tap_right = round(second + tail_end(fnx, fw, fl) + pdk.rule("EXTB_c") + TAP_PSD_OVERHANG, 3)
     span = -min(RIGHT_SLOTS.values()) * LANE_PITCH
     cell = Slice(NAME, tap_right + t.tap_column_width + LANE_GAP + span + LANE + t.keepout, template_path)
     # Q lands on its edge track within half a lane of the keep-out, as in zc_latch_x1
@@ -106,7 +103,7 @@ def build(case=None, template_path=template.SLICE_FILE):
 
     # one pSD over facing tap columns, which would otherwise lie under pSD.b apart
     for facing in ((master.right, slave.left), (slave.right, tap_left)):
-        cell.paint.rect("pSD", facing[0], TAP_COLUMN_BOTTOM - TAP_PSD_MARGIN, facing[1], t.row_upper + PSD_TOP)
+        cell.paint.rect("pSD", facing[0], TAP_COLUMN_BOTTOM - TAP_PSD_OVERHANG, facing[1], t.row_upper + PSD_TOP)
 
     # feedback to the master's data lanes
     lane_d, lane_dn = m_ports.data
