@@ -48,7 +48,8 @@ slice.
      - bias reference with start-up
      - none
      - VBIAS
-     - drawn, with a LEF; bench rows in progress
+     - drawn, judged by its benches in place of logic, with a LEF and a
+       datasheet (``doc/datasheets/zc_bias.md``)
    * - zc_and2_x1
      - two-level series-gated AND
      - A on the data pair (L0), B on T1 (L1)

@@ -198,9 +198,9 @@ Second review
      - serious, held (2.50 V peak in the study when VBIAS lags VCC)
      - Rule for zc_bias: V_RE must reach 0.56 V before VCC passes 2.45 V on a
        ramp to 3.465 V with hbt_bcs, or the tail collectors are clamped.
-     - Start-up spec row, which applies the HBT limits to every cell during a
-       supply ramp with the real zc_bias, pending
-       (``statement:spec:startup_hbt_limits``), and
+     - Rows ``bias_startup`` and ``row_startup_*`` of ``signoff run
+       signoff/zocal.toml``, which apply the HBT limits to every cell of a
+       row with the real zc_bias through a 100 ns ramp, and
        ``python studies/review_cases/run.py``
 
 Review of the speed change

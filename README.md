@@ -1,6 +1,6 @@
 # Zocal
 
-Zocal is a library of current-mode logic (CML) slices for IHP SG13G2, drawn on the kit's npn13G2 HBTs and rppd resistors. Every slice has the same height, rails and Metal2 track grid, so slices abut into a row. The cells drawn so far are the D latch `zc_latch_x1`, the flip-flop `zc_dff_x1`, the divide-by-2 `zc_div2_x1`, the buffer `zc_buf_x1`, the bias reference `zc_bias` and the empty slice `zc_slice_empty`, with the primitives they are built from. The divide-by-2/4/8 prescaler and the other cells of the plan follow.
+Zocal is a library of current-mode logic (CML) slices for IHP SG13G2, drawn on the kit's npn13G2 HBTs and rppd resistors, with an hv PMOS mirror in the bias reference. Every slice has the same height, rails and Metal2 track grid, so slices abut into a row. The cells drawn so far are the D latch `zc_latch_x1`, the flip-flop `zc_dff_x1`, the divide-by-2 `zc_div2_x1`, the buffer `zc_buf_x1`, the bias reference `zc_bias` and the empty slice `zc_slice_empty`, with the primitives they are built from. The divide-by-2/4/8 prescaler and the other cells of the plan follow.
 
 ## Set-up
 
