@@ -98,3 +98,34 @@ def parse(text):
     if len(top.groups) != 1 or top.groups[0].kind != "library":
         raise ParseError("the Liberty text holds no single library group")
     return top.groups[0]
+
+
+def max_transition(library, cell_name, pin_name):
+    """The pin's max_transition in ps, else the library's default_max_transition."""
+    pin = library.one("cell", cell_name).one("pin", pin_name)
+    text = pin.attributes.get("max_transition", library.attributes.get("default_max_transition"))
+    if text is None:
+        raise ParseError(f"{cell_name} {pin_name}: no max_transition and no default_max_transition")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ParseError(f"{cell_name} {pin_name}: max_transition {text!r} is not a number") from None
+    if not value > 0:
+        raise ParseError(f"{cell_name} {pin_name}: max_transition {text!r} is not positive")
+    return value
+
+
+def signal_inputs(library, cell_name):
+    """Inputs with a capacitance, which leaves out bias ports such as VBIAS."""
+    return [pin.names[0] for pin in library.one("cell", cell_name).find("pin")
+            if pin.attributes.get("direction") == "input" and "capacitance" in pin.attributes]
+
+
+def slew_thresholds(library):
+    """Lower and upper slew thresholds of rising edges, in percent."""
+    try:
+        return tuple(float(library.attributes[f"slew_{side}_threshold_pct_rise"]) for side in ("lower", "upper"))
+    except KeyError:
+        raise ParseError("the library gives no slew thresholds") from None
+    except ValueError:
+        raise ParseError("a slew threshold of the library is not a number") from None
