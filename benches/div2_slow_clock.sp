@@ -27,8 +27,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* every transition of the Liberty tables and the Liberty bound of CK; the post counts three whole periods of each
-foreach edge 5 10 20 40 200
+* every transition of the Liberty tables, the last being their max_transition; the post counts three whole periods of each
+foreach edge 5 10 20 40
   alterparam edge_ps = $edge
   reset
   let stop = 3.6e-9 + $edge * 1e-12 / 0.6

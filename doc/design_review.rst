@@ -592,3 +592,22 @@ a full prescaler row's tail bases as load (``make bias-study``,
        throughout the ramp, and forward V_BC once VCC has reached 3.135 V.
        The ramp's worst forward V_BC is printed without a bound.
      - Row start-up bench ``benches/row_startup.sp``
+
+Review of the divider's clock edges
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 31 26
+
+   * - no.
+     - case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 56
+     - zc_div2_x1 changes Q two or three times a period on CK edges of
+       175 ps (ss) and 200 ps (tt), which the Liberty allowed.
+     - minor
+     - Every input's max_transition is the tables' slowest edge.
+     - Row div2_slow_clock and ``tests/test_liberty_sta.py``

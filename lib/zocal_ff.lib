@@ -33,7 +33,7 @@ library (zocal_ff) {
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
-  default_max_transition : 200;
+  default_max_transition : 40;
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -88,6 +88,7 @@ library (zocal_ff) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 7.962;
+      max_transition : 40;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -126,18 +127,21 @@ library (zocal_ff) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 8.474;
+      max_transition : 40;
     }
     pin (CK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 18.45;
+      max_transition : 40;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 17.85;
+      max_transition : 40;
     }
     pin (VBIAS) {
       direction : input;
@@ -401,12 +405,14 @@ library (zocal_ff) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 21.21;
+      max_transition : 40;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 20.87;
+      max_transition : 40;
     }
     pin (VBIAS) {
       direction : input;
@@ -572,6 +578,7 @@ library (zocal_ff) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 7.921;
+      max_transition : 40;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -610,18 +617,21 @@ library (zocal_ff) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 8.524;
+      max_transition : 40;
     }
     pin (CK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 36.26;
+      max_transition : 40;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 34.85;
+      max_transition : 40;
     }
     pin (VBIAS) {
       direction : input;
@@ -783,24 +793,28 @@ library (zocal_ff) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 29.07;
+      max_transition : 40;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 27.82;
+      max_transition : 40;
     }
     pin (TAP_IN) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 13.65;
+      max_transition : 40;
     }
     pin (TAP_IN_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 12.54;
+      max_transition : 40;
     }
     pin (VBIAS) {
       direction : input;

@@ -33,7 +33,7 @@ library (zocal_tt) {
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
-  default_max_transition : 200;
+  default_max_transition : 40;
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -88,6 +88,7 @@ library (zocal_tt) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 8.751;
+      max_transition : 40;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -126,18 +127,21 @@ library (zocal_tt) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 9.243;
+      max_transition : 40;
     }
     pin (CK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 19.42;
+      max_transition : 40;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 18.91;
+      max_transition : 40;
     }
     pin (VBIAS) {
       direction : input;
@@ -401,12 +405,14 @@ library (zocal_tt) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 22.19;
+      max_transition : 40;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 21.93;
+      max_transition : 40;
     }
     pin (VBIAS) {
       direction : input;
@@ -572,6 +578,7 @@ library (zocal_tt) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 8.695;
+      max_transition : 40;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -610,18 +617,21 @@ library (zocal_tt) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 9.312;
+      max_transition : 40;
     }
     pin (CK) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 38.21;
+      max_transition : 40;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 36.96;
+      max_transition : 40;
     }
     pin (VBIAS) {
       direction : input;
@@ -783,24 +793,28 @@ library (zocal_tt) {
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 31.02;
+      max_transition : 40;
     }
     pin (CK_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 29.92;
+      max_transition : 40;
     }
     pin (TAP_IN) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 13.65;
+      max_transition : 40;
     }
     pin (TAP_IN_N) {
       direction : input;
       related_power_pin : VCC;
       related_ground_pin : VEE;
       capacitance : 12.54;
+      max_transition : 40;
     }
     pin (VBIAS) {
       direction : input;

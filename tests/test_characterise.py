@@ -7,7 +7,7 @@ import pytest
 
 from zocal.characterise import config, datasheet, liberty, measure, verilog
 from zocal.characterise.deck import edge_points
-from zocal.characterise.libparse import ParseError, parse
+from zocal.characterise.libparse import ParseError, max_transition, parse
 from zocal.characterise.runner import RunError, Runner
 from zocal.characterise.waves import WaveError, Waves, transition
 
@@ -281,6 +281,10 @@ def test_liberty_round_trip():
     assert timing.one("cell_fall").values()[0][0] == pytest.approx(8.0 + 0.2 + 0.05)
     other = [item for item in cell.one("pin", "Q_N").find("timing") if item.attributes["related_pin"] == "D"][0]
     assert other.attributes["timing_sense"] == "negative_unate"
+    slowest = max(setup.slews_ps)
+    assert float(library.attributes["default_max_transition"]) == slowest
+    assert {max_transition(library, "zc_latch_x1", pin) for pin in ("D", "D_N", "CK", "CK_N")} == {slowest}
+    assert "max_transition" not in cell.one("pin", "VBIAS").attributes
 
 
 def test_liberty_missing_point_fails():
@@ -323,6 +327,40 @@ def test_committed_verilog_is_the_generators():
     expected = verilog.module(library, "zc_latch_x1", float(point["slew_ps"]), float(point["load_ff"]),
                               "lib/zocal_tt.lib", order)
     assert (ROOT / "verilog/zc_latch_x1.v").read_text() == expected
+
+
+def bounded(text, bound):
+    """The Liberty text with every input's max_transition set to bound."""
+    return text.replace("max_transition : 40;", f"max_transition : {bound};")
+
+
+def test_verilog_states_the_input_bound():
+    setup, result = made_up()
+    text = liberty.write([result], setup, ROOT / "lef", {"zc_latch_x1": config.cell("zc_latch_x1")}, CORNER)
+    order = ["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBIAS"]
+    model = verilog.module(parse(bounded(text, 30)), "zc_latch_x1", 10.0, 10.0, "made-up", order)
+    assert "// D, D_N, CK, CK_N: 20 to 80% transitions of at most 30 ps, the Liberty max_transition" in model
+    for bad in ("x", "-5"):
+        with pytest.raises(ParseError, match="max_transition"):
+            verilog.module(parse(bounded(text, bad)), "zc_latch_x1", 10.0, 10.0, "made-up", order)
+
+
+@pytest.mark.parametrize("bounds", [(40, 30, 40), (30, 40, 40), (40, 40, 30)])
+def test_datasheet_takes_the_least_bound_of_the_corners(bounds):
+    setup, result = made_up()
+    text = liberty.write([result], setup, ROOT / "lef", {"zc_latch_x1": config.cell("zc_latch_x1")}, CORNER)
+    corners = [config.Corner(name, name, 3.3, 27.0, "typ", "typ", "typ", {}) for name in ("tt", "ss", "ff")]
+    libraries = {corner.name: parse(bounded(text, bound)) for corner, bound in zip(corners, bounds)}
+    assert datasheet.transition_sentences(libraries, corners, "zc_latch_x1") == [
+        "Every signal input needs 20 to 80% transitions of at most 30 ps (the Liberty max_transition)."]
+
+
+def test_a_library_without_input_bounds_fails():
+    setup, result = made_up()
+    text = liberty.write([result], setup, ROOT / "lef", {"zc_latch_x1": config.cell("zc_latch_x1")}, CORNER)
+    text = text.replace("      max_transition : 40;\n", "").replace("  default_max_transition : 40;\n", "")
+    with pytest.raises(ParseError, match="no max_transition"):
+        max_transition(parse(text), "zc_latch_x1", "CK")
 
 
 def test_garbled_liberty_fails():

@@ -1,4 +1,5 @@
 // written by python -m zocal.characterise.verilog from lib/zocal_tt.lib; delays are its table values at 10 ps and 10 fF
+// D, D_N, CK, CK_N: 20 to 80% transitions of at most 40 ps, the Liberty max_transition
 `timescale 1ps/1fs
 module zc_latch_x1 (D, D_N, CK, CK_N, Q, Q_N, VBIAS);
   input D, D_N, CK, CK_N, VBIAS;

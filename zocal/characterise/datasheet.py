@@ -7,7 +7,7 @@ from pathlib import Path
 
 from zocal import template
 from zocal.characterise import config
-from zocal.characterise.libparse import ParseError, parse
+from zocal.characterise.libparse import ParseError, max_transition, parse, signal_inputs, slew_thresholds
 
 GENERATOR = "python -m zocal.characterise.datasheet"
 VALUES = Path("build/signoff/zocal/spec/values.csv")
@@ -90,6 +90,32 @@ def row_shape(item):
     return isinstance(row, str) and bool(row)
 
 
+def transition_sentences(libraries, corners, cell_name):
+    """The slowest input edges that the Liberty files allow at every corner, one sentence for each bound."""
+    least = {}
+    for corner in corners:
+        library = libraries[corner.name]
+        for pin in signal_inputs(library, cell_name):
+            least[pin] = min(least.get(pin, math.inf), max_transition(library, cell_name, pin))
+    bounds = {}
+    for pin, bound in least.items():
+        bounds.setdefault(bound, []).append(pin)
+    if not bounds:
+        raise DatasheetError(f"{cell_name}: the Liberty cell has no input with a capacitance")
+    lower, upper = slew_thresholds(libraries[corners[0].name])
+    sentences = []
+    for bound, names in sorted(bounds.items()):
+        if len(bounds) == 1:
+            who = "Every signal input needs"
+        elif len(names) == 1:
+            who = f"{names[0]} needs"
+        else:
+            who = f"{', '.join(names[:-1])} and {names[-1]} need"
+        sentences.append(f"{who} {lower:g} to {upper:g}% transitions of at most {bound:g} ps "
+                         "(the Liberty max_transition).")
+    return [" ".join(sentences)]
+
+
 def sheet(cell, corners, libraries, values, revision, slice_template, point):
     lines = [f"<!-- written by {GENERATOR}; change the generator or the run, not this page -->", "",
              f"# {cell.name}", "", cell.case["cell"].get("function", "") + ".", ""]
@@ -118,6 +144,7 @@ def sheet(cell, corners, libraries, values, revision, slice_template, point):
         kind, group, side = classes[port]
         capacitance = pins[port].attributes.get("capacitance", "")
         lines.append(f"| {port} | {pins[port].attributes['direction']} | {kind} | {group}, {side} | {capacitance} |")
+    lines += [""] + transition_sentences(libraries, corners, cell.name)
 
     # measured figures
     header = "| quantity | unit | " + " | ".join(

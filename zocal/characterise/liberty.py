@@ -84,7 +84,8 @@ def write(results, setup, lef_folder, cells_by_name, corner):
              f"  slew_upper_threshold_pct_fall : {thresholds['slew_upper_pct']:g};",
              "  slew_derate_from_library : 1;",
              "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;", "  default_inout_pin_cap : 0;",
-             "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;", "  default_max_transition : 200;",
+             "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+             f"  default_max_transition : {max(slews):g};",
              "  lu_table_template (delay_template) {", "    variable_1 : input_net_transition;",
              "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{_row(slews)}");',
              f'    index_2 ("{_row(loads)}");', "  }",
@@ -132,8 +133,11 @@ def _cell(result, cell, setup, lef_folder):
         if pin not in capacitance:
             raise LibertyError(f"{cell.name}: no capacitance measured for {pin}")
         values = capacitance[pin]
+        # every input is bounded where the tables end, since OpenSTA applies default_max_transition to outputs
+        # only, and zc_div2_x1 miscounts on CK edges far slower than the tables
         lines += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VCC;",
-                  "      related_ground_pin : VEE;", f"      capacitance : {math.sqrt(min(values) * max(values)):.4g};"]
+                  "      related_ground_pin : VEE;", f"      capacitance : {math.sqrt(min(values) * max(values)):.4g};",
+                  f"      max_transition : {max(slews):g};"]
         for kind in ("setup", "hold"):
             found = [item for item in result["constraints"] if item["pin"] == pin and item["kind"] == kind]
             if not found:

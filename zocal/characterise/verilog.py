@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from zocal.characterise import config
-from zocal.characterise.libparse import ParseError, parse
+from zocal.characterise.libparse import ParseError, max_transition, parse, signal_inputs, slew_thresholds
 
 GENERATOR = "python -m zocal.characterise.verilog"
 
@@ -59,6 +59,17 @@ def _clock(text, inputs):
     return f"{'negedge' if match.group(1) else 'posedge'} {match.group(2)}"
 
 
+def transition_lines(library, cell_name, order):
+    """Comment lines that give the slowest input edge that the Liberty allows, one line for each bound."""
+    lower, upper = slew_thresholds(library)
+    bounds = {}
+    for name in order:
+        if name in signal_inputs(library, cell_name):
+            bounds.setdefault(max_transition(library, cell_name, name), []).append(name)
+    return [f"// {', '.join(names)}: {lower:g} to {upper:g}% transitions of at most {bound:g} ps, "
+            "the Liberty max_transition" for bound, names in sorted(bounds.items())]
+
+
 def module(library, cell_name, slew_ps, load_ff, source, order, start=False):
     cell = library.one("cell", cell_name)
     templates = {group.names[0]: group for group in library.find("lu_table_template")}
@@ -71,8 +82,9 @@ def module(library, cell_name, slew_ps, load_ff, source, order, start=False):
     if len(storage) > 1:
         raise VerilogError(f"{cell_name}: {len(storage)} latch and ff groups, where the generator writes one at most")
     names = {name: name for name in inputs}
-    lines = [f"// written by {GENERATOR} from {source}; delays are its table values at {slew_ps:g} ps and {load_ff:g} fF",
-             "`timescale 1ps/1fs", f"module {cell_name} ({', '.join(order)});",
+    lines = [f"// written by {GENERATOR} from {source}; delays are its table values at {slew_ps:g} ps and {load_ff:g} fF"]
+    lines += transition_lines(library, cell_name, order)
+    lines += ["`timescale 1ps/1fs", f"module {cell_name} ({', '.join(order)});",
              f"  input {', '.join(inputs)};", f"  output {', '.join(outputs)};"]
     data = None
     if storage:

@@ -37,12 +37,13 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `zocal/checks/hbt.py` | the HBT-limit check: every HBT's terminal voltages and currents from a bench run against `tech/hbt_limits.toml` |
 | `zocal/checks/density.py` | the rppd current-density check, 1.2 mA/µm of drawn width |
 | `zocal/checks/ramp.py` | the HBT-limit check over a supply ramp: every HBT of every cell that a run places, forward V_BC from the moment VCC reaches 3.135 V |
+| `zocal/checks/toggles.py` | counts how often an output pair changes sides in each whole clock period of a run, and the lowest trial frequency from which a divider changes once a period |
 | `zocal/checks/coupling.py` | the coupling check: clock and switching wires against both wires of each pair on the extracted netlist, and output pairs traced for neighbouring tracks in the GDS |
 | `zocal/kitconst.py` | the kit-constants study: the values that ihp-gdsfactory hard-codes, read from its source files, against the kit's model library, DRC rule table, PyCell files and layer properties |
 | `tests/cases/kit_constants.toml` | the pairs that the kit-constants study compares, each with its file and symbol on both sides |
 | `zocal/characterise/` | the characteriser (ngspice on the netlist from `signoff extract`), and the Liberty, Verilog and datasheet writers |
 | `tech/characterise.toml` | thresholds, table grids and search settings of the characteriser |
-| `lib/` | Liberty at tt, ss and ff, written by the characteriser, committed and compared with each rebuild |
+| `lib/` | Liberty at tt, ss and ff, written by the characteriser, committed and compared with each rebuild. The max_transition of every input, and the default for outputs, is the slowest edge of the tables |
 | `verilog/` | behavioural Verilog, generated from `lib/zocal_tt.lib` so that its delays are Liberty's |
 | `doc/datasheets/` | one page a cell, generated from the sign-off run's spec table and the Liberty files |
 | `cdl/` | schematics, written from the circuit |
