@@ -57,8 +57,8 @@ rows = [
   ["tail current, each latch", "div2_tail_current", "mA"],
   ["CK to Q delay", "div2_ck_q_delay", "ps"],
   ["top input frequency, Q swing at least 200 mV", { tt = "div2_top_frequency_tt", ss = "div2_top_frequency" }, "GHz"],
-  ["changes of Q in one CK period, CK edges of 5 ps up to the max_transition through 50 Ω at 1 GHz, most", "div2_slow_clock", "count"],
-  ["lowest input frequency, 300 mV peak-to-peak differential sine through 50 Ω into zc_buf_x1", "div2_sine_floor", "GHz"],
+  ["most changes of Q per CK period, linear CK edges from 5 ps to the max_transition through 50 Ω at 1 GHz", "div2_slow_clock", "count"],
+  ["lowest trial frequency from which every trial divides, a 300 mV peak-to-peak differential sine through 50 Ω into zc_buf_x1", "div2_sine_floor", "GHz"],
 ]
 
 # rows of the signoff run that the swing check reads

@@ -44,7 +44,7 @@ zc_bias has no logic and no Liberty view, so its stated benches and the rows bel
 
 ## Source of the figures
 
-The rows are the spec table of `signoff run signoff/zocal.toml` on commit a2113cf, taken on the netlist that `signoff extract` writes. The pin directions are those of `lef/zc_bias.lef`. This page was written by `python -m zocal.characterise.datasheet`.
+The rows are the spec table of `signoff run signoff/zocal.toml` on commit 46b15fb, taken on the netlist that `signoff extract` writes. The pin directions are those of `lef/zc_bias.lef`. This page was written by `python -m zocal.characterise.datasheet`.
 
 Not measured here: mismatch and any load other than the stated ones.
 

@@ -16,6 +16,8 @@ CML buffer; Y follows A at L1.
 | VCC | supply | 3.3 V | rail | |
 | VEE | supply | 0 V, substrate | rail | |
 
+Every signal input needs 20 to 80% transitions of at most 40 ps (the Liberty max_transition).
+
 ## Measured
 
 | quantity | unit | tt (3.3 V, 27 °C, hbt_typ, res_typ) | ss (3.135 V, 125 °C, hbt_wcs, res_wcs) | ff (3.465 V, -40 °C, hbt_bcs, res_bcs) |
@@ -28,7 +30,7 @@ CML buffer; Y follows A at L1.
 
 ## Source of the figures
 
-The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit a25f3ba, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
+The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit 46b15fb, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
 
 Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits are rows of the same sign-off run and are not repeated on this page.
 

@@ -18,6 +18,8 @@ divide-by-2; Q toggles on every rising edge of CK.
 | VCC | supply | 3.3 V | rail | |
 | VEE | supply | 0 V, substrate | rail | |
 
+Every signal input needs 20 to 80% transitions of at most 40 ps (the Liberty max_transition).
+
 ## Measured
 
 | quantity | unit | tt (3.3 V, 27 °C, hbt_typ, res_typ) | ss (3.135 V, 125 °C, hbt_wcs, res_wcs) | ff (3.465 V, -40 °C, hbt_bcs, res_bcs) |
@@ -27,12 +29,14 @@ divide-by-2; Q toggles on every rising edge of CK.
 | tail current, each latch | mA | 1.001 | 0.9256 | 1.083 |
 | CK to Q delay | ps | 14.38 | 18.5 | 11.46 |
 | top input frequency, Q swing at least 200 mV | GHz | 43.5 | 31.5 | not run |
+| most changes of Q per CK period, linear CK edges from 5 ps to the max_transition through 50 Ω at 1 GHz | count | 1 | 1 | 1 |
+| lowest trial frequency from which every trial divides, a 300 mV peak-to-peak differential sine through 50 Ω into zc_buf_x1 | GHz | 0.8 | 1.2 | 0.5 |
 | supply current, static | mA | 3.43 | 3.071 | 3.846 |
 | CK to Q delay, Liberty at 10 ps and 10 fF, slower edge | ps | 12.36 | 16.48 | 9.64 |
 
 ## Source of the figures
 
-The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit a25f3ba, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
+The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit 46b15fb, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
 
 Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits are rows of the same sign-off run and are not repeated on this page.
 
