@@ -606,8 +606,9 @@ Review of the divider's clock edges
      - fix or reason for none
      - test or run that covers it
    * - 56
-     - zc_div2_x1 changes Q two or three times a period on CK edges of
-       175 ps (ss) and 200 ps (tt), which the Liberty allowed.
+     - zc_div2_x1 changes Q twice (tt) or three times (ss) a period on the
+       200 ps CK edges that the Liberty allowed (``signoff sim`` of
+       div2_slow_clock on e51336f).
      - minor
-     - Every input's max_transition is the tables' slowest edge.
-     - Row div2_slow_clock and ``tests/test_liberty_sta.py``
+     - Each input's max_transition is the tables' slowest edge.
+     - Row div2_slow_clock, ``tests/test_liberty_sta.py``
