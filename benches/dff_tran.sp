@@ -12,7 +12,8 @@ VSUP VCC 0 {vdd}
 VGND VEE 0 0
 VB VBIAS 0 {vbias}
 
-* clock followers as the library draws them, driven at L0, so CK and CK_N get real edges
+* clock followers driven at L0, so CK and CK_N get real edges. Their pull-downs are not the library's
+* (w 0.9 um, l 10.95 um), and they carry less current.
 XFP VCC CKB CK VEE npn13G2 Nx=1
 XFN VCC CKNB CK_N VEE npn13G2 Nx=1
 XRP CK VEE VEE rppd w=1.2u l=19u m=1 b=0

@@ -143,7 +143,11 @@ Rules for cells not yet drawn
 
 zc_prescaler states a maximum load for each of its outputs Q2, Q4 and Q8.
 Q2 and Q4 also clock the next stage, so its logic, swing, delay and
-toggle-rate rows run with all three outputs at that load together. Isolating
+toggle-rate rows run with all three outputs at that load together. Inside the
+prescaler the buffer's Y and Q2 already carry a CK and a TAP_IN each, which is
+more than the 40 fF Liberty max_capacitance before any outside load (Slice
+template, section Slice edges). STA therefore flags those two nets and
+extrapolates their delays, and the stated load of Q2 comes on top. Isolating
 followers are added if those rows fail. At 20 GHz on Q2, a follower of
 0.5 mA kept a swing of 250 mV or more into 25 fF and fell to 231 mV (tt) and
 219 mV (ss) into 50 fF in the schematic study, with one latch clock input as

@@ -298,6 +298,14 @@ both ends), and the pair that enters on the left T3 ends inside. After a
 zc_buf_x1 and three zc_div2_x1 stages, the right edge of the last stage
 therefore carries Q8 on T1, Q4 on T2 and Q2 on T3.
 
+In that tiling the buffer's Y and the first stage's Q each drive the CK of the
+next stage and the TAP_IN of the stage after it. By the pin capacitances of the
+Liberty files that ``make characterise`` wrote on 46b15fb, that is
+31.02 + 13.65 = 44.7 fF on Y and Q and 42.5 fF on Y_N and Q_N at tt before any
+wire, and the sums are above 40 fF at ss and ff as well. This is more than the
+max_capacitance of 40 fF on the outputs of zc_buf_x1 and zc_div2_x1, so STA
+flags both nets and extrapolates their delays beyond the tables.
+
 A slice that drives a track breaks the incoming wire on it inside itself, so
 two outputs never meet. zc_buf_x1 and zc_lsf_x1 end the incoming T1 and drive Y
 on the right T1, and in zc_div2_x1 the incoming T1 stops at the clock input

@@ -7,7 +7,7 @@ import pytest
 
 from zocal.characterise import config, datasheet, liberty, measure, verilog
 from zocal.characterise.deck import edge_points
-from zocal.characterise.libparse import ParseError, max_transition, parse
+from zocal.characterise.libparse import ParseError, delay_thresholds, max_transition, parse
 from zocal.characterise.runner import RunError, Runner
 from zocal.characterise.waves import WaveError, Waves, transition
 
@@ -363,6 +363,29 @@ def test_a_library_without_input_bounds_fails():
         max_transition(parse(text), "zc_latch_x1", "CK")
 
 
+def test_delay_thresholds_from_the_library():
+    setup, result = made_up()
+    text = liberty.write([result], setup, ROOT / "lef", {"zc_latch_x1": config.cell("zc_latch_x1")}, CORNER)
+    assert delay_thresholds(parse(text)) == (50.0, 50.0)
+    changed = text.replace("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 40;")
+    changed = changed.replace("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 40;")
+    assert delay_thresholds(parse(changed)) == (50.0, 40.0)
+
+
+@pytest.mark.parametrize("old,new,problem", [
+    ("  input_threshold_pct_fall : 50;\n", "", "no input delay threshold"),
+    ("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : half;", "not a number"),
+    ("input_threshold_pct_fall : 50;", "input_threshold_pct_fall : 60;", "differ"),
+    ("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 60;", "differ"),
+])
+def test_bad_delay_thresholds_fail(old, new, problem):
+    setup, result = made_up()
+    text = liberty.write([result], setup, ROOT / "lef", {"zc_latch_x1": config.cell("zc_latch_x1")}, CORNER)
+    assert old in text
+    with pytest.raises(ParseError, match=problem):
+        delay_thresholds(parse(text.replace(old, new)))
+
+
 def test_garbled_liberty_fails():
     with pytest.raises(ParseError):
         parse("library (x) { cell (y) { area : 1; }")
@@ -392,6 +415,8 @@ def test_datasheet_names_its_run(tmp_path):
     assert "Nothing rates rppd at 125 °C" in text
     assert "| CK | input | L1 | clock, left and right |" in text
     assert "| Q | output | L0 | data, right |" in text
+    assert "single-ended from CK at 50% to Q at 50% |" in text
+    assert "measured 400 ps after the step before it" in text
 
 
 @pytest.mark.parametrize("netlist,drop", [("schematic", None), ("layout", ("latch_toggle_rate", "ss"))])

@@ -378,16 +378,35 @@ def test_buffer_datasheet_delay_row(tmp_path, entries):
     values = {(row, corner.name): (300.0, unit, "layout") for _, row, unit in cells["zc_buf_x1"].case["datasheet"]["rows"]
               for corner in corners}
     grid = {"delay_template": [[5.0, 10.0, 20.0, 40.0], [2.0, 5.0, 10.0, 20.0, 40.0]]}
-    page = datasheet.sheet(cells["zc_buf_x1"], corners, libraries, values, "abc1234", template.load(), (10.0, 10.0, grid))
-    assert "| A to Y delay, Liberty at 10 ps and 10 fF, slower edge | ps | 9.1 | 9.1 | 9.1 |" in page
+    page = datasheet.sheet(cells["zc_buf_x1"], corners, libraries, values, "abc1234", template.load(), (10.0, 10.0, grid),
+                           400.0)
+    assert ("| A to Y delay, Liberty at 10 ps and 10 fF, slower edge, single-ended from A at 50% to Y at 50% | ps "
+            "| 9.1 | 9.1 | 9.1 |") in page
     assert "| Y_N | output | L1 | T1, right |" in page
+    assert "Each Liberty delay arc is measured 400 ps after the step before it" in page
+    assert "not at either wire's 50% point." in page
+
+
+@pytest.mark.parametrize("odd", ["tt", "ff"])
+def test_datasheet_refuses_corners_with_other_thresholds(tmp_path, entries, odd):
+    text, cells = library_of(tmp_path, entries, "zc_buf_x1")
+    other = text.replace("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 40;")
+    other = other.replace("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 40;")
+    libraries = {name: parse(other if name == odd else text) for name in ("tt", "ss", "ff")}
+    corners = config.corners()
+    values = {(row, corner.name): (300.0, unit, "layout") for _, row, unit in cells["zc_buf_x1"].case["datasheet"]["rows"]
+              for corner in corners}
+    grid = {"delay_template": [[5.0, 10.0, 20.0, 40.0], [2.0, 5.0, 10.0, 20.0, 40.0]]}
+    with pytest.raises(datasheet.DatasheetError, match="different delay thresholds"):
+        datasheet.sheet(cells["zc_buf_x1"], corners, libraries, values, "abc1234", template.load(), (10.0, 10.0, grid),
+                        400.0)
 
 
 def test_garbled_datasheet_rows_fail(tmp_path, entries):
     cases = cases_copy(tmp_path, "zc_buf_x1", '["tail current", "buf_tail_current", "mA"]', '["tail current", "mA"]')
     buffer = config.cell("zc_buf_x1", entries, cases)
     with pytest.raises(datasheet.DatasheetError, match="rows"):
-        datasheet.sheet(buffer, config.corners(), {}, {}, "abc1234", template.load(), None)
+        datasheet.sheet(buffer, config.corners(), {}, {}, "abc1234", template.load(), None, 400.0)
 
 
 # ngspice on the schematics, with the kit's models

@@ -64,7 +64,7 @@ fall = "A=1; A=0"
 rows = [
   ["single-ended swing of Y and Y_N", "buf_swing", "mV"],
   ["tail current", "buf_tail_current", "mA"],
-  ["A to Y delay, a buffer of the same kind as load", "buf_delay", "ps"],
+  ["A to Y delay, A/A_N crossing to Y/Y_N crossing, slower edge, A from a zc_buf_x1 driven by ideal 15 ps ramps, a buffer of the same kind as load", "buf_delay", "ps"],
 ]
 
 # the coupling check: the input pair against every pair, every wire of a pair against the others, and Y traced

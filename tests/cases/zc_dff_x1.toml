@@ -51,8 +51,8 @@ output = "Q"
 rows = [
   ["single-ended swing of Q and Q_N", "dff_swing", "mV"],
   ["tail current, each latch", "dff_tail_current", "mA"],
-  ["CK to Q delay, a flip-flop of the same kind as load", "dff_ck_q_delay", "ps"],
-  ["top clock rate at which Q still follows D", "dff_toggle_rate", "GHz"],
+  ["CK to Q delay, CK/CK_N crossing to Q/Q_N crossing, slower edge, CK at 2.5 GHz through npn13G2 followers with 1.2 by 19 µm rppd pull-downs from 15 ps ramps, a flip-flop of the same kind as load", "dff_ck_q_delay", "ps"],
+  ["top clock rate at which Q still follows D, CK through the same followers, D from an ideal source", "dff_toggle_rate", "GHz"],
 ]
 
 # rows of the signoff run that the swing check reads

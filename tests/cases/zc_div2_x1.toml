@@ -55,8 +55,8 @@ rows = [
   ["single-ended swing of Q and Q_N", "div2_q_swing", "mV"],
   ["single-ended swing of the slave outputs S and S_N", "div2_swing", "mV"],
   ["tail current, each latch", "div2_tail_current", "mA"],
-  ["CK to Q delay", "div2_ck_q_delay", "ps"],
-  ["top input frequency, Q swing at least 200 mV", { tt = "div2_top_frequency_tt", ss = "div2_top_frequency" }, "GHz"],
+  ["CK to Q delay, CK/CK_N crossing to Q/Q_N crossing, slower edge, CK from an ideal source of 15 ps ramps at 2.5 GHz, a second divider as load", "div2_ck_q_delay", "ps"],
+  ["top input frequency, Q swing at least 200 mV, a sine of 300 mV peak-to-peak on each wire into zc_buf_x1", { tt = "div2_top_frequency_tt", ss = "div2_top_frequency" }, "GHz"],
   ["most changes of Q per CK period, linear CK edges from 5 ps to the max_transition through 50 Ω at 1 GHz", "div2_slow_clock", "count"],
   ["lowest trial frequency from which every trial divides, a 300 mV peak-to-peak differential sine through 50 Ω into zc_buf_x1", "div2_sine_floor", "GHz"],
 ]

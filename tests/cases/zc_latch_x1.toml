@@ -71,8 +71,8 @@ output = "Q"
 rows = [
   ["single-ended swing of Q and Q_N", "latch_swing", "mV"],
   ["tail current", "latch_tail_current", "mA"],
-  ["CK to Q delay, a latch of the same kind as load", "latch_ck_q_delay", "ps"],
-  ["top toggle rate of D, Q at 80% of its swing", "latch_toggle_rate", "Gb/s"],
+  ["CK to Q delay, CK/CK_N crossing to Q/Q_N crossing, slower edge, CK from an ideal source of 15 ps ramps, a latch of the same kind as load", "latch_ck_q_delay", "ps"],
+  ["top toggle rate of D, Q at 80% of its swing, D from an ideal source with full edges of at most 15 ps, CK held high", "latch_toggle_rate", "Gb/s"],
 ]
 
 # the project's coupling check: every clock against every pair, and the output pair traced for neighbours

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from zocal import template
 from zocal.characterise import config
-from zocal.characterise.libparse import ParseError, max_transition, parse, signal_inputs, slew_thresholds
+from zocal.characterise.libparse import (ParseError, delay_thresholds, max_transition, parse, signal_inputs,
+                                          slew_thresholds)
 
 GENERATOR = "python -m zocal.characterise.datasheet"
 VALUES = Path("build/signoff/zocal/spec/values.csv")
@@ -116,7 +117,7 @@ def transition_sentences(libraries, corners, cell_name):
     return [" ".join(sentences)]
 
 
-def sheet(cell, corners, libraries, values, revision, slice_template, point):
+def sheet(cell, corners, libraries, values, revision, slice_template, point, settle_ps):
     lines = [f"<!-- written by {GENERATOR}; change the generator or the run, not this page -->", "",
              f"# {cell.name}", "", cell.case["cell"].get("function", "") + ".", ""]
     if not lines[4].strip(". "):
@@ -181,7 +182,12 @@ def sheet(cell, corners, libraries, values, revision, slice_template, point):
         if len(timing) != 1:
             raise DatasheetError(f"{cell.name}: no single {arc['timing_type']} arc from {related} on {output} at {corner.name}")
         delay.append(f"{max(_at(timing[0], 'cell_rise', point), _at(timing[0], 'cell_fall', point)):.4g}")
-    lines.append(f"| {related} to {output} delay, Liberty at {point[0]:g} ps and {point[1]:g} fF, slower edge | ps | "
+    thresholds = {delay_thresholds(libraries[corner.name]) for corner in corners}
+    if len(thresholds) != 1:
+        raise DatasheetError(f"{cell.name}: the corners' Liberty files set different delay thresholds")
+    input_pct, output_pct = thresholds.pop()
+    lines.append(f"| {related} to {output} delay, Liberty at {point[0]:g} ps and {point[1]:g} fF, slower edge, "
+                 f"single-ended from {related} at {input_pct:g}% to {output} at {output_pct:g}% | ps | "
                  + " | ".join(delay) + " |")
 
     lines += ["", "## Source of the figures", "",
@@ -189,6 +195,11 @@ def sheet(cell, corners, libraries, values, revision, slice_template, point):
               "taken on the netlist that `signoff extract` writes. The static supply current is the Liberty "
               "cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, "
               f"`lib/zocal_*.lib`). This page was written by `{GENERATOR}`.", "",
+              f"Each Liberty delay arc is measured {settle_ps:g} ps after the step before it, from the operating "
+              "point of its sequence's first state, with both wires of a pair ramped together. An edge after a "
+              "long static hold is slower than the tables (self-heating, and drift of the off devices' nodes), and "
+              "followers skew the two wires of a pair, so the cell then switches at the pair's crossing and not "
+              f"at either wire's {input_pct:g}% point.", "",
               "Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits "
               "are rows of the same sign-off run and are not repeated on this page.", "",
               "The rppd current rating of the SG13G2 Process Specification (section 2.15) is given at 105 °C. "
@@ -347,7 +358,7 @@ def main(argv=None):
                                    revision, slice_template, lef_directions(Path(args.lef) / f"{name}.lef"))
             else:
                 text = sheet(config.cell(name, config_path), corners, libraries, values, revision, slice_template,
-                             point)
+                             point, config.setup(config=config_path).settle_ps)
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(text)
             print(f"wrote {out}")

@@ -129,3 +129,19 @@ def slew_thresholds(library):
         raise ParseError("the library gives no slew thresholds") from None
     except ValueError:
         raise ParseError("a slew threshold of the library is not a number") from None
+
+
+def delay_thresholds(library):
+    """Input and output delay thresholds in percent, which must be the same for rising and falling edges."""
+    found = []
+    for side in ("input", "output"):
+        try:
+            rise, fall = (float(library.attributes[f"{side}_threshold_pct_{edge}"]) for edge in ("rise", "fall"))
+        except KeyError:
+            raise ParseError(f"the library gives no {side} delay threshold") from None
+        except ValueError:
+            raise ParseError(f"an {side} delay threshold of the library is not a number") from None
+        if rise != fall:
+            raise ParseError(f"the library's {side} delay thresholds differ for rise ({rise:g}) and fall ({fall:g})")
+        found.append(rise)
+    return tuple(found)

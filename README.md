@@ -43,7 +43,7 @@ The project needs these tools on the machine: `signoff`, KLayout, Magic, ngspice
 | `tests/cases/kit_constants.toml` | the pairs that the kit-constants study compares, each with its file and symbol on both sides |
 | `zocal/characterise/` | the characteriser (ngspice on the netlist from `signoff extract`), and the Liberty, Verilog and datasheet writers |
 | `tech/characterise.toml` | thresholds, table grids and search settings of the characteriser |
-| `lib/` | Liberty at tt, ss and ff, written by the characteriser, committed and compared with each rebuild. The max_transition of every input, and the default for outputs, is the slowest edge of the tables |
+| `lib/` | Liberty at tt, ss and ff, written by the characteriser, committed and compared with each rebuild. The max_transition of every input, and the default for outputs, is the slowest edge of the tables. Each datasheet states how the delay arcs are measured |
 | `verilog/` | behavioural Verilog, generated from `lib/zocal_tt.lib` so that its delays are Liberty's |
 | `doc/datasheets/` | one page a cell, generated from the sign-off run's spec table and the Liberty files |
 | `cdl/` | schematics, written from the circuit |

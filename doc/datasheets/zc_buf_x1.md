@@ -24,13 +24,15 @@ Every signal input needs 20 to 80% transitions of at most 40 ps (the Liberty max
 |---|---|---|---|---|
 | single-ended swing of Y and Y_N | mV | 290.5 | 285.2 | 292.9 |
 | tail current | mA | 1.001 | 0.9256 | 1.083 |
-| A to Y delay, a buffer of the same kind as load | ps | 7.902 | 10.31 | 6.148 |
+| A to Y delay, A/A_N crossing to Y/Y_N crossing, slower edge, A from a zc_buf_x1 driven by ideal 15 ps ramps, a buffer of the same kind as load | ps | 7.902 | 10.31 | 6.148 |
 | supply current, static | mA | 2.431 | 2.151 | 2.764 |
-| A to Y delay, Liberty at 10 ps and 10 fF, slower edge | ps | 7.487 | 9.244 | 6.128 |
+| A to Y delay, Liberty at 10 ps and 10 fF, slower edge, single-ended from A at 50% to Y at 50% | ps | 7.487 | 9.244 | 6.128 |
 
 ## Source of the figures
 
 The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit 46b15fb, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
+
+Each Liberty delay arc is measured 400 ps after the step before it, from the operating point of its sequence's first state, with both wires of a pair ramped together. An edge after a long static hold is slower than the tables (self-heating, and drift of the off devices' nodes), and followers skew the two wires of a pair, so the cell then switches at the pair's crossing and not at either wire's 50% point.
 
 Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits are rows of the same sign-off run and are not repeated on this page.
 

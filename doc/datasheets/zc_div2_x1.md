@@ -27,16 +27,18 @@ Every signal input needs 20 to 80% transitions of at most 40 ps (the Liberty max
 | single-ended swing of Q and Q_N | mV | 289.6 | 282.1 | 292.8 |
 | single-ended swing of the slave outputs S and S_N | mV | 296.7 | 291.2 | 298.5 |
 | tail current, each latch | mA | 1.001 | 0.9256 | 1.083 |
-| CK to Q delay | ps | 14.38 | 18.5 | 11.46 |
-| top input frequency, Q swing at least 200 mV | GHz | 43.5 | 31.5 | not run |
+| CK to Q delay, CK/CK_N crossing to Q/Q_N crossing, slower edge, CK from an ideal source of 15 ps ramps at 2.5 GHz, a second divider as load | ps | 14.38 | 18.5 | 11.46 |
+| top input frequency, Q swing at least 200 mV, a sine of 300 mV peak-to-peak on each wire into zc_buf_x1 | GHz | 43.5 | 31.5 | not run |
 | most changes of Q per CK period, linear CK edges from 5 ps to the max_transition through 50 Ω at 1 GHz | count | 1 | 1 | 1 |
 | lowest trial frequency from which every trial divides, a 300 mV peak-to-peak differential sine through 50 Ω into zc_buf_x1 | GHz | 0.8 | 1.2 | 0.5 |
 | supply current, static | mA | 3.43 | 3.071 | 3.846 |
-| CK to Q delay, Liberty at 10 ps and 10 fF, slower edge | ps | 12.36 | 16.48 | 9.64 |
+| CK to Q delay, Liberty at 10 ps and 10 fF, slower edge, single-ended from CK at 50% to Q at 50% | ps | 12.36 | 16.48 | 9.64 |
 
 ## Source of the figures
 
 The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit 46b15fb, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
+
+Each Liberty delay arc is measured 400 ps after the step before it, from the operating point of its sequence's first state, with both wires of a pair ramped together. An edge after a long static hold is slower than the tables (self-heating, and drift of the off devices' nodes), and followers skew the two wires of a pair, so the cell then switches at the pair's crossing and not at either wire's 50% point.
 
 Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits are rows of the same sign-off run and are not repeated on this page.
 

@@ -26,14 +26,16 @@ Every signal input needs 20 to 80% transitions of at most 40 ps (the Liberty max
 |---|---|---|---|---|
 | single-ended swing of Q and Q_N | mV | 297.1 | 292.8 | 298.6 |
 | tail current | mA | 1.001 | 0.9256 | 1.083 |
-| CK to Q delay, a latch of the same kind as load | ps | 7.795 | 10.02 | 6.195 |
-| top toggle rate of D, Q at 80% of its swing | Gb/s | 45.72 | 36.64 | 55.41 |
+| CK to Q delay, CK/CK_N crossing to Q/Q_N crossing, slower edge, CK from an ideal source of 15 ps ramps, a latch of the same kind as load | ps | 7.795 | 10.02 | 6.195 |
+| top toggle rate of D, Q at 80% of its swing, D from an ideal source with full edges of at most 15 ps, CK held high | Gb/s | 45.72 | 36.64 | 55.41 |
 | supply current, static | mA | 0.9982 | 0.9171 | 1.082 |
-| CK to Q delay, Liberty at 10 ps and 10 fF, slower edge | ps | 8.886 | 11.21 | 7.179 |
+| CK to Q delay, Liberty at 10 ps and 10 fF, slower edge, single-ended from CK at 50% to Q at 50% | ps | 8.886 | 11.21 | 7.179 |
 
 ## Source of the figures
 
 The measured rows are the spec table of `signoff run signoff/zocal.toml` on commit 46b15fb, taken on the netlist that `signoff extract` writes. The static supply current is the Liberty cell_leakage_power divided by VCC, and the delay row reads the Liberty tables (`make lib`, `lib/zocal_*.lib`). This page was written by `python -m zocal.characterise.datasheet`.
+
+Each Liberty delay arc is measured 400 ps after the step before it, from the operating point of its sequence's first state, with both wires of a pair ramped together. An edge after a long static hold is slower than the tables (self-heating, and drift of the off devices' nodes), and followers skew the two wires of a pair, so the cell then switches at the pair's crossing and not at either wire's 50% point.
 
 Not measured here: mismatch, supply ramps, and any load other than the stated ones. The HBT limits are rows of the same sign-off run and are not repeated on this page.
 
